@@ -1,0 +1,57 @@
+"""Comparator sizes"""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One transistor, as both generators draw it."""
+
+    finger_width: float
+    length: float
+    fingers: int = 1
+
+    @property
+    def width(self) -> float:
+        # The kit's w is the sum over fingers
+        return round(self.finger_width * self.fingers, 4)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A res_high_po made of equal segments in series."""
+
+    width: float
+    segment_length: float
+    segments: int = 1
+
+
+@dataclass(frozen=True)
+class ComparatorSizes:
+    input_pair: Mos
+    isolation: Mos
+    cross_pair: Mos
+    track: Mos
+    latch: Mos
+    tail: Mos
+    bias: Mos
+    load: Resistor
+    reference: Resistor
+    inverter_n: Mos
+    inverter_p: Mos
+
+
+# First cut, to be replaced by the hand calculation in doc/comparator.rst
+COMPARATOR = ComparatorSizes(
+    input_pair=Mos(finger_width=1.1, length=0.3, fingers=4),
+    isolation=Mos(finger_width=1.0, length=0.15, fingers=2),
+    cross_pair=Mos(finger_width=1.0, length=0.15, fingers=4),
+    track=Mos(finger_width=2.0, length=0.15, fingers=4),
+    latch=Mos(finger_width=2.0, length=0.15, fingers=4),
+    tail=Mos(finger_width=2.0, length=0.5, fingers=8),
+    bias=Mos(finger_width=1.0, length=0.5, fingers=1),
+    load=Resistor(width=1.41, segment_length=4.0, segments=1),
+    reference=Resistor(width=1.41, segment_length=4.0, segments=8),
+    inverter_n=Mos(finger_width=0.65, length=0.15, fingers=1),
+    inverter_p=Mos(finger_width=1.3, length=0.15, fingers=1),
+)
