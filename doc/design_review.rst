@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed before any design work started. The reviewers had no
+part in the plan and were given only the requirements and the plan. They
+worked concrete cases through it at the worst corner, with real loads and
+parasitics, using hand calculations and short ngspice runs on the PDK's
+models. Only faults that could be shown with a failing case were reported.
+The plan was then fixed for every finding, and no limit of the specification
+was eased. Findings R3 and R6 were recomputed by hand when they were read.
+
+In the tables, "with the comparator benches" and "with the register file"
+mean that the covering test arrives with that part and has not been run yet.
+Until then the part stands on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 26 17
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Kickback comes from the channel charge of the input pair, not from its
+       C_gd.
+     - Once the latch pulls the losing input device's drain below
+       V_in - V_T, its channel stays inverted and its whole gate charge
+       couples into the bitline. A pair sized for its offset share (W L
+       about 1.3 um², A_VT about 5.8 mV um) gave 16 to 19 mV on 100 fF at
+       ff_1v95_125 with ideal latch waveforms, and 33 mV with the swing set
+       at 1.6 V. The C_gd estimate had given 7 mV.
+     - high
+     - pfet isolation switches on clk between the pair's drains and outp,
+       outn, open while the latch regenerates. The swing is held near 0.9 V
+       at ff_1v95.
+     - kickback row at all five corners, with the comparator benches
+   * - R2
+     - The neutralising dummies were drawn with the wrong polarity.
+     - M1 (gate inp) drains to outn, so a dummy from outn to inp adds to the
+       coupling instead of cancelling it (16 to 54 mV on the review's bench).
+     - high
+     - Dummies run from outp to inp and from outn to inn, sized on the
+       kickback bench.
+     - kickback row, with the comparator benches
+   * - R3
+     - A write on one port disturbs a read on the other.
+     - With four bitlines a column, a port A line runs beside a port B line
+       over eight rows (about 2.2 to 2.7 fF). A full-swing write step moves a
+       floating 25 to 60 fF bitline of the other port by 75 to 140 mV, more
+       than the 60 mV read margin.
+     - high
+     - A vss shield between the two ports' bitline pairs in every column.
+       The pattern writes on one port while the other reads another word,
+       both ways round.
+     - write_read and read_margin rows, with the register file
+   * - R4
+     - The CI time budget did not close within 60 minutes.
+     - The budget left out the stretch rows and the fault reruns. The merit
+       search at five corners, the 200 MHz pattern at three and the faults
+       came to about 63 min on two cores, and ngspice took 1.8 CPU-s per
+       second even with OMP_NUM_THREADS=1.
+     - high
+     - The merit and write_read_200mhz stretch rows run at tt only, each
+       fault costs one run a corner, every configuration sets
+       ``set num_threads=1`` under [spice], and one extracted pattern run is
+       timed before the register file's budget is fixed.
+     - the step times that CI prints, once CI is written; the pattern run
+       timing, with the register file
+   * - R5
+     - The tail current spreads 1.9 times over the corners, not 1.6 times.
+     - res_high_po at its high and low corners and its tc1 add a factor of
+       1.46 to the supply term. Sized to 1.0 mA at ff_1v95_n40, the tail
+       keeps 0.51 mA at ss_1v60_125 and tau_regen rises to about 55 to
+       65 ps.
+     - medium
+     - Size with the measured spread, at most 1.2 mA at ff_1v95_n40, and aim
+       tau_regen at 60 ps at ss_1v60_125. A constant-g_m or swing-referenced
+       bias is the better choice if a row is lost to the spread.
+     - supply_current and tau_regen rows, with the comparator benches
+   * - R6
+     - The coherent-sampling test could not be built as planned.
+     - On bin 31 the samples are 5.625 degrees apart, so 100 mV against a
+       50 mV reference gives at best 2.86 mV clearance, short of the planned
+       3 mV. The comparator samples 30 to 60 ps after the edge, which alone
+       moves the count by one, and a signed error is not bounded from below by
+       a maximum alone.
+     - medium
+     - 120 mV amplitude against 50 mV plus the measured offset, the phase
+       chosen after the offset is measured, the ideal comparator sampling at
+       the aperture delay found in the same run, and count_error taken as a
+       magnitude.
+     - coherent_count row and the tests of its post script, with the
+       comparator benches
+   * - R7
+     - The input range down to vdd - 0.3 V was never checked.
+     - With both inputs at 1.3 V at ss_1v60_n40 the tail is left with 0.1 V
+       and loses 37 to 46 percent of its current.
+     - medium
+     - The input common-mode range is vdd - 0.15 V to vdd, the benches run
+       at vdd - 0.1 V, and the crossing study runs both ends.
+     - the crossing study, not run yet
+   * - R8
+     - Two writes to one word in one cycle were allowed.
+     - wea = web = 1 on the same address with opposite data holds both
+       storage nodes low, and the cell settles on its mismatch.
+     - medium
+     - The access is forbidden, as in the PDK's 1rw1r macros, and the
+       pattern avoids it.
+     - stated in the register file guide, section Forbidden accesses; the
+       datasheet statement, with the register file
+   * - R9
+     - A gate-length fault of one grid step is not always caught by LVS.
+     - netgen with the PDK's setup flags 0.15 to 0.155 um and 0.3 to
+       0.305 um, but not 0.5 to 0.505 um or 1.0 to 1.01 um.
+     - medium
+     - The fault moves every finger of a 0.15 um gate by 5 nm (3.3 percent).
+     - length_past_tolerance fault, with the primitives
+   * - R10
+     - No bench measured clock-to-Q.
+     - The Verilog view and the datasheet need the figure, and no bench
+       printed it.
+     - medium
+     - The overdrive bench prints tcq_ps on the 5 mV decisions, recorded by
+       a stretch row.
+     - clock_to_q stretch row, with the comparator benches
+
+Second review
+-------------
+
+A second reading of the fixed plan found three more cases. They were worked
+from the plan's figures, and nothing was simulated. The plan was fixed for
+each, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 26 17
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Read margin was measured on the bitline while the latch sees a lagged
+       split.
+     - The preamplifier tracks with a time constant of about R_L C', near
+       23 ps with the plan's figures. A 60 mV bitline split reached 24 ps
+       before the sense edge leaves only about 23 mV at the preamplifier,
+       2.3 sigma at the offset limit.
+     - high
+     - The read-margin figure requires the 60 mV split at least five
+       preamplifier time constants before the sense edge, at every corner.
+       The 300 mV ceiling on the split is dropped, because with one input at
+       vdd the higher input sets node sp, so a larger split does no harm.
+     - read_margin row, with the register file. The time constant is taken
+       from the comparator schematic. The preamplifier time constant
+       measured on the comparator is given in the comparator guide, section
+       Sizing.
+   * - S2
+     - Write data was not defined as sampled.
+     - A synchronous user changes dina 0.3 ns after the rising edge, and
+       word 0 stores the next cycle's data.
+     - high
+     - dina and dinb are sampled at the rising edge and held while the clock
+       is high (an input register). The pattern bench changes every input
+       shortly after each edge.
+     - the pattern bench, with the register file
+   * - S3
+     - Bitcell stability was never checked with mismatch.
+     - At 5.8 mV um a 0.42 x 0.15 um device has a sigma of about 23 mV. A
+       50 mV static margin is then 2.2 sigma, and about 3 percent of cells
+       fail with both wordlines high.
+     - high
+     - A fixed-seed Monte Carlo run of one extracted bitcell at the worst
+       corners measures the read noise margin with both wordlines high and
+       the write margin. The mean of each must exceed five sigma.
+     - a bitcell margin row of the register file, on the pending list until
+       the bitcell exists
