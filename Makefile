@@ -5,7 +5,7 @@ VENV := .venv
 VENV_HDL := .venv-hdl21
 PY := $(VENV)/bin/python
 PY_HDL := $(VENV_HDL)/bin/python
-CONFIGS := $(wildcard signoff/*[!s].toml)
+
 
 .PHONY: setup views gds netlist test signoff clean
 
@@ -34,11 +34,15 @@ netlist: $(VENV_HDL)/.done
 test: setup
 	$(PY) -m pytest -q
 
+# Run every configuration and fail on a FAIL or ERROR verdict
+CONFIGS := signoff/comparator.toml
+
 signoff: setup views
-	@status=0; for config in signoff/comparator.toml; do \
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  log=build/signoff-$$(basename $$config .toml).txt; \
+	  signoff run $$config > $$log 2>&1 || status=1; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 clean:
