@@ -4,8 +4,8 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas
-from vinprim.layout.wiring import (RISER_WIDTH, TRACK_PITCH, TRACK_WIDTH, Wiring, connect_columns,
-                                   connect_gates, gate_tracks, place_row, sd_tracks)
+from vinprim.layout.wiring import (RISER_WIDTH, TRACK_PITCH, Wiring, connect_columns, connect_gates,
+                                   gate_tracks, place_row, sd_tracks)
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
 R = tech.rule
@@ -14,8 +14,14 @@ R = tech.rule
 RING_MARGIN = 0.6
 # Space between blocks, ring to ring
 BLOCK_GAP = 0.9
-# Riser columns, as multiples of the riser pitch from the axis
+# Distances from a row to its first track, and from a last track to the ring
+SD_FIRST = 0.45
+GATE_FIRST = 0.35
+TRACK_CLEAR = 0.45
+# Riser columns sit on multiples of this pitch from the axis
 RISER_PITCH = 0.8
+# Space between resistor segments
+RESISTOR_GAP = 0.6
 
 
 def unit_sequence(units: list[tuple[str, str, int]], outer: str) -> tuple[list[str], list[str]]:
@@ -44,18 +50,19 @@ def alternating(outer: str, inner: str, gate: str, fingers: int) -> tuple[list[s
     return diffusion, [gate] * fingers
 
 
-# Distances from a row to its first track, and from a last track to the ring
-SD_FIRST = 0.45
-GATE_FIRST = 0.35
-TRACK_CLEAR = 0.45
+def mirrored(nets: tuple[list[str], list[str]], swap: dict[str, str]) -> tuple[list[str], list[str]]:
+    """The row that is the mirror image of another, with its nets swapped."""
+    diffusion, gates = nets
+    return [swap.get(n, n) for n in reversed(diffusion)], [swap.get(n, n) for n in reversed(gates)]
 
 
 class ComparatorLayout:
     """The comparator core, drawn whole and mirror-symmetric about x = 0.
 
-    Blocks from the bottom: tail (inverter n, mirror, switches), input quad,
-    cross-coupled pair, pfets, resistor array. Each block routes on met2
-    tracks, and met3 risers join the blocks.
+    Blocks from the bottom: tail (mirror, inverter n, switches), input quad,
+    cross-coupled pair, pfets, resistor array. Every ring has the same width.
+    Each block routes on met2 tracks that span its ring, and met3 risers join
+    the blocks. The vss risers run over the sides of the p-tap rings.
     """
 
     def __init__(self, sizes: ComparatorSizes = COMPARATOR, name: str = "comparator"):
@@ -65,190 +72,200 @@ class ComparatorLayout:
         self.top = Canvas(self.layout, name)
         self.wiring = Wiring(self.top)
         self.tracks: dict[str, list[float]] = {}
-        self.rings: list[tuple[str, float, float, float, float]] = []
-        self.span = 0.0
+        self.blocks: dict[str, tuple[float, float]] = {}
+        self.ptap_rings: list[tuple[float, float]] = []
 
     # Helpers
 
     def row(self, name, kind, mos, nets):
         return devices.finger_row(self.layout, name, kind, mos.finger_width, mos.length, nets[0], nets[1])
 
-    def ring(self, name: str, kind: str, left: float, bottom: float, right: float, top: float) -> None:
-        left, bottom, right, top = (tech.snap(v) for v in (left, bottom, right, top))
-        ring = devices.guard_ring(self.layout, name, kind, tech.snap(right - left), tech.snap(top - bottom))
-        self.top.place(ring.cell, left, bottom)
-        self.rings.append((kind, left, bottom, right, top))
-        self.span = max(self.span, right + devices.RING_TAP, -(left - devices.RING_TAP))
+    def ring(self, name: str, kind: str, bottom: float, top: float) -> float:
+        """Ring of the common width from bottom to top, both inside edges; returns its outer top."""
+        half = self.half
+        bottom, top = tech.snap(bottom), tech.snap(top)
+        ring = devices.guard_ring(self.layout, name, kind, tech.snap(2 * half), tech.snap(top - bottom))
+        self.top.place(ring.cell, -half, bottom)
+        outer_top = top + devices.RING_TAP
+        if kind == "ptap":
+            self.ptap_rings.append((bottom - devices.RING_TAP, outer_top))
+        else:
+            outer_top += R("difftap.10")
+        return outer_top
 
-    def track(self, net: str, y: float, left: float, right: float) -> None:
+    def track(self, net: str, y: float, left: float | None = None, right: float | None = None,
+              tie: bool = False) -> None:
+        """A met2 track, by default across the whole ring and over both sides.
+
+        A tied supply track also vias down onto both sides of its ring.
+        """
+        reach = self.half + devices.RING_TAP + 0.2
+        left = -reach if left is None else left
+        right = reach if right is None else right
         self.wiring.track(net, y, tech.snap(left), tech.snap(right))
         self.tracks.setdefault(net, []).append(y)
+        if tie:
+            for x in (-self.half - devices.RING_TAP / 2, self.half + devices.RING_TAP / 2):
+                self.wiring.via1(x, y)
 
-    def tie(self, y: float, ring_index: int) -> None:
-        """Via from a met2 track down to both sides of a ring's met1."""
-        _, left, _, right, _ = self.rings[ring_index]
-        half = devices.RING_TAP / 2
-        for x in (left - half, right + half):
-            self.top.centered("via", x, y, R("via.1a"), R("via.1a"))
+    def tracks_of(self, groups: list[dict[str, float]]) -> None:
+        for group in groups:
+            for net, y in group.items():
+                self.track(net, y, tie=net in ("vss", "vdd"))
 
-    # Blocks
+    # Rows
 
-    def tail_block(self, bottom: float) -> float:
+    def make_rows(self) -> None:
         s = self.sizes
         if (s.track.finger_width, s.track.length) != (s.latch.finger_width, s.latch.length):
             raise ValueError("sizes: the track and latch switches share a row, so they need one finger shape")
         if (s.tail.finger_width, s.tail.length) != (s.bias.finger_width, s.bias.length):
             raise ValueError("sizes: the tail and bias devices share a row, so they need one finger shape")
-        inv = self.row("inverter_n", "nfet_01v8", s.inverter_n, alternating("vss", "clkb", "clk", s.inverter_n.fingers))
-        mirror = self.row("mirror", "nfet_01v8", s.tail, unit_sequence(
-            [("bias", "tail", s.tail.fingers // 2), ("bias", "bias", s.bias.fingers),
-             ("bias", "tail", s.tail.fingers // 2)], "vss"))
-        switches = self.row("switches", "nfet_01v8", s.track, unit_sequence(
-            [("clkb", "sp", s.track.fingers // 2), ("clk", "sl", s.latch.fingers),
-             ("clkb", "sp", s.track.fingers // 2)], "tail"))
+        for name in ("input_pair", "cross_pair", "tail", "track"):
+            if getattr(s, name).fingers % 4:
+                raise ValueError(f"sizes: {name} needs a multiple of four fingers to split about the axis")
+        self.rows = {
+            "mirror": self.row("mirror", "nfet_01v8", s.tail, unit_sequence(
+                [("bias", "tail", s.tail.fingers // 2), ("bias", "bias", s.bias.fingers),
+                 ("bias", "tail", s.tail.fingers // 2)], "vss")),
+            "inverter_n": self.row("inverter_n", "nfet_01v8", s.inverter_n,
+                                   alternating("vss", "clkb", "clk", s.inverter_n.fingers)),
+            "switches": self.row("switches", "nfet_01v8", s.track, unit_sequence(
+                [("clkb", "sp", s.track.fingers // 2), ("clk", "sl", s.latch.fingers),
+                 ("clkb", "sp", s.track.fingers // 2)], "tail")),
+            "quad_lower": self.row("quad_lower", "nfet_01v8", s.input_pair, unit_sequence(
+                [("inn", "dp", s.input_pair.fingers // 2), ("inp", "dn", s.input_pair.fingers // 2)], "sp")),
+            "quad_upper": self.row("quad_upper", "nfet_01v8", s.input_pair, unit_sequence(
+                [("inp", "dn", s.input_pair.fingers // 2), ("inn", "dp", s.input_pair.fingers // 2)], "sp")),
+            # M4 drains outn and M3 drains outp, each gate on the other's drain, as ABAB
+            "cross": self.row("cross", "nfet_01v8", s.cross_pair, unit_sequence(
+                [("outp", "outn", s.cross_pair.fingers // 2), ("outn", "outp", s.cross_pair.fingers // 2)] * 2, "sl")),
+            "isolation_n": self.row("isolation_n", "pfet_01v8", s.isolation,
+                                    alternating("dn", "outn", "clk", s.isolation.fingers)),
+            "isolation_p": self.row("isolation_p", "pfet_01v8", s.isolation,
+                                    mirrored(alternating("dn", "outn", "clk", s.isolation.fingers),
+                                             {"dn": "dp", "outn": "outp"})),
+            "inverter_p": self.row("inverter_p", "pfet_01v8", s.inverter_p,
+                                   alternating("vdd", "clkb", "clk", s.inverter_p.fingers)),
+        }
 
-        # Inverter row, its sources and drain below
+    def plan_width(self) -> None:
+        """Pick the common ring opening and the riser columns."""
+        rows = self.rows
+        tail_tier = rows["mirror"].width + 2 * 0.8 + 2 * rows["inverter_n"].width
+        pfet_tier = rows["inverter_p"].width + 2 * (1.0 + rows["isolation_n"].width)
+        widest = max(tail_tier, pfet_tier, rows["switches"].width, rows["quad_upper"].width, rows["cross"].width)
+        slots = 5
+        # The outer slot must clear the vss riser over the ring's side
+        least = slots * RISER_PITCH + RISER_WIDTH / 2 + R("m3.2") + RISER_WIDTH / 2 - devices.RING_TAP / 2
+        self.half = tech.snap(max(widest / 2 + RING_MARGIN, least))
+        p = RISER_PITCH
+        self.riser_x = {"sp": 0.0, "sl": p, "dn": -2 * p, "dp": 2 * p, "inp": -3 * p, "inn": 3 * p,
+                        "outn": -3 * p, "outp": 3 * p, "clk": -4 * p, "clkb": 4 * p, "bias": -5 * p,
+                        "vdd": 5 * p, "vss": self.half + devices.RING_TAP / 2}
+
+    # Blocks
+
+    def tail_block(self, bottom: float) -> float:
+        rows = self.rows
+        mirror, inverter, switches = rows["mirror"], rows["inverter_n"], rows["switches"]
         inner = bottom + devices.RING_TAP
-        y = inner + TRACK_CLEAR + TRACK_PITCH + SD_FIRST
-        p_inv = place_row(self.top, inv, -inv.width / 2, tech.snap(y))
-        inv_sd = sd_tracks(p_inv, ["clkb", "vss"])
 
-        # Gate tracks shared by the inverter and the flipped mirror
-        gates = gate_tracks(p_inv, ["clk", "bias"])
-        reach = mirror.pad_top - mirror.finger_width
-        y = gates["bias"] + GATE_FIRST + reach
-        p_mirror = place_row(self.top, mirror, -mirror.width / 2, tech.snap(y), flip=True)
+        # Mirror and inverter face down onto their gate tracks
+        reach = max(r.pad_top - r.finger_width for r in (mirror, inverter))
+        y = tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + GATE_FIRST + reach)
+        p_mirror = place_row(self.top, mirror, -mirror.width / 2, y, flip=True)
+        p_inverter = place_row(self.top, inverter, tech.snap(mirror.width / 2 + 0.8), y, flip=True)
+        gates = gate_tracks(p_mirror, ["bias", "clk"])
 
-        # Source and drain tracks shared by the mirror and the switches
-        y = p_mirror.top + 2 * SD_FIRST + 4 * TRACK_PITCH
-        p_switch = place_row(self.top, switches, -switches.width / 2, tech.snap(y))
-        shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss"])
+        # Sources and drains of both tiers meet on shared tracks
+        top = max(p_mirror.top, p_inverter.top)
+        y = tech.snap(top + 2 * SD_FIRST + 5 * TRACK_PITCH)
+        p_switch = place_row(self.top, switches, -switches.width / 2, y)
+        shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss", "clkb"])
         switch_gates = gate_tracks(p_switch, ["clkb", "clk"])
         top = switch_gates["clk"] + TRACK_CLEAR
+        self.blocks["tail"] = (bottom, self.ring("ring_tail", "ptap", inner, top))
 
-        half = max(r.width for r in (inv, mirror, switches)) / 2 + RING_MARGIN
-        self.ring("ring_tail", "ptap", -half, inner, half, top)
-        ring = len(self.rings) - 1
-        self.blocks["tail"] = (bottom, top + devices.RING_TAP)
-
-        connect_columns(self.wiring, p_inv, inv_sd)
-        connect_gates(self.wiring, p_inv, gates)
-        connect_gates(self.wiring, p_mirror, gates)
-        connect_columns(self.wiring, p_mirror, shared)
+        for placed in (p_mirror, p_inverter):
+            connect_gates(self.wiring, placed, gates)
+            connect_columns(self.wiring, placed, shared)
         connect_columns(self.wiring, p_switch, shared)
         connect_gates(self.wiring, p_switch, switch_gates)
-        # Strap the tail pads, which both rows bring to one track from opposite sides
+
+        # Strap the tail pads, which both tiers bring to one track from opposite sides
         tail_x = [p.column(i) for p in (p_mirror, p_switch) for i, n in enumerate(p.row.diffusion_nets) if n == "tail"]
         self.top.box("met1", min(tail_x) - 0.13, shared["tail"] - 0.16, max(tail_x) + 0.13, shared["tail"] + 0.16)
-        for group in (inv_sd, gates, shared, switch_gates):
-            for net, y in group.items():
-                self.pending_tracks.append((net, y, half, ring))
-        return top + devices.RING_TAP
+        self.tracks_of([gates, shared, switch_gates])
+        return self.blocks["tail"][1]
 
     def input_block(self, bottom: float) -> float:
-        s = self.sizes
-        unit = s.input_pair.fingers // 2
-        upper = self.row("quad_upper", "nfet_01v8", s.input_pair, unit_sequence(
-            [("inp", "dn", unit), ("inn", "dp", unit)], "sp"))
-        lower = self.row("quad_lower", "nfet_01v8", s.input_pair, unit_sequence(
-            [("inn", "dp", unit), ("inp", "dn", unit)], "sp"))
-
+        lower, upper = self.rows["quad_lower"], self.rows["quad_upper"]
         inner = bottom + devices.RING_TAP
         reach = lower.pad_top - lower.finger_width
-        y = inner + TRACK_CLEAR + TRACK_PITCH + GATE_FIRST + reach
-        p_lower = place_row(self.top, lower, -lower.width / 2, tech.snap(y), flip=True)
+        y = tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + GATE_FIRST + reach)
+        p_lower = place_row(self.top, lower, -lower.width / 2, y, flip=True)
         low_gates = gate_tracks(p_lower, ["inn", "inp"])
+
         # The rows cross dn and dp column by column, so each keeps its own tracks
         low_sd = sd_tracks(p_lower, ["dp", "sp", "dn"])
-        y = low_sd["dn"] + TRACK_PITCH + 2 * TRACK_PITCH + SD_FIRST
-        p_upper = place_row(self.top, upper, -upper.width / 2, tech.snap(y))
+        y = tech.snap(low_sd["dn"] + 3 * TRACK_PITCH + SD_FIRST)
+        p_upper = place_row(self.top, upper, -upper.width / 2, y)
         high_sd = sd_tracks(p_upper, ["dn", "sp", "dp"])
         high_gates = gate_tracks(p_upper, ["inp", "inn"])
         top = high_gates["inn"] + TRACK_CLEAR
-
-        half = max(upper.width, lower.width) / 2 + RING_MARGIN
-        self.ring("ring_input", "ptap", -half, inner, half, top)
-        ring = len(self.rings) - 1
-        self.blocks["input"] = (bottom, top + devices.RING_TAP)
+        self.blocks["input"] = (bottom, self.ring("ring_input", "ptap", inner, top))
 
         connect_gates(self.wiring, p_lower, low_gates)
         connect_columns(self.wiring, p_lower, low_sd)
         connect_columns(self.wiring, p_upper, high_sd)
         connect_gates(self.wiring, p_upper, high_gates)
-        for group in (low_gates, low_sd, high_sd, high_gates):
-            for net, y in group.items():
-                self.pending_tracks.append((net, y, half, ring))
-        return top + devices.RING_TAP
+        self.tracks_of([low_gates, low_sd, high_sd, high_gates])
+        return self.blocks["input"][1]
 
     def cross_block(self, bottom: float) -> float:
-        s = self.sizes
-        unit = s.cross_pair.fingers // 2
-        # M4 drains outn and M3 drains outp, each gate on the other's drain, as ABAB
-        pair = self.row("cross", "nfet_01v8", s.cross_pair, unit_sequence(
-            [("outp", "outn", unit), ("outn", "outp", unit)] * 2, "sl"))
+        pair = self.rows["cross"]
         inner = bottom + devices.RING_TAP
-        y = inner + TRACK_CLEAR + 2 * TRACK_PITCH + SD_FIRST
-        p_pair = place_row(self.top, pair, -pair.width / 2, tech.snap(y))
+        y = tech.snap(inner + TRACK_CLEAR + 2 * TRACK_PITCH + SD_FIRST)
+        p_pair = place_row(self.top, pair, -pair.width / 2, y)
         sd = sd_tracks(p_pair, ["outn", "outp", "sl"])
         gates = gate_tracks(p_pair, ["outp", "outn"])
         top = gates["outn"] + TRACK_CLEAR
-
-        half = pair.width / 2 + RING_MARGIN
-        self.ring("ring_cross", "ptap", -half, inner, half, top)
-        ring = len(self.rings) - 1
-        self.blocks["cross"] = (bottom, top + devices.RING_TAP)
+        self.blocks["cross"] = (bottom, self.ring("ring_cross", "ptap", inner, top))
 
         connect_columns(self.wiring, p_pair, sd)
         connect_gates(self.wiring, p_pair, gates)
-        for group in (sd, gates):
-            for net, y in group.items():
-                self.pending_tracks.append((net, y, half, ring))
-        return top + devices.RING_TAP
+        self.tracks_of([sd, gates])
+        return self.blocks["cross"][1]
 
     def pfet_block(self, bottom: float) -> float:
-        s = self.sizes
-        # M10 is drawn as the mirror image of M9
-        m9_nets = alternating("dn", "outn", "clk", s.isolation.fingers)
-        m10_nets = ([{"dn": "dp", "outn": "outp"}[n] for n in reversed(m9_nets[0])], m9_nets[1])
-        m9 = self.row("isolation_n", "pfet_01v8", s.isolation, m9_nets)
-        m10 = self.row("isolation_p", "pfet_01v8", s.isolation, m10_nets)
-        inv = self.row("inverter_p", "pfet_01v8", s.inverter_p, alternating("vdd", "clkb", "clk", s.inverter_p.fingers))
-
-        inner = bottom + devices.RING_TAP + devices.R("difftap.10")
-        y = inner + TRACK_CLEAR + 3 * TRACK_PITCH + SD_FIRST
-        y = tech.snap(y)
+        m9, m10, inverter = self.rows["isolation_n"], self.rows["isolation_p"], self.rows["inverter_p"]
+        inner = bottom + R("difftap.10") + devices.RING_TAP
+        y = tech.snap(inner + TRACK_CLEAR + 3 * TRACK_PITCH + SD_FIRST)
         gap = 1.0
-        p_inv = place_row(self.top, inv, -inv.width / 2, y)
-        p_m9 = place_row(self.top, m9, tech.snap(-inv.width / 2 - gap - m9.width), y)
-        p_m10 = place_row(self.top, m10, tech.snap(inv.width / 2 + gap), y)
-        sd = sd_tracks(p_inv, ["diff", "out", "clkb", "vdd"])
-        gate_edge = max(p.gate_edge for p in (p_inv, p_m9, p_m10))
+        p_inverter = place_row(self.top, inverter, -inverter.width / 2, y)
+        p_m9 = place_row(self.top, m9, tech.snap(-inverter.width / 2 - gap - m9.width), y)
+        p_m10 = place_row(self.top, m10, tech.snap(inverter.width / 2 + gap), y)
+        sd = sd_tracks(p_inverter, ["diff", "out", "clkb", "vdd"])
+        gate_edge = max(p.gate_edge for p in (p_inverter, p_m9, p_m10))
         clk_y = tech.snap(gate_edge + GATE_FIRST)
         top = clk_y + TRACK_CLEAR
+        self.blocks["pfet"] = (bottom, self.ring("ring_pfet", "ntap", inner, top))
 
-        half = p_m10.right + RING_MARGIN
-        self.ring("ring_pfet", "ntap", -half, inner, half, top)
-        ring = len(self.rings) - 1
-        self.blocks["pfet"] = (bottom, top + devices.RING_TAP + devices.R("difftap.10"))
-
-        left_tracks = {"dn": sd["diff"], "outn": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
-        right_tracks = {"dp": sd["diff"], "outp": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
-        connect_columns(self.wiring, p_m9, left_tracks)
-        connect_columns(self.wiring, p_m10, right_tracks)
-        connect_columns(self.wiring, p_inv, left_tracks)
-        for placed in (p_inv, p_m9, p_m10):
+        left = {"dn": sd["diff"], "outn": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
+        right = {"dp": sd["diff"], "outp": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
+        connect_columns(self.wiring, p_m9, left)
+        connect_columns(self.wiring, p_m10, right)
+        connect_columns(self.wiring, p_inverter, left)
+        for placed in (p_inverter, p_m9, p_m10):
             connect_gates(self.wiring, placed, {"clk": clk_y})
 
         # Split the pair's tracks at the axis
-        outer = half + devices.RING_TAP + 0.2
-        middle = 0.4
+        reach = self.half + devices.RING_TAP + 0.2
         for y_track, left_net, right_net in ((sd["diff"], "dn", "dp"), (sd["out"], "outn", "outp")):
-            self.track(left_net, y_track, -outer, -middle)
-            self.track(right_net, y_track, middle, outer)
-        self.pending_tracks.append(("clkb", sd["clkb"], half, ring))
-        self.pending_tracks.append(("vdd", sd["vdd"], half, ring))
-        self.pending_tracks.append(("clk", clk_y, half, ring))
-        self.tie(sd["vdd"], ring)
+            self.track(left_net, y_track, -reach, -0.4)
+            self.track(right_net, y_track, 0.4, reach)
+        self.tracks_of([{"clkb": sd["clkb"], "vdd": sd["vdd"], "clk": clk_y}])
         return self.blocks["pfet"][1]
 
     def resistor_block(self, bottom: float) -> float:
@@ -261,8 +278,9 @@ class ComparatorLayout:
             raise ValueError("sizes: the reference splits evenly about the axis, so it needs an even segment count")
         segment = devices.res_high_po(self.layout, "res_segment", s.load.width, s.load.segment_length)
         width = s.load.width
-        pitch = tech.snap(width + 0.6)
+        pitch = tech.snap(width + RESISTOR_GAP)
         half_count = s.reference.segments // 2
+
         # Left to right: dummy, rb0 to rb(n/2 - 1), RL2, RL1, the rest of rb, dummy
         chain = [f"rb{i}" for i in range(s.reference.segments)]
         names = ["dummy_left"] + chain[:half_count] + ["rl2", "rl1"] + chain[half_count:] + ["dummy_right"]
@@ -276,11 +294,11 @@ class ComparatorLayout:
 
         heads = {"bottom": centre - s.load.segment_length / 2 - segment.head / 2,
                  "top": centre + s.load.segment_length / 2 + segment.head / 2}
-        above = [tech.snap(centre + extent + 0.6 + i * TRACK_PITCH) for i in range(3)]
+        vdd_y, cross_high, bias_high = (tech.snap(centre + extent + 0.6 + i * TRACK_PITCH) for i in range(3))
         below = tech.snap(centre - extent - 0.6)
-        vdd_y, cross_high, bias_y = above
-        self.blocks["resistor"] = (bottom, bias_y + 0.6)
+        self.blocks["resistor"] = (bottom, bias_high + 0.6)
         position = dict(zip(names, xs))
+        reach = max(self.half + devices.RING_TAP + 0.2, xs[-1] + width / 2)
 
         def drop(name, end, y):
             # Run the head's met1 out to a track and via up to it
@@ -312,9 +330,10 @@ class ComparatorLayout:
             else:
                 bridge(first, second, end)
             end = "top" if end == "bottom" else "bottom"
-        drop(chain[-1], end, bias_y if end == "top" else below)
-        y = bias_y if end == "top" else below
-        self.track("bias", y, position[chain[-1]] - 0.3, self.riser_x["bias"] + 0.3)
+        y = bias_high if end == "top" else below
+        drop(chain[-1], end, y)
+        self.track("bias", y, min(position[chain[-1]], self.riser_x["bias"]) - 0.3,
+                   max(position[chain[-1]], self.riser_x["bias"]) + 0.3)
 
         # Dummies on vss at both heads
         for name, side in (("dummy_left", -1), ("dummy_right", 1)):
@@ -323,85 +342,68 @@ class ComparatorLayout:
                 self.wiring.via1(x, y)
                 riser_x = self.riser_x["vss"] * side
                 self.track("vss", y, min(x, riser_x) - 0.3, max(x, riser_x) + 0.3)
-        reach = max(self.riser_x["vdd"], -position[chain[0]]) + 0.3
         self.track("vdd", vdd_y, -reach, reach)
-        self.array_half = xs[-1] + width / 2 + 0.2
         return self.blocks["resistor"][1]
 
+    # Whole cell
+
     def build(self) -> db.Cell:
-        self.blocks = {}
-        self.pending_tracks = []
+        self.make_rows()
+        self.plan_width()
         y = 0.0
         y = self.tail_block(y) + BLOCK_GAP
         y = self.input_block(y) + BLOCK_GAP
         y = self.cross_block(y) + BLOCK_GAP
         y = self.pfet_block(y) + BLOCK_GAP
-
-        # Riser columns, inner ones by slot and outer ones past the widest ring
-        edge = max(self.span, self.array_estimate()) + 0.6
-        self.riser_x = {"sp": 0.0, "sl": RISER_PITCH, "dn": -2 * RISER_PITCH, "dp": 2 * RISER_PITCH,
-                        "outn": -3 * RISER_PITCH, "outp": 3 * RISER_PITCH, "inp": -3 * RISER_PITCH,
-                        "inn": 3 * RISER_PITCH, "vdd": 4 * RISER_PITCH, "clk": -edge,
-                        "clkb": -(edge + RISER_PITCH), "bias": edge, "vss": edge + 2 * RISER_PITCH}
         self.resistor_block(y)
-        self.draw_tracks()
         self.draw_risers()
+        self.draw_pins()
         return self.top.cell
 
-    def array_estimate(self) -> float:
-        s = self.sizes
-        count = s.reference.segments + 4
-        return count * (s.load.width + 0.6) / 2
-
-    def draw_tracks(self) -> None:
-        """Draw every block track across its ring, out to an edge riser where its net has one."""
-        reach = 0.2
-        for net, y, half, ring in self.pending_tracks:
-            left, right = -half - devices.RING_TAP - reach, half + devices.RING_TAP + reach
-            if net in ("clk", "clkb"):
-                left = min(left, self.riser_x[net] - 0.3)
-            if net == "bias":
-                right = max(right, self.riser_x[net] + 0.3)
-            if net == "vss":
-                left, right = -self.riser_x["vss"] - 0.3, self.riser_x["vss"] + 0.3
-            self.track(net, y, left, right)
-            if net in ("vss", "vdd"):
-                self.tie(y, ring)
-
-    def first(self, net: str) -> float:
-        return min(self.tracks[net])
-
-    def last(self, net: str) -> float:
-        return max(self.tracks[net])
+    def inside(self, block: str, net: str) -> list[float]:
+        low, high = self.blocks[block]
+        return [y for y in self.tracks[net] if low <= y <= high]
 
     def draw_risers(self) -> None:
-        w = self.wiring
-        x = self.riser_x
-        blocks = self.blocks
-        reach = 0.3
-        inside = lambda block, net: [y for y in self.tracks[net] if blocks[block][0] <= y <= blocks[block][1]]
+        w, x, reach = self.wiring, self.riser_x, 0.3
+        spans = {
+            "sp": (min(self.inside("tail", "sp")), max(self.inside("input", "sp"))),
+            "sl": (min(self.inside("tail", "sl")), max(self.inside("cross", "sl"))),
+            "dn": (min(self.inside("input", "dn")), max(self.tracks["dn"])),
+            "dp": (min(self.inside("input", "dp")), max(self.tracks["dp"])),
+            "inp": (min(self.tracks["inp"]), max(self.tracks["inp"])),
+            "inn": (min(self.tracks["inn"]), max(self.tracks["inn"])),
+            "outn": (min(self.inside("cross", "outn")), max(self.tracks["outn"])),
+            "outp": (min(self.inside("cross", "outp")), max(self.tracks["outp"])),
+            "clk": (min(self.tracks["clk"]), max(self.tracks["clk"])),
+            "clkb": (min(self.tracks["clkb"]), max(self.tracks["clkb"])),
+            "bias": (min(self.tracks["bias"]), max(self.tracks["bias"])),
+            "vdd": (min(self.tracks["vdd"]), max(self.tracks["vdd"])),
+        }
+        for net, (low, high) in spans.items():
+            w.riser(net, x[net], low - reach, high + reach)
+        w.riser("sl", -x["sl"], spans["sl"][0] - reach, spans["sl"][1] + reach)
 
-        w.riser("sp", x["sp"], min(inside("tail", "sp")) - reach, max(inside("input", "sp")) + reach)
-        for sign in (-1, 1):
-            w.riser("sl", sign * x["sl"], min(inside("tail", "sl")) - reach, max(inside("cross", "sl")) + reach)
-            w.riser("vdd", sign * x["vdd"], min(inside("pfet", "vdd")) - reach, self.last("vdd") + reach)
-            w.riser("vss", sign * x["vss"], self.first("vss") - reach, self.last("vss") + reach)
-        for net in ("dn", "dp"):
-            w.riser(net, x[net], min(inside("input", net)) - reach, self.last(net) + reach)
+        # Run vss over both sides of every p-tap ring and tie it at each ring's corners
+        low = min(self.tracks["vss"] + [b for b, _ in self.ptap_rings])
+        high = max(self.tracks["vss"])
+        for side in (-1, 1):
+            riser = side * x["vss"]
+            w.riser("vss", riser, low, high + reach)
+            for ring_bottom, ring_top in self.ptap_rings:
+                for y in (ring_bottom + devices.RING_TAP / 2, ring_top - devices.RING_TAP / 2):
+                    devices.via_stack(self.top, riser, y, "met1", "met3")
+
+    def draw_pins(self) -> None:
+        w, x, size = self.wiring, self.riser_x, RISER_WIDTH
         for net in ("inp", "inn"):
-            w.riser(net, x[net], self.first(net) - reach, self.last(net) + reach)
-        for net in ("outn", "outp"):
-            w.riser(net, x[net], min(inside("cross", net)) - reach, self.last(net) + reach)
-        for net in ("clk", "clkb", "bias"):
-            w.riser(net, x[net], self.first(net) - reach, self.last(net) + reach)
+            w.pin(net, "met3", x[net], min(self.tracks[net]), size, size)
+        for net in ("outp", "outn", "vdd"):
+            w.pin(net, "met3", x[net], max(self.tracks[net]), size, size)
+        w.pin("clk", "met3", x["clk"], min(self.tracks["clk"]), size, size)
+        w.pin("vss", "met3", -x["vss"], self.ptap_rings[0][0] + devices.RING_TAP / 2, size, size)
 
-        # Pins on the risers, inner nets labelled on their tracks
-        size = RISER_WIDTH
-        for net in ("inp", "inn", "outp", "outn"):
-            w.pin(net, "met3", x[net], self.first(net) if net.startswith("in") else self.last(net), size, size)
-        w.pin("clk", "met3", x["clk"], self.first("clk"), size, size)
-        w.pin("vdd", "met3", -x["vdd"], self.last("vdd"), size, size)
-        w.pin("vss", "met3", -x["vss"], self.first("vss"), size, size)
+        # Label the inner nets that the testbenches probe
         for net in ("dn", "dp", "sp", "sl", "tail", "bias"):
             track = next(t for t in w.tracks if t.net == net)
             self.top.label("met2_label", net, (track.left + track.right) / 2, (track.bottom + track.top) / 2)

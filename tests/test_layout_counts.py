@@ -1,0 +1,87 @@
+"""Layout and schematic device counts"""
+
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vinprim import tech
+from vinprim.layout import comparator
+
+ROOT = Path(__file__).resolve().parents[1]
+HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+
+
+def region(layout, cell, name):
+    number, datatype = tech.layer(name)
+    return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
+
+
+def layout_fingers(layout, cell) -> Counter:
+    """Gate fingers by (kind, finger width, length), and resistor segments by width."""
+    poly, diff = region(layout, cell, "poly"), region(layout, cell, "diff")
+    nwell, nsdm, psdm = region(layout, cell, "nwell"), region(layout, cell, "nsdm"), region(layout, cell, "psdm")
+    counts = Counter()
+    gates = {"nfet_01v8": (poly & diff & nsdm) - nwell, "pfet_01v8": poly & diff & psdm & nwell}
+    for kind, gate in gates.items():
+        for polygon in gate.merged().each():
+            box = polygon.bbox()
+            counts[(kind, round(box.height() * 0.001, 3), round(box.width() * 0.001, 3))] += 1
+    for polygon in region(layout, cell, "poly_res").merged().each():
+        counts[("res_high_po", round(polygon.bbox().width() * 0.001, 3))] += 1
+    return counts
+
+
+def schematic_fingers(text: str) -> Counter:
+    counts = Counter()
+    for line in text.splitlines():
+        match = re.search(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po)(?:_(\dp\d+))?\b(.*)", line, re.I)
+        if not line.lower().startswith("x") or not match:
+            continue
+        kind, suffix, rest = match.group(1).lower(), match.group(2), match.group(3)
+        values = {k.lower(): float(v) for k, v in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", rest)}
+        if kind == "res_high_po":
+            counts[(kind, float(suffix.replace("p", ".")))] += 1
+            continue
+        fingers = int(values.get("nf", 1))
+        counts[(kind, round(values["w"] / fingers, 3), round(values["l"], 3))] += fingers
+    return counts
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    if not HDL_PYTHON.exists():
+        pytest.fail(f"{HDL_PYTHON} is missing; run make setup")
+    folder = tmp_path_factory.mktemp("netlist")
+    print("writing the schematic netlist with Hdl21")
+    subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(folder)], check=True, cwd=ROOT)
+    return (folder / "comparator.spice").read_text()
+
+
+def test_layout_holds_the_schematic_devices(netlist):
+    print("drawing the comparator layout")
+    generator = comparator.ComparatorLayout()
+    cell = generator.build()
+    drawn = layout_fingers(generator.layout, cell)
+
+    # Take out the dummies, which the schematic leaves out
+    for row in generator.rows.values():
+        for index in row.tied:
+            drawn[(row.kind, round(row.finger_width, 3), round(row.length, 3))] -= 1
+    resistor_width = generator.sizes.load.width
+    drawn[("res_high_po", resistor_width)] -= 2
+    drawn = +drawn
+
+    wanted = schematic_fingers(netlist)
+    print("layout:   ", dict(drawn))
+    print("schematic:", dict(wanted))
+    assert drawn == wanted
+
+
+def test_count_parser_reads_fingers():
+    text = "XM1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=1\nXR1 a b vss sky130_fd_pr__res_high_po_1p41 l=4\n"
+    assert schematic_fingers(text) == Counter({("nfet_01v8", 2.0, 0.15): 2, ("res_high_po", 1.41): 1})
