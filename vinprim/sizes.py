@@ -41,17 +41,19 @@ class ComparatorSizes:
     inverter_p: Mos
 
 
-# First cut, to be replaced by the hand calculation in doc/comparator.rst
+# Hand sizing, checked by the schematic sanity runs
+# Several total widths fail the ss model bins in ngspice, so re-run the sanity runs after any change.
 COMPARATOR = ComparatorSizes(
-    input_pair=Mos(finger_width=1.1, length=0.3, fingers=4),
-    isolation=Mos(finger_width=1.0, length=0.15, fingers=2),
-    cross_pair=Mos(finger_width=1.0, length=0.15, fingers=4),
-    track=Mos(finger_width=2.0, length=0.15, fingers=4),
-    latch=Mos(finger_width=2.0, length=0.15, fingers=4),
-    tail=Mos(finger_width=2.0, length=0.5, fingers=8),
-    bias=Mos(finger_width=1.0, length=0.5, fingers=1),
-    load=Resistor(width=1.41, segment_length=4.0, segments=1),
-    reference=Resistor(width=1.41, segment_length=4.0, segments=8),
+    input_pair=Mos(finger_width=1.25, length=0.18, fingers=8),
+    isolation=Mos(finger_width=2.0, length=0.15, fingers=8),
+    cross_pair=Mos(finger_width=1.0, length=0.18, fingers=8),
+    track=Mos(finger_width=1.25, length=0.15, fingers=8),
+    latch=Mos(finger_width=1.25, length=0.15, fingers=8),
+    tail=Mos(finger_width=4.0, length=0.5, fingers=10),
+    bias=Mos(finger_width=4.0, length=0.5, fingers=1),
+    load=Resistor(width=1.41, segment_length=3.8, segments=1),
+    # Six 0.69 um segments equal twelve loads (2306 ohm each at tt) in half the area
+    reference=Resistor(width=0.69, segment_length=3.78, segments=6),
     inverter_n=Mos(finger_width=0.65, length=0.15, fingers=1),
     inverter_p=Mos(finger_width=1.3, length=0.15, fingers=1),
 )

@@ -12,12 +12,14 @@ R = tech.rule
 
 # Space from a row's diffusion to the inside of its ring
 RING_MARGIN = 0.6
-# Space between blocks, ring to ring
+# Space between blocks, ring to ring; p-tap rings that follow each other
+# share one side instead
 BLOCK_GAP = 0.9
+SHARED_SIDE = -devices.RING_TAP
 # Distances from a row to its first track, and from a last track to the ring
 SD_FIRST = 0.45
 GATE_FIRST = 0.35
-TRACK_CLEAR = 0.45
+TRACK_CLEAR = 0.4
 # Riser columns sit on multiples of this pitch from the axis
 RISER_PITCH = 0.8
 # Space between resistor segments
@@ -25,22 +27,27 @@ RESISTOR_GAP = 0.6
 
 
 def unit_sequence(units: list[tuple[str, str, int]], outer: str) -> tuple[list[str], list[str]]:
-    """Diffusion and gate nets of a row of units that share the outer net.
+    """Diffusion and gate nets of a row of units on one diffusion.
 
-    Each unit is (gate net, inner net, fingers) with an even finger count,
-    so it starts and ends on the outer net. A dummy finger at each end has
-    every terminal on the outer net.
+    Each unit is (gate net, inner net, fingers). Its fingers alternate
+    between the outer and the inner net, starting from the net the row has
+    reached, so a unit with an odd count hands the inner net on to the next.
+    A dummy finger at each end has every terminal on the net beside it.
     """
     diffusion = [outer, outer]
     gates = [outer]
     for gate, inner, fingers in units:
-        if fingers < 2 or fingers % 2:
-            raise ValueError(f"units: {fingers} fingers on {gate}; a unit needs an even count to share {outer}")
+        if fingers < 1:
+            raise ValueError(f"units: {fingers} fingers on {gate}")
+        start = diffusion[-1]
+        if start not in (outer, inner):
+            raise ValueError(f"units: the row reaches {start}, which the unit on {gate} does not share")
+        other = inner if start == outer else outer
         for i in range(fingers):
             gates.append(gate)
-            diffusion.append(inner if i % 2 == 0 else outer)
-    gates.append(outer)
-    diffusion.append(outer)
+            diffusion.append(other if i % 2 == 0 else start)
+    gates.append(diffusion[-1])
+    diffusion.append(diffusion[-1])
     return diffusion, gates
 
 
@@ -121,13 +128,15 @@ class ComparatorLayout:
             raise ValueError("sizes: the track and latch switches share a row, so they need one finger shape")
         if (s.tail.finger_width, s.tail.length) != (s.bias.finger_width, s.bias.length):
             raise ValueError("sizes: the tail and bias devices share a row, so they need one finger shape")
-        for name in ("input_pair", "cross_pair", "tail", "track"):
+        if s.tail.fingers % 2:
+            raise ValueError("sizes: the tail needs an even finger count, so the bias device starts on vss")
+        for name in ("input_pair", "cross_pair", "track"):
             if getattr(s, name).fingers % 4:
                 raise ValueError(f"sizes: {name} needs a multiple of four fingers to split about the axis")
         self.rows = {
+            # M8 sits at the end of the mirror row, on the tail's finger shape
             "mirror": self.row("mirror", "nfet_01v8", s.tail, unit_sequence(
-                [("bias", "tail", s.tail.fingers // 2), ("bias", "bias", s.bias.fingers),
-                 ("bias", "tail", s.tail.fingers // 2)], "vss")),
+                [("bias", "tail", s.tail.fingers), ("bias", "bias", s.bias.fingers)], "vss")),
             "inverter_n": self.row("inverter_n", "nfet_01v8", s.inverter_n,
                                    alternating("vss", "clkb", "clk", s.inverter_n.fingers)),
             "switches": self.row("switches", "nfet_01v8", s.track, unit_sequence(
@@ -269,52 +278,63 @@ class ComparatorLayout:
         return self.blocks["pfet"][1]
 
     def resistor_block(self, bottom: float) -> float:
+        """One res_high_po array: dummy, half the reference, RL2, RL1, the other half, dummy.
+
+        The loads may be shorter than the reference segments. Every segment
+        has its bottom head on one line, so the outputs leave at the bottom.
+        """
         s = self.sizes
-        if (s.load.width, s.load.segment_length) != (s.reference.width, s.reference.segment_length):
-            raise ValueError("sizes: the loads and the reference share one array, so they need one segment shape")
         if s.load.segments != 1:
             raise ValueError("sizes: each load is drawn as one segment")
         if s.reference.segments % 2:
             raise ValueError("sizes: the reference splits evenly about the axis, so it needs an even segment count")
-        segment = devices.res_high_po(self.layout, "res_segment", s.load.width, s.load.segment_length)
-        width = s.load.width
-        pitch = tech.snap(width + RESISTOR_GAP)
+        load = devices.res_high_po(self.layout, "res_load", s.load.width, s.load.segment_length)
+        reference = devices.res_high_po(self.layout, "res_reference", s.reference.width, s.reference.segment_length)
         half_count = s.reference.segments // 2
 
-        # Left to right: dummy, rb0 to rb(n/2 - 1), RL2, RL1, the rest of rb, dummy
+        # Left to right, with the reference numbered along its chain
         chain = [f"rb{i}" for i in range(s.reference.segments)]
         names = ["dummy_left"] + chain[:half_count] + ["rl2", "rl1"] + chain[half_count:] + ["dummy_right"]
-        count = len(names)
-        xs = [tech.snap((i - (count - 1) / 2) * pitch) for i in range(count)]
-        centre = tech.snap(bottom + 1.2 + segment.pitch_height / 2)
-        for x in xs:
-            self.top.place(segment.cell, x, centre)
-        extent = segment.pitch_height / 2
-        devices.resistor_markers(self.top, xs[0] - width / 2, centre - extent, xs[-1] + width / 2, centre + extent)
-
-        heads = {"bottom": centre - s.load.segment_length / 2 - segment.head / 2,
-                 "top": centre + s.load.segment_length / 2 + segment.head / 2}
-        vdd_y, cross_high, bias_high = (tech.snap(centre + extent + 0.6 + i * TRACK_PITCH) for i in range(3))
-        below = tech.snap(centre - extent - 0.6)
-        self.blocks["resistor"] = (bottom, bias_high + 0.6)
+        shapes = {name: load if name.startswith("rl") else reference for name in names}
+        # Step from the axis outwards, so both halves are mirror images
+        xs, edge = [], 0.0
+        for name in names[len(names) // 2:]:
+            xs.append(tech.snap(edge + RESISTOR_GAP / 2 + shapes[name].width / 2))
+            edge += RESISTOR_GAP + shapes[name].width
+        xs = [-x for x in reversed(xs)] + xs
         position = dict(zip(names, xs))
-        reach = max(self.half + devices.RING_TAP + 0.2, xs[-1] + width / 2)
+        base = tech.snap(bottom + 1.2)
+        heads = {}
+        for name, x in position.items():
+            shape = shapes[name]
+            centre = tech.snap(base + shape.pitch_height / 2)
+            self.top.place(shape.cell, x, centre)
+            heads[name] = {"bottom": centre - shape.length / 2 - shape.head / 2,
+                           "top": centre + shape.length / 2 + shape.head / 2}
+        high = base + max(shape.pitch_height for shape in shapes.values())
+        outer_width = shapes[names[-1]].width
+        devices.resistor_markers(self.top, xs[0] - outer_width / 2, base, xs[-1] + outer_width / 2, high)
+
+        vdd_y, cross_high, bias_high = (tech.snap(high + 0.6 + i * TRACK_PITCH) for i in range(3))
+        below = tech.snap(base - 0.6)
+        self.blocks["resistor"] = (bottom, bias_high + 0.6)
+        reach = max(self.half + devices.RING_TAP + 0.2, xs[-1] + outer_width / 2)
 
         def drop(name, end, y):
             # Run the head's met1 out to a track and via up to it
-            x, y_head = position[name], heads[end]
+            x, y_head = position[name], heads[name][end]
             self.top.box("met1", x - 0.13, min(y_head, y - 0.16), x + 0.13, max(y_head, y + 0.16))
             self.wiring.via1(x, y)
 
         def bridge(first, second, end):
-            y_head = heads[end]
+            y_head = heads[first][end]
             self.top.box("met1", position[first], y_head - 0.5, position[second], y_head + 0.5)
 
         # Loads, vdd at the top and the outputs at the bottom
         drop("rl1", "top", vdd_y)
         drop("rl2", "top", vdd_y)
         for name, net in (("rl1", "outp"), ("rl2", "outn")):
-            x, y = position[name], heads["bottom"]
+            x, y = position[name], heads[name]["bottom"]
             self.wiring.via1(x, y)
             self.track(net, y, min(x, self.riser_x[net]) - 0.3, max(x, self.riser_x[net]) + 0.3)
 
@@ -338,7 +358,7 @@ class ComparatorLayout:
         # Dummies on vss at both heads
         for name, side in (("dummy_left", -1), ("dummy_right", 1)):
             x = position[name]
-            for y in heads.values():
+            for y in heads[name].values():
                 self.wiring.via1(x, y)
                 riser_x = self.riser_x["vss"] * side
                 self.track("vss", y, min(x, riser_x) - 0.3, max(x, riser_x) + 0.3)
@@ -351,8 +371,8 @@ class ComparatorLayout:
         self.make_rows()
         self.plan_width()
         y = 0.0
-        y = self.tail_block(y) + BLOCK_GAP
-        y = self.input_block(y) + BLOCK_GAP
+        y = self.tail_block(y) + SHARED_SIDE
+        y = self.input_block(y) + SHARED_SIDE
         y = self.cross_block(y) + BLOCK_GAP
         y = self.pfet_block(y) + BLOCK_GAP
         self.resistor_block(y)

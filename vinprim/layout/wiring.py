@@ -10,7 +10,7 @@ from vinprim.devices import Canvas, Row
 R = tech.rule
 
 TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.46
 RISER_WIDTH = 0.4
 STRIP_WIDTH = R("via.1a") + 2 * R("via.4a")
 VIA_REACH = 0.16
@@ -37,6 +37,7 @@ class Wiring:
     canvas: Canvas
     tracks: list = field(default_factory=list)
     risers: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
 
     def track(self, net: str, y: float, left: float, right: float) -> Segment:
         half = TRACK_WIDTH / 2
@@ -66,8 +67,14 @@ class Wiring:
         self.canvas.centered("via2", x, y, R("via2.1a"), R("via2.1a"))
 
     def via1(self, x: float, y: float) -> None:
-        self.canvas.centered("via", x, y, R("via.1a"), R("via.1a"))
+        # Two pads this close on one track only occur where a strap joins them,
+        # so the second cut is left out rather than merged into the first
+        pitch = R("via.1a") + R("via.2")
         self.canvas.centered("met1", x, y, STRIP_WIDTH, 0.32)
+        if any(abs(y - y0) < 1e-6 and 0 < abs(x - x0) < pitch for x0, y0 in self.cuts):
+            return
+        self.cuts.append((x, y))
+        self.canvas.centered("via", x, y, R("via.1a"), R("via.1a"))
 
     def pin(self, net: str, layer: str, x: float, y: float, width: float, height: float) -> None:
         self.canvas.centered(layer, x, y, width, height)
