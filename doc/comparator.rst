@@ -5,7 +5,10 @@ Sizing
 ------
 
 The sizes of the comparator core live in ``vinprim/sizes.py`` (``COMPARATOR``), which both the
-schematic generator and the layout generator read. Every width below is the total over all
+schematic generator and the layout generator read. The devices were first sized with fewer,
+wider fingers and then split into narrower fingers of the same W and L, so that the rows fit the
+layout's height. The reference was first twelve load segments and is now six narrower segments
+of the same total resistance, as described under Tail and reference. Every width below is the total over all
 fingers, as the PDK's ``w`` counts it. The output stage is not part of this sizing.
 
 .. list-table:: Core sizes
@@ -17,19 +20,19 @@ fingers, as the PDK's ``w`` counts it. The output stage is not part of this sizi
      - total W (um)
    * - M1, M2
      - input pair, nfet_01v8
-     - 4 x 2.5 / 0.18
+     - 8 x 1.25 / 0.18
      - 10
    * - M9, M10
      - isolation switches, pfet_01v8
-     - 4 x 4.0 / 0.15
+     - 8 x 2.0 / 0.15
      - 16
    * - M3, M4
      - cross-coupled pair, nfet_01v8
-     - 4 x 2.0 / 0.18
+     - 8 x 1.0 / 0.18
      - 8
    * - M5, M6
      - track and latch switches, nfet_01v8
-     - 4 x 2.5 / 0.15
+     - 8 x 1.25 / 0.15
      - 10
    * - M7
      - tail, nfet_01v8
@@ -48,8 +51,8 @@ fingers, as the PDK's ``w`` counts it. The output stage is not part of this sizi
      - 1 segment of 3.8 um
      -
    * - RB
-     - reference, res_high_po_1p41
-     - 12 segments of 3.8 um in series
+     - reference, res_high_po_0p69
+     - 6 segments of 3.78 um in series
      -
 
 Mismatch coefficient
@@ -72,7 +75,7 @@ which writes ``build/pair_mismatch/summary.txt``.
      - sigma of the gate difference (mV)
      - 95 % interval (mV)
      - A_VT (mV um)
-   * - 4 x 2.5 / 0.18 (input pair)
+   * - 8 x 1.25 / 0.18 (input pair)
      - 1.80
      - 5.03
      - 4.68 to 5.38
@@ -94,10 +97,14 @@ Hand calculation
 
 **Tail and reference.** M7 is ten fingers of the M8 finger, so the tail current is about ten
 times the reference current (vdd - V_GS8) / R_B. At ff_1v95_n40, where the current is highest,
-V_GS8 is 0.905 V and one load segment is 960 ohm (low resistor corner, -40 °C). Twelve segments
+V_GS8 is 0.905 V and one load segment is 960 ohm (low resistor corner, -40 °C). Twelve load segments
 give R_B = 11.5 kohm, I_ref = 91 uA and a tail of 0.9 mA, which leaves 0.15 mA of the 1.2 mA
 supply target for the output stage and the clock. M7 and M8 use L = 0.5 um to hold the mirror
-ratio against the difference between V_DS7 and V_DS8.
+ratio against the difference between V_DS7 and V_DS8. The reference is drawn as six
+res_high_po_0p69 segments of 3.78 um, each 2306 ohm at tt, the same as two load segments
+(1153 ohm each, from an operating-point run of both models in ngspice). The narrower segment is
+allowed here because the reference sets only the swing, while the loads, whose mismatch sets the
+offset, stay at 1.41 um. It halves the array's area.
 
 **Headroom.** With the inputs at vdd - 0.15 V at ss_1v60_n40, node sp settles at 0.45 V and the
 tail node at 0.37 V, against a V_DSAT of 0.15 V for M7. M7 keeps 497 uA of the 500 uA it carries
@@ -115,8 +122,8 @@ area, but its head mismatch (6.3 % / sqrt(w)) gives sigma(dR/R) = 4.0 % between 
 I_D / g_m = 123 mV for the input pair at tt, that refers 5 mV to the input, above the 3 mV
 share. At 1.41 um, sigma(dR/R) is 1.7 % and the input-referred share is 2.1 mV.
 
-**Input pair.** The 5 mV share needs W L = (6.75 / 5)^2 = 1.82 um2. Four fingers of
-2.5 x 0.18 um give 1.80 um2 and the measured 5.03 mV. L = 0.18 um keeps g_m / I_D at about 8
+**Input pair.** The 5 mV share needs W L = (6.75 / 5)^2 = 1.82 um2. Eight fingers of
+1.25 x 0.18 um give 1.80 um2 and the measured 5.03 mV. L = 0.18 um keeps g_m / I_D at about 8
 (2.78 mS at 0.34 mA, tt) in a small area.
 
 **Latch.** The cross-coupled pair has W L = 1.44 um2, so its own offset is about
@@ -125,13 +132,13 @@ share. At 1.41 um, sigma(dR/R) is 1.7 % and the input-referred share is 2.1 mV.
 shares add in quadrature to 5.9 mV at tt and 6.5 mV at ss_1v60_n40, against 7.5 mV.
 
 **Regeneration.** At ss_1v60_125, the metastable operating point gives g_m3 = 1.72 mS, and
-R' = 1.35 kohm (swing over tail current), so g_m3 - 1/R' = 0.98 mS. The fitted 30.8 ps then
-implies C' = 30 fF from equation (5) of the comparator paper (Park and Flynn, "A Regenerative
+R' = 1.35 kohm (swing over tail current), so g_m3 - 1/R' = 0.98 mS. The fitted 32.4 ps then
+implies C' = 32 fF from equation (5) of the comparator paper (Park and Flynn, "A Regenerative
 Comparator Structure With Integrated Inductors", section II). That leaves the extracted netlist
 room to double C' and still meet the 60 ps target.
 
 **Isolation switches.** While tracking, M9 and M10 see V_SG of only about 1.3 V at
-ss_1v60_n40, where the pfet_01v8 is weakest. At 4 x 2.0 um they dropped 0.65 V at 0.25 mA and
+ss_1v60_n40, where the pfet_01v8 is weakest. At 8 um they dropped 0.65 V at 0.25 mA and
 pushed the input pair into triode, so the tracking gain fell to 0.01. At 16 um the drop is
 0.15 V. Their channel charge, about 10 fC each, lands on dn and dp at the rising edge of clk
 as a common-mode step, and the gate overlap to the inputs is not part of it.
@@ -172,52 +179,52 @@ which writes ``build/sizing/summary.txt`` and one folder a corner.
      - gain
      - tail node at vdd - 0.15 V (V)
    * - tt_1v80_27
-     - 685
+     - 684
      - 66.6
-     - 0.749
-     - 0.783
-     - 19.1
+     - 0.748
+     - 0.781
+     - 19.6
      - 62.5
-     - 2.56
-     - 0.533
+     - 2.55
+     - 0.527
    * - ss_1v60_125
-     - 458
-     - 46.8
-     - 0.502
+     - 459
+     - 47.0
+     - 0.503
      - 0.618
-     - 30.8
+     - 32.4
      - 81.0
-     - 2.36
-     - 0.375
+     - 2.32
+     - 0.366
    * - ss_1v60_n40
-     - 500
-     - 47.6
-     - 0.543
-     - 0.634
-     - 18.1
-     - 73.0
-     - 1.78
-     - 0.374
+     - 503
+     - 47.9
+     - 0.546
+     - 0.637
+     - 18.9
+     - 74.0
+     - 2.07
+     - 0.366
    * - ff_1v95_n40
-     - 940
-     - 89.5
-     - 1.026
-     - 0.906
-     - 14.4
+     - 934
+     - 89.0
+     - 1.020
+     - 0.9
+     - 14.5
      - 47.5
-     - 2.57
-     - 0.674
+     - 2.59
+     - 0.672
    * - ff_1v95_125
-     - 851
-     - 85.0
-     - 0.931
-     - 0.874
-     - 21.3
+     - 845
+     - 84.4
+     - 0.925
+     - 0.868
+     - 21.5
      - 52.5
-     - 2.19
-     - 0.647
+     - 2.20
+     - 0.645
 
-The tail current moves 2.05 times between ss_1v60_125 and ff_1v95_n40. tau_regen is the
+The tail current moves 2.03 times between ss_1v60_125 and ff_1v95_n40. tau_regen is the
 inverse log slope of v(outp) - v(outn) while its magnitude grows from 30 mV to 300 mV in the
 first latch phase. The swing is the split 30 ps before the falling clock edge. The supply
 current is the average vdd current over five cycles after one of warm-up. The tracking time is
@@ -239,7 +246,80 @@ What was not modelled
   which does not flow from vdd.
 - The crossings outside the specification's corners (ss with low resistors, ff with high).
 
-The resistor array is over its area budget. The loads and the reference are fourteen segments
-of 1.41 x 3.8 um, each about 8.2 um long with its heads, and the array with a dummy at each end
-takes about 250 um2 against the 100 um2 budget. A smaller array needs a larger reference
-current or narrower, less well matched segments.
+The reference current is above its budget share. It is 89 uA at ff_1v95_n40 against 0.05 mA,
+because a 50 uA reference would need about 29 load segments. The core still draws 1.02 mA there,
+which leaves 0.18 mA of the 1.2 mA target for the output stage.
+
+Layout
+------
+
+The cell ``comparator`` is drawn whole by ``vinprim.layout.comparator`` from the project's own
+device layer and is mirror-symmetric about the vertical axis, with outp and outn, dp and dn, and
+inp and inn exchanged by the mirror. You can write it with ``make views``, which puts it in
+``build/gds/comparator.gds``. The blocks are stacked from the bottom as follows.
+
+.. list-table:: Floorplan, bottom to top
+   :header-rows: 1
+
+   * - block
+     - contents
+     - ring
+   * - tail
+     - M7 and M8 in one row on the tail's finger shape, with M8 at its end; the clock inverter's
+       nfet beside it; M5 halves either side of M6 in the row above
+     - p-tap, vss
+   * - input pair
+     - common-centroid quad in two rows (A B over B A, each half a device), a dummy at each end
+     - p-tap, vss
+   * - cross-coupled pair
+     - one row, A B A B, a dummy at each end
+     - p-tap, vss
+   * - pfets
+     - M9, the inverter's pfet and M10 side by side in one n-well
+     - n-tap, vdd
+   * - resistors
+     - one res_high_po array: dummy, three reference segments, RL2, RL1, three reference
+       segments, dummy
+     - none
+
+Every finger row brings its sources and drains on met1 to met2 tracks on one side and its gates
+to met2 tracks on the other. Two rows that face each other share the tracks between them where
+their columns cannot cross, and the two quad rows keep separate tracks because they exchange dn
+and dp column by column. Met3 risers join the blocks, and a riser drops a via2 only onto tracks
+of its own net. Consecutive p-tap rings share one side, and every ring has the same width, so
+the vss risers run over the rings' sides and tie each ring at its corners.
+
+Each end dummy has its gate, source and drain on the net of its row's outer diffusion (sp, sl,
+tail or vss), so LVS drops it. A dummy whose gate was on vss with its diffusion on sp was kept by
+LVS as an extra device. The resistor dummies have both heads on vss.
+
+The pins vdd, vss, clk, inp, inn, outp and outn are labelled on met3 in the top cell, and the
+inner nets dn, dp, sp, sl, tail and bias carry met2 labels for the testbenches.
+
+.. list-table:: Layout figures
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit or target
+   * - bounding box
+     - 15.85 x 46.62 um
+     -
+   * - area, guard rings included
+     - 739.01 um2
+     - 800 um2 limit, 600 um2 design target (missed)
+
+The area comes from ``signoff run signoff/comparator.toml`` (figure comparator.area_um2), which
+also passed the PDK's KLayout deck, Magic's full DRC, LVS in Netgen and RC extraction on this
+layout. The 600 um2 design target is missed by 139 um2, mostly in the met2 tracks, of which each
+row carries its own. Some asymmetries remain. clk and bias run up the left side and clkb and vdd
+up the right, and in the pfet block the clk riser crosses the dn track while clkb crosses dp. The
+offset bench will show whether they matter.
+
+Sign-off status
+---------------
+
+``make signoff`` ends in SIGNOFF OPEN. drc, lvs, pex and lock pass, and the area row is met. The
+other binding rows stand on the pending list until the comparator testbenches are written, so no
+electrical figure of the extracted netlist is claimed here. Only the schematic figures under
+Sizing have been simulated.

@@ -159,10 +159,13 @@ each, and no limit was eased.
        preamplifier time constants before the sense edge, at every corner.
        The 300 mV ceiling on the split is dropped, because with one input at
        vdd the higher input sets node sp, so a larger split does no harm.
-     - read_margin row, with the register file. The time constant is taken
-       from the comparator schematic. The preamplifier time constant
+     - split_before_sense, a row of the register file's own configuration,
+       on the pending list until the register file is built. The locked
+       read_margin row stays as it is. The preamplifier time constant
        measured on the comparator is given in the comparator guide, section
-       Sizing.
+       Sizing. On the schematic it is 47.5 to 81 ps over the corners, two to
+       three times the estimate in this case, so the rule matters more than
+       the case shows.
    * - S2
      - Write data was not defined as sampled.
      - A synchronous user changes dina 0.3 ns after the rising edge, and

@@ -72,8 +72,8 @@ def test_layout_holds_the_schematic_devices(netlist):
     for row in generator.rows.values():
         for index in row.tied:
             drawn[(row.kind, round(row.finger_width, 3), round(row.length, 3))] -= 1
-    resistor_width = generator.sizes.load.width
-    drawn[("res_high_po", resistor_width)] -= 2
+    for width, count in generator.dummy_resistors:
+        drawn[("res_high_po", width)] -= count
     drawn = +drawn
 
     wanted = schematic_fingers(netlist)

@@ -313,6 +313,7 @@ class ComparatorLayout:
                            "top": centre + shape.length / 2 + shape.head / 2}
         high = base + max(shape.pitch_height for shape in shapes.values())
         outer_width = shapes[names[-1]].width
+        self.dummy_resistors = [(shapes[name].width, 1) for name in ("dummy_left", "dummy_right")]
         devices.resistor_markers(self.top, xs[0] - outer_width / 2, base, xs[-1] + outer_width / 2, high)
 
         vdd_y, cross_high, bias_high = (tech.snap(high + 0.6 + i * TRACK_PITCH) for i in range(3))
