@@ -152,6 +152,9 @@ def check_mos(kind: str, finger_width: float, length: float, fingers: int, kit: 
     _check_min("length", length, R("poly.1a"), "poly.1a")
 
 
+GATE_PAD_OFFSET = 0.30
+
+
 def finger_pitch(length: float) -> float:
     """Gate pitch that leaves room for a contact column and for side-by-side gate pads."""
     contacted = length + R("licon.1") + 2 * R("licon.11")
@@ -209,28 +212,30 @@ def finger_row(layout: db.Layout, name: str, kind: str, finger_width: float, len
         canvas.box("met1", x - strip / 2, min(0.0, mcons[0] - R("ct.1") / 2 - R("m1.5")),
                    x + strip / 2, max(top, mcons[-1] + R("ct.1") / 2 + R("m1.5")))
 
-    # Gate fingers and pads
-    pad_licon_bottom = top + max(R("licon.14"), 0.30)
+    # Gate fingers and pads, far enough out that the pads' li and met1 clear
+    # the source and drain strips (0.30 um, more than licon.14 asks)
+    pad_licon_bottom = top + max(R("licon.14"), GATE_PAD_OFFSET)
     pad_y = pad_licon_bottom + contact / 2
     pad_width = max(length, contact + 2 * R("licon.8"))
     pad_height = contact + 2 * R("licon.8a")
+    pad_bottom = pad_y - R("ct.1") / 2 - R("m1.5")
+    pad_height_met1 = tech.snap(R("m1.6") / strip + tech.GRID)
     for x in centres:
         canvas.box("poly", x - length / 2, -R("poly.8"), x + length / 2, pad_y)
         canvas.centered("poly", x, pad_y, pad_width, pad_height)
         canvas.centered("licon", x, pad_y, contact, contact)
         canvas.centered("li", x, pad_y, R("li.1"), contact + 2 * R("li.5"))
         canvas.centered("mcon", x, pad_y, R("ct.1"), R("ct.1"))
-        pad_bottom = pad_y - R("ct.1") / 2 - R("m1.5")
-        canvas.box("met1", x - strip / 2, pad_bottom, x + strip / 2, pad_bottom + tech.snap(R("m1.6") / strip + tech.GRID))
+        canvas.box("met1", x - strip / 2, pad_bottom, x + strip / 2, pad_bottom + pad_height_met1)
     # Tie an end dummy's gate to the column beside it on its own net, so the
     # dummy has one net on every terminal and LVS drops it
     tied = []
     for index, column in ((0, 0), (fingers - 1, fingers)):
         if gate_nets[index] == diffusion_nets[column] and index not in tied:
             x_gate, x_column = centres[index], columns[column]
-            pad_bottom = pad_y - R("ct.1") / 2 - R("m1.5")
-            canvas.box("met1", x_column - strip / 2, top - 0.1, x_column + strip / 2, pad_bottom + 0.32)
-            canvas.box("met1", min(x_gate, x_column) - strip / 2, pad_bottom, max(x_gate, x_column) + strip / 2, pad_bottom + 0.32)
+            canvas.box("met1", x_column - strip / 2, top - 0.1, x_column + strip / 2, pad_bottom + pad_height_met1)
+            canvas.box("met1", min(x_gate, x_column) - strip / 2, pad_bottom, max(x_gate, x_column) + strip / 2,
+                       pad_bottom + pad_height_met1)
             tied.append(index)
     npc = R("licon.15")
     canvas.box("npc", centres[0] - contact / 2 - npc, pad_licon_bottom - npc,
@@ -335,11 +340,12 @@ def check_resistor(width: float, length: float, kit: str = tech.KIT) -> None:
     _check_min("length", length, 0.5, "res_high_po model range")
 
 
-def res_high_po(layout: db.Layout, name: str, width: float, length: float, kit: str = tech.KIT) -> ResistorSegment:
+def res_high_po(layout: db.Layout, name: str, width: float, length: float, kit: str = tech.KIT,
+                markers: bool = True) -> ResistorSegment:
     """One res_high_po segment, body centred on the origin and running along y.
 
-    The implant, npc and rpm layers are drawn by the array that holds the
-    segment, so neighbouring segments share one marker.
+    An array draws its segments without markers and covers them with one
+    psdm, npc and rpm of its own, so neighbouring segments share them.
     """
     check_resistor(width, length, kit)
     canvas = Canvas(layout, name)
@@ -363,6 +369,8 @@ def res_high_po(layout: db.Layout, name: str, width: float, length: float, kit: 
         for x in cut_positions(-half + R("m1.4"), half - R("m1.4"), R("ct.1"), R("ct.2")):
             for y in cut_positions(low + R("m1.5"), high - R("m1.5"), R("ct.1"), R("ct.2")):
                 canvas.centered("mcon", x, y, R("ct.1"), R("ct.1"))
+    if markers:
+        resistor_markers(canvas, -half, -body - head, half, body + head)
     return ResistorSegment(cell=canvas.cell, width=width, length=length, head=head,
                            pitch_height=length + 2 * head)
 

@@ -77,6 +77,22 @@ def run_seed(template, folder: Path, seed: int, shapes, args) -> np.ndarray:
     return offsets
 
 
+def summarise(values_mv, area_um2: float) -> dict:
+    """Mean, sigma with its 95 percent interval, and A_VT of one shape's offsets."""
+    values = np.asarray(values_mv, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("values: at least two finite offsets are needed")
+    if area_um2 <= 0:
+        raise ValueError("area_um2: must be positive")
+    count = values.size
+    sigma = float(np.std(values, ddof=1))
+    # Approximate the interval of sigma for a normal sample
+    spread = 1.96 / math.sqrt(2 * (count - 1))
+    return {"count": count, "mean": float(np.mean(values)), "sigma": sigma,
+            "sigma_low": sigma * (1 - spread), "sigma_high": sigma * (1 + spread),
+            "avt": sigma * math.sqrt(area_um2)}
+
+
 def main() -> int:
     input_pair = COMPARATOR.input_pair
     parser = argparse.ArgumentParser(description=__doc__)
@@ -126,16 +142,11 @@ def main() -> int:
         "shape  fingers  finger_width_um  length_um  area_um2  samples  mean_mv  sigma_mv  sigma_low_mv  sigma_high_mv  avt_mv_um",
     ]
     for s, shape in enumerate(shapes):
-        values = data[s] * 1e3
-        count = values.size
-        sigma = float(np.std(values, ddof=1))
-        # approximate 95 percent interval of sigma for a normal sample
-        spread = 1.96 / math.sqrt(2 * (count - 1))
-        avt = sigma * math.sqrt(shape.area)
+        figures = summarise(data[s] * 1e3, shape.area)
         lines.append(
             f"{s:5d}  {shape.fingers:7d}  {shape.finger_width:15.3f}  {shape.length:9.3f}  {shape.area:8.3f}  "
-            f"{count:7d}  {np.mean(values):7.3f}  {sigma:8.3f}  {sigma * (1 - spread):12.3f}  "
-            f"{sigma * (1 + spread):13.3f}  {avt:9.3f}"
+            f"{figures['count']:7d}  {figures['mean']:7.3f}  {figures['sigma']:8.3f}  {figures['sigma_low']:12.3f}  "
+            f"{figures['sigma_high']:13.3f}  {figures['avt']:9.3f}"
         )
     summary = "\n".join(lines) + "\n"
     (out / "summary.txt").write_text(summary)

@@ -83,6 +83,9 @@ def tracking_time(time, difference, start) -> tuple[float, float]:
     before = difference[time < start][-1]
     final = difference[-1]
     change = final - before
+    # Refuse a flat response, which would otherwise cross its own target at once
+    if change == 0 or not np.isfinite(change):
+        raise RuntimeError("the tracking step did not move the outputs")
     target = before + 0.632 * change
     crossed = (time > start) & ((difference - target) * np.sign(change) >= 0)
     if not crossed.any():

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas
-from vinprim.layout.wiring import (RISER_WIDTH, TRACK_PITCH, Wiring, connect_columns, connect_gates,
+from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, VIA_REACH, Wiring, connect_columns, connect_gates,
                                    gate_tracks, place_row, sd_tracks)
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
@@ -204,7 +204,8 @@ class ComparatorLayout:
 
         # Strap the tail pads, which both tiers bring to one track from opposite sides
         tail_x = [p.column(i) for p in (p_mirror, p_switch) for i, n in enumerate(p.row.diffusion_nets) if n == "tail"]
-        self.top.box("met1", min(tail_x) - 0.13, shared["tail"] - 0.16, max(tail_x) + 0.13, shared["tail"] + 0.16)
+        self.top.box("met1", min(tail_x) - STRIP_WIDTH / 2, shared["tail"] - VIA_REACH,
+                     max(tail_x) + STRIP_WIDTH / 2, shared["tail"] + VIA_REACH)
         self.tracks_of([gates, shared, switch_gates])
         return self.blocks["tail"][1]
 
@@ -288,8 +289,9 @@ class ComparatorLayout:
             raise ValueError("sizes: each load is drawn as one segment")
         if s.reference.segments % 2:
             raise ValueError("sizes: the reference splits evenly about the axis, so it needs an even segment count")
-        load = devices.res_high_po(self.layout, "res_load", s.load.width, s.load.segment_length)
-        reference = devices.res_high_po(self.layout, "res_reference", s.reference.width, s.reference.segment_length)
+        load = devices.res_high_po(self.layout, "res_load", s.load.width, s.load.segment_length, markers=False)
+        reference = devices.res_high_po(self.layout, "res_reference", s.reference.width, s.reference.segment_length,
+                                        markers=False)
         half_count = s.reference.segments // 2
 
         # Left to right, with the reference numbered along its chain
@@ -324,7 +326,8 @@ class ComparatorLayout:
         def drop(name, end, y):
             # Run the head's met1 out to a track and via up to it
             x, y_head = position[name], heads[name][end]
-            self.top.box("met1", x - 0.13, min(y_head, y - 0.16), x + 0.13, max(y_head, y + 0.16))
+            self.top.box("met1", x - STRIP_WIDTH / 2, min(y_head, y - VIA_REACH), x + STRIP_WIDTH / 2,
+                         max(y_head, y + VIA_REACH))
             self.wiring.via1(x, y)
 
         def bridge(first, second, end):

@@ -10,10 +10,12 @@ from vinprim.devices import Canvas, Row
 R = tech.rule
 
 TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.46
 RISER_WIDTH = 0.4
 STRIP_WIDTH = R("via.1a") + 2 * R("via.4a")
-VIA_REACH = 0.16
+VIA_PAD = R("via.1a") + 2 * R("via.5a")
+VIA_REACH = VIA_PAD / 2
+# Via pads on neighbouring tracks may sit side by side, so the pitch is set by met1
+TRACK_PITCH = round(VIA_PAD + R("m1.2"), 4)
 
 
 @dataclass
@@ -70,7 +72,7 @@ class Wiring:
         # Two pads this close on one track only occur where a strap joins them,
         # so the second cut is left out rather than merged into the first
         pitch = R("via.1a") + R("via.2")
-        self.canvas.centered("met1", x, y, STRIP_WIDTH, 0.32)
+        self.canvas.centered("met1", x, y, STRIP_WIDTH, VIA_PAD)
         if any(abs(y - y0) < 1e-6 and 0 < abs(x - x0) < pitch for x0, y0 in self.cuts):
             return
         self.cuts.append((x, y))
