@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 PY_HDL := $(VENV_HDL)/bin/python
 
 
-.PHONY: setup views gds netlist test signoff clean
+.PHONY: setup views gds netlist test study signoff clean
 
 setup: $(VENV)/.done $(VENV_HDL)/.done
 
@@ -33,6 +33,10 @@ netlist: $(VENV_HDL)/.done
 
 test: setup
 	$(PY) -m pytest -q
+
+# Fig. 8 sweep, which rewrites doc/regeneration.rst
+study: $(VENV)/.done
+	$(PY) studies/fig8/run.py
 
 # Run every configuration and fail on a FAIL or ERROR verdict
 CONFIGS := signoff/comparator.toml

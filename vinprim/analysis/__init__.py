@@ -1,0 +1,1 @@
+"""Analysis of the paper's equations"""
