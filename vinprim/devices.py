@@ -11,7 +11,7 @@ DBU = 0.001
 KINDS = ("nfet_01v8", "pfet_01v8")
 
 
-def _nm(value: float) -> int:
+def nm(value: float) -> int:
     return int(round(value / DBU))
 
 
@@ -54,7 +54,7 @@ class Canvas:
         return self.layout.layer(number, datatype)
 
     def box(self, name: str, left: float, bottom: float, right: float, top: float) -> db.Box:
-        shape = db.Box(_nm(min(left, right)), _nm(min(bottom, top)), _nm(max(left, right)), _nm(max(bottom, top)))
+        shape = db.Box(nm(min(left, right)), nm(min(bottom, top)), nm(max(left, right)), nm(max(bottom, top)))
         self.cell.shapes(self.index(name)).insert(shape)
         return shape
 
@@ -62,16 +62,12 @@ class Canvas:
         return self.box(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def label(self, name: str, text: str, x: float, y: float) -> None:
-        self.cell.shapes(self.index(name)).insert(db.Text(text, db.Trans(_nm(x), _nm(y))))
+        self.cell.shapes(self.index(name)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
-    def place(self, child: db.Cell, x: float = 0.0, y: float = 0.0, mirror: bool = False) -> db.CellInstArray:
-        # Mirror about the y axis, so a left half maps onto a right half
-        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, _nm(x), _nm(y))
+    def place(self, child: db.Cell, x: float = 0.0, y: float = 0.0, flip: bool = False) -> db.CellInstArray:
+        """Place a cell, mirrored about the x axis if asked."""
+        trans = db.Trans(db.Trans.M0 if flip else db.Trans.R0, nm(x), nm(y))
         return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
-
-    def bbox(self) -> tuple[float, float, float, float]:
-        box = self.cell.bbox()
-        return box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
 
 
 # Contact arrays
@@ -87,12 +83,12 @@ def cut_positions(start: float, stop: float, size: float, space: float) -> list[
     return [round(first + i * (size + space), 4) for i in range(count)]
 
 
-# Each level: cut, its size and spacing, lower and upper layers, their
+# Each level: cut, its size, lower and upper layers, their
 # all-round and one-direction enclosures, and the upper layer's least area
 LEVELS = {
-    "li": ("mcon", "ct.1", "ct.2", "li", (0.0, "li.5"), "met1", ("m1.4", "m1.5"), "m1.6"),
-    "met1": ("via", "via.1a", "via.2", "met1", ("via.4a", "via.5a"), "met2", ("m2.4", "m2.5"), "m2.6"),
-    "met2": ("via2", "via2.1a", "via2.2", "met2", ("via2.4", "via2.5"), "met3", ("m3.4", "m3.4"), "m3.6"),
+    "li": ("mcon", "ct.1", "li", (0.0, "li.5"), "met1", ("m1.4", "m1.5"), "m1.6"),
+    "met1": ("via", "via.1a", "met1", ("via.4a", "via.5a"), "met2", ("m2.4", "m2.5"), "m2.6"),
+    "met2": ("via2", "via2.1a", "met2", ("via2.4", "via2.5"), "met3", ("m3.4", "m3.4"), "m3.6"),
 }
 METALS = ["li", "met1", "met2", "met3"]
 
@@ -101,18 +97,16 @@ def _value(name_or_value) -> float:
     return name_or_value if isinstance(name_or_value, float) else R(name_or_value)
 
 
-def via_stack(canvas: Canvas, x: float, y: float, bottom: str, top: str, columns: int = 1) -> None:
+def via_stack(canvas: Canvas, x: float, y: float, bottom: str, top: str) -> None:
     """Cuts at (x, y) from li, met1 or met2 up to met1, met2 or met3, each pad meeting its area rule."""
     if bottom not in METALS or top not in METALS or METALS.index(top) <= METALS.index(bottom):
         raise ValueError(f"bottom, top: no via stack from {bottom!r} to {top!r}")
     for lower_name in METALS[METALS.index(bottom):METALS.index(top)]:
-        cut, size_rule, space_rule, lower, lower_enc, upper, upper_enc, area_rule = LEVELS[lower_name]
-        size, pitch = R(size_rule), R(size_rule) + R(space_rule)
-        extra = (columns - 1) * pitch
-        for i in range(columns):
-            canvas.centered(cut, x + (i - (columns - 1) / 2) * pitch, y, size, size)
-        canvas.centered(lower, x, y, size + extra + 2 * _value(lower_enc[0]), size + 2 * _value(lower_enc[1]))
-        width = size + extra + 2 * _value(upper_enc[0])
+        cut, size_rule, lower, lower_enc, upper, upper_enc, area_rule = LEVELS[lower_name]
+        size = R(size_rule)
+        canvas.centered(cut, x, y, size, size)
+        canvas.centered(lower, x, y, size + 2 * _value(lower_enc[0]), size + 2 * _value(lower_enc[1]))
+        width = size + 2 * _value(upper_enc[0])
         height = max(size + 2 * _value(upper_enc[1]), R(area_rule) / width)
         canvas.centered(upper, x, y, width, _even(height))
 
@@ -133,7 +127,6 @@ class Row:
     diffusion_nets: list[str]
     gate_nets: list[str]
     width: float
-    diffusion_top: float
     pad_top: float
     gate_pad_y: float
     tied: list = field(default_factory=list)
@@ -243,7 +236,7 @@ def finger_row(layout: db.Layout, name: str, kind: str, finger_width: float, len
 
     row = Row(cell=canvas.cell, kind=kind, finger_width=finger_width, length=length, pitch=pitch,
               columns=columns, fingers=centres, diffusion_nets=list(diffusion_nets),
-              gate_nets=list(gate_nets), width=right, diffusion_top=top,
+              gate_nets=list(gate_nets), width=right,
               pad_top=pad_y + pad_height / 2, gate_pad_y=pad_y, tied=tied)
     return row
 

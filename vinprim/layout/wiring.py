@@ -2,9 +2,7 @@
 
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-from vinprim import devices, tech
+from vinprim import tech
 from vinprim.devices import Canvas, Row
 
 R = tech.rule
@@ -14,6 +12,8 @@ RISER_WIDTH = 0.4
 STRIP_WIDTH = R("via.1a") + 2 * R("via.4a")
 VIA_PAD = R("via.1a") + 2 * R("via.5a")
 VIA_REACH = VIA_PAD / 2
+# A track must run this far past a riser for the via2 between them
+VIA2_REACH = R("via2.1a") / 2 + R("via2.5")
 # Via pads on neighbouring tracks may sit side by side, so the pitch is set by met1
 TRACK_PITCH = round(VIA_PAD + R("m1.2"), 4)
 
@@ -61,7 +61,7 @@ class Wiring:
         self.canvas.box("met3", x - half, bottom, x + half, top)
         for track in self.tracks:
             y = (track.bottom + track.top) / 2
-            if track.net == net and bottom <= y <= top and track.left <= x - 0.2 and x + 0.2 <= track.right:
+            if track.net == net and bottom <= y <= top and track.left <= x - VIA2_REACH and x + VIA2_REACH <= track.right:
                 self.via2(x, y)
         return segment
 
@@ -121,18 +121,11 @@ class Placed:
         """Far edge of the gate pads, away from the diffusion."""
         return self.top - self.row.pad_top if self.flip else self.y + self.row.pad_top
 
-    @property
-    def right(self) -> float:
-        return self.x + self.row.width
 
 
 def place_row(canvas: Canvas, row: Row, x: float, y: float, flip: bool = False) -> Placed:
     """Place a row with its diffusion from y to y + finger_width."""
-    if flip:
-        trans = db.Trans(db.Trans.M0, devices._nm(x), devices._nm(y + row.finger_width))
-    else:
-        trans = db.Trans(db.Trans.R0, devices._nm(x), devices._nm(y))
-    canvas.cell.insert(db.CellInstArray(row.cell.cell_index(), trans))
+    canvas.place(row.cell, x, y + row.finger_width if flip else y, flip)
     return Placed(row, x, y, flip)
 
 
