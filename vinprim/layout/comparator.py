@@ -24,6 +24,18 @@ TRACK_CLEAR = 0.4
 RISER_PITCH = 0.8
 # Space between resistor segments
 RESISTOR_GAP = 0.6
+# Space between rows that sit side by side in one tier
+INVERTER_GAP = 0.8
+PFET_GAP = 0.5
+# A track runs this far past its last strip or riser
+TRACK_END = 0.3
+# Nets that the mirror maps onto each other; every other net maps onto itself,
+# so its tracks are drawn symmetric about the axis to keep the offset at zero
+MIRRORED = {"outp": "outn", "outn": "outp", "dp": "dn", "dn": "dp", "inp": "inn", "inn": "inp"}
+# Nets that rise on both sides of the axis. A clock riser on one side only
+# coupled 1.1 fF more into one output than the other, and its edge kicked the
+# latch the wrong way on a 5 mV input.
+PAIRED = ("sl", "clk", "clkb")
 
 
 def unit_sequence(units: list[tuple[str, str, int]], outer: str) -> tuple[list[str], list[str]]:
@@ -79,6 +91,7 @@ class ComparatorLayout:
         self.top = Canvas(self.layout, name)
         self.wiring = Wiring(self.top)
         self.tracks: dict[str, list[float]] = {}
+        self.reached: dict[tuple[str, float], list[float]] = {}
         self.blocks: dict[str, tuple[float, float]] = {}
         self.ptap_rings: list[tuple[float, float]] = []
 
@@ -115,10 +128,35 @@ class ComparatorLayout:
             for x in (-self.half - devices.RING_TAP / 2, self.half + devices.RING_TAP / 2):
                 self.wiring.via1(x, y)
 
+    def connect(self, placed, tracks: dict[str, float], gates: bool = False) -> None:
+        """Run a row's strips or gate pads to their tracks and note where each track is reached."""
+        reached = (connect_gates if gates else connect_columns)(self.wiring, placed, tracks)
+        for net, xs in reached.items():
+            self.reached.setdefault((net, tracks[net]), []).extend(xs)
+
+    def riser_columns(self, net: str) -> list[float]:
+        if net in PAIRED:
+            return [-self.riser_x[net], self.riser_x[net]]
+        return [self.riser_x[net]] if net in self.riser_x else []
+
+    def fitted(self, net: str, y: float) -> tuple[float, float]:
+        """The least span of a track that reaches its strips and its net's risers."""
+        xs = self.reached.get((net, y), []) + self.riser_columns(net)
+        if not xs:
+            raise ValueError(f"track {net} at y={y} reaches nothing")
+        if net in MIRRORED:
+            return min(xs) - TRACK_END, max(xs) + TRACK_END
+        half = max(abs(x) for x in xs) + TRACK_END
+        return -half, half
+
     def tracks_of(self, groups: list[dict[str, float]]) -> None:
+        """Draw each track, supplies across the ring and tied to it, every other net fitted."""
         for group in groups:
             for net, y in group.items():
-                self.track(net, y, tie=net in ("vss", "vdd"))
+                if net in ("vss", "vdd"):
+                    self.track(net, y, tie=True)
+                else:
+                    self.track(net, y, *self.fitted(net, y))
 
     # Rows
 
@@ -130,9 +168,11 @@ class ComparatorLayout:
             raise ValueError("sizes: the tail and bias devices share a row, so they need one finger shape")
         if s.tail.fingers % 2:
             raise ValueError("sizes: the tail needs an even finger count, so the bias device starts on vss")
-        for name in ("input_pair", "cross_pair", "track"):
+        for name in ("input_pair", "track"):
             if getattr(s, name).fingers % 4:
                 raise ValueError(f"sizes: {name} needs a multiple of four fingers to split about the axis")
+        if s.cross_pair.fingers % 2:
+            raise ValueError("sizes: cross_pair needs an even finger count, so each half ends on sl")
         self.rows = {
             # M8 sits at the end of the mirror row, on the tail's finger shape
             "mirror": self.row("mirror", "nfet_01v8", s.tail, unit_sequence(
@@ -146,9 +186,9 @@ class ComparatorLayout:
                 [("inn", "dp", s.input_pair.fingers // 2), ("inp", "dn", s.input_pair.fingers // 2)], "sp")),
             "quad_upper": self.row("quad_upper", "nfet_01v8", s.input_pair, unit_sequence(
                 [("inp", "dn", s.input_pair.fingers // 2), ("inn", "dp", s.input_pair.fingers // 2)], "sp")),
-            # M4 drains outn and M3 drains outp, each gate on the other's drain, as ABAB
+            # M4 drains outn and M3 drains outp, each gate on the other's drain, as AB about the axis
             "cross": self.row("cross", "nfet_01v8", s.cross_pair, unit_sequence(
-                [("outp", "outn", s.cross_pair.fingers // 2), ("outn", "outp", s.cross_pair.fingers // 2)] * 2, "sl")),
+                [("outp", "outn", s.cross_pair.fingers), ("outn", "outp", s.cross_pair.fingers)], "sl")),
             "isolation_n": self.row("isolation_n", "pfet_01v8", s.isolation,
                                     alternating("dn", "outn", "clk", s.isolation.fingers)),
             "isolation_p": self.row("isolation_p", "pfet_01v8", s.isolation,
@@ -161,17 +201,17 @@ class ComparatorLayout:
     def plan_width(self) -> None:
         """Pick the common ring opening and the riser columns."""
         rows = self.rows
-        tail_tier = rows["mirror"].width + 2 * 0.8 + 2 * rows["inverter_n"].width
-        pfet_tier = rows["inverter_p"].width + 2 * (1.0 + rows["isolation_n"].width)
-        widest = max(tail_tier, pfet_tier, rows["switches"].width, rows["quad_upper"].width, rows["cross"].width)
-        slots = 5
+        switch_tier = rows["switches"].width + 2 * (INVERTER_GAP + rows["inverter_n"].width)
+        pfet_tier = rows["inverter_p"].width + 2 * (PFET_GAP + rows["isolation_n"].width)
+        widest = max(rows["mirror"].width, switch_tier, pfet_tier, rows["quad_upper"].width, rows["cross"].width)
+        slots = 6
         # The outer slot must clear the vss riser over the ring's side
         least = slots * RISER_PITCH + RISER_WIDTH / 2 + R("m3.2") + RISER_WIDTH / 2 - devices.RING_TAP / 2
         self.half = tech.snap(max(widest / 2 + RING_MARGIN, least))
         p = RISER_PITCH
         self.riser_x = {"sp": 0.0, "sl": p, "dn": -2 * p, "dp": 2 * p, "inp": -3 * p, "inn": 3 * p,
-                        "outn": -3 * p, "outp": 3 * p, "clk": -4 * p, "clkb": 4 * p, "bias": -5 * p,
-                        "vdd": 5 * p, "vss": self.half + devices.RING_TAP / 2}
+                        "outn": -3 * p, "outp": 3 * p, "clk": 4 * p, "clkb": 5 * p, "bias": -6 * p,
+                        "vdd": 6 * p, "vss": self.half + devices.RING_TAP / 2}
 
     # Blocks
 
@@ -180,27 +220,26 @@ class ComparatorLayout:
         mirror, inverter, switches = rows["mirror"], rows["inverter_n"], rows["switches"]
         inner = bottom + devices.RING_TAP
 
-        # Mirror and inverter face down onto their gate tracks
-        reach = max(r.pad_top - r.finger_width for r in (mirror, inverter))
-        y = tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + GATE_FIRST + reach)
+        # Mirror faces down onto its gate track
+        reach = mirror.pad_top - mirror.finger_width
+        y = tech.snap(inner + TRACK_CLEAR + GATE_FIRST + reach)
         p_mirror = place_row(self.top, mirror, -mirror.width / 2, y, flip=True)
-        p_inverter = place_row(self.top, inverter, tech.snap(mirror.width / 2 + 0.8), y, flip=True)
-        gates = gate_tracks(p_mirror, ["bias", "clk"])
+        gates = gate_tracks(p_mirror, ["bias"])
 
         # Sources and drains of both tiers meet on shared tracks
-        top = max(p_mirror.top, p_inverter.top)
-        y = tech.snap(top + 2 * SD_FIRST + 5 * TRACK_PITCH)
+        y = tech.snap(p_mirror.top + 2 * SD_FIRST + 5 * TRACK_PITCH)
         p_switch = place_row(self.top, switches, -switches.width / 2, y)
+        p_inverter = place_row(self.top, inverter, tech.snap(switches.width / 2 + INVERTER_GAP), y)
         shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss", "clkb"])
         switch_gates = gate_tracks(p_switch, ["clkb", "clk"])
         top = switch_gates["clk"] + TRACK_CLEAR
         self.blocks["tail"] = (bottom, self.ring("ring_tail", "ptap", inner, top))
 
-        for placed in (p_mirror, p_inverter):
-            connect_gates(self.wiring, placed, gates)
-            connect_columns(self.wiring, placed, shared)
-        connect_columns(self.wiring, p_switch, shared)
-        connect_gates(self.wiring, p_switch, switch_gates)
+        self.connect(p_mirror, gates, gates=True)
+        for placed in (p_mirror, p_switch, p_inverter):
+            self.connect(placed, shared)
+        for placed in (p_switch, p_inverter):
+            self.connect(placed, switch_gates, gates=True)
 
         # Strap the tail pads, which both tiers bring to one track from opposite sides
         tail_x = [p.column(i) for p in (p_mirror, p_switch) for i, n in enumerate(p.row.diffusion_nets) if n == "tail"]
@@ -226,25 +265,29 @@ class ComparatorLayout:
         top = high_gates["inn"] + TRACK_CLEAR
         self.blocks["input"] = (bottom, self.ring("ring_input", "ptap", inner, top))
 
-        connect_gates(self.wiring, p_lower, low_gates)
-        connect_columns(self.wiring, p_lower, low_sd)
-        connect_columns(self.wiring, p_upper, high_sd)
-        connect_gates(self.wiring, p_upper, high_gates)
+        self.connect(p_lower, low_gates, gates=True)
+        self.connect(p_lower, low_sd)
+        self.connect(p_upper, high_sd)
+        self.connect(p_upper, high_gates, gates=True)
         self.tracks_of([low_gates, low_sd, high_sd, high_gates])
         return self.blocks["input"][1]
 
     def cross_block(self, bottom: float) -> float:
+        """M4 left of the axis and M3 right of it, so outn and outp each stay on their own side."""
         pair = self.rows["cross"]
         inner = bottom + devices.RING_TAP
-        y = tech.snap(inner + TRACK_CLEAR + 2 * TRACK_PITCH + SD_FIRST)
+        y = tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + SD_FIRST)
         p_pair = place_row(self.top, pair, -pair.width / 2, y)
-        sd = sd_tracks(p_pair, ["outn", "outp", "sl"])
+
+        # Drains share one track height, split at the axis, with sl below them
+        drain_y = tech.snap(p_pair.sd_edge - SD_FIRST)
+        sd = {"outn": drain_y, "outp": drain_y, "sl": tech.snap(drain_y - TRACK_PITCH)}
         gates = gate_tracks(p_pair, ["outp", "outn"])
         top = gates["outn"] + TRACK_CLEAR
         self.blocks["cross"] = (bottom, self.ring("ring_cross", "ptap", inner, top))
 
-        connect_columns(self.wiring, p_pair, sd)
-        connect_gates(self.wiring, p_pair, gates)
+        self.connect(p_pair, sd)
+        self.connect(p_pair, gates, gates=True)
         self.tracks_of([sd, gates])
         return self.blocks["cross"][1]
 
@@ -252,7 +295,7 @@ class ComparatorLayout:
         m9, m10, inverter = self.rows["isolation_n"], self.rows["isolation_p"], self.rows["inverter_p"]
         inner = bottom + R("difftap.10") + devices.RING_TAP
         y = tech.snap(inner + TRACK_CLEAR + 3 * TRACK_PITCH + SD_FIRST)
-        gap = 1.0
+        gap = PFET_GAP
         p_inverter = place_row(self.top, inverter, -inverter.width / 2, y)
         p_m9 = place_row(self.top, m9, tech.snap(-inverter.width / 2 - gap - m9.width), y)
         p_m10 = place_row(self.top, m10, tech.snap(inverter.width / 2 + gap), y)
@@ -264,18 +307,12 @@ class ComparatorLayout:
 
         left = {"dn": sd["diff"], "outn": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
         right = {"dp": sd["diff"], "outp": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
-        connect_columns(self.wiring, p_m9, left)
-        connect_columns(self.wiring, p_m10, right)
-        connect_columns(self.wiring, p_inverter, left)
+        self.connect(p_m9, left)
+        self.connect(p_m10, right)
+        self.connect(p_inverter, left)
         for placed in (p_inverter, p_m9, p_m10):
-            connect_gates(self.wiring, placed, {"clk": clk_y})
-
-        # Split the pair's tracks at the axis
-        reach = self.half + devices.RING_TAP + 0.2
-        for y_track, left_net, right_net in ((sd["diff"], "dn", "dp"), (sd["out"], "outn", "outp")):
-            self.track(left_net, y_track, -reach, -0.4)
-            self.track(right_net, y_track, 0.4, reach)
-        self.tracks_of([{"clkb": sd["clkb"], "vdd": sd["vdd"], "clk": clk_y}])
+            self.connect(placed, {"clk": clk_y}, gates=True)
+        self.tracks_of([left, {"dp": sd["diff"], "outp": sd["out"]}, {"clk": clk_y}])
         return self.blocks["pfet"][1]
 
     def resistor_block(self, bottom: float) -> float:
@@ -406,7 +443,8 @@ class ComparatorLayout:
         }
         for net, (low, high) in spans.items():
             w.riser(net, x[net], low - reach, high + reach)
-        w.riser("sl", -x["sl"], spans["sl"][0] - reach, spans["sl"][1] + reach)
+        for net in PAIRED:
+            w.riser(net, -x[net], spans[net][0] - reach, spans[net][1] + reach)
 
         # Run vss over both sides of every p-tap ring and tie it at each ring's corners
         low = min(self.tracks["vss"] + [b for b, _ in self.ptap_rings])

@@ -140,17 +140,22 @@ def gate_tracks(placed: Placed, nets: list[str]) -> dict[str, float]:
     return {net: tech.snap(placed.gate_edge + sign * (0.35 + i * TRACK_PITCH)) for i, net in enumerate(nets)}
 
 
-def connect_columns(wiring: Wiring, placed: Placed, tracks: dict[str, float]) -> None:
-    """Run each source and drain strip on met1 to its net's track."""
+def connect_columns(wiring: Wiring, placed: Placed, tracks: dict[str, float]) -> dict[str, list[float]]:
+    """Run each source and drain strip on met1 to its net's track; returns the strips' x by net."""
+    reached: dict[str, list[float]] = {}
     for index, net in enumerate(placed.row.diffusion_nets):
         x = placed.column(index)
         y = tracks[net]
         edge = placed.sd_edge
         wiring.canvas.box("met1", x - STRIP_WIDTH / 2, min(y - VIA_REACH, edge), x + STRIP_WIDTH / 2, max(y + VIA_REACH, edge))
         wiring.via1(x, y)
+        reached.setdefault(net, []).append(x)
+    return reached
 
 
-def connect_gates(wiring: Wiring, placed: Placed, tracks: dict[str, float]) -> None:
+def connect_gates(wiring: Wiring, placed: Placed, tracks: dict[str, float]) -> dict[str, list[float]]:
+    """Run each gate pad on met1 to its net's track; returns the pads' x by net."""
+    reached: dict[str, list[float]] = {}
     for index, net in enumerate(placed.row.gate_nets):
         if index in placed.row.tied:
             continue
@@ -159,3 +164,5 @@ def connect_gates(wiring: Wiring, placed: Placed, tracks: dict[str, float]) -> N
         pad = placed.pad_y
         wiring.canvas.box("met1", x - STRIP_WIDTH / 2, min(y - VIA_REACH, pad), x + STRIP_WIDTH / 2, max(y + VIA_REACH, pad))
         wiring.via1(x, y)
+        reached.setdefault(net, []).append(x)
+    return reached
