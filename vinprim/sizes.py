@@ -27,6 +27,37 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class OutputStageSizes:
+    """StrongARM latch, NAND2 set-reset latch and the clkd inverter."""
+
+    input_pair: Mos
+    tail: Mos
+    latch_n: Mos
+    latch_p: Mos
+    reset: Mos
+    nand_n: Mos
+    nand_p: Mos
+    delay_n: Mos
+    delay_p: Mos
+
+
+# The StrongARM input pair, tail and latch nfets share one diffusion, and the
+# NAND pfets share another with the latch pfets and the resets, so each group
+# keeps one finger shape
+OUTPUT_STAGE = OutputStageSizes(
+    input_pair=Mos(finger_width=0.84, length=0.15, fingers=1),
+    tail=Mos(finger_width=0.84, length=0.15, fingers=2),
+    latch_n=Mos(finger_width=0.84, length=0.15, fingers=1),
+    latch_p=Mos(finger_width=0.42, length=0.15, fingers=1),
+    reset=Mos(finger_width=0.42, length=0.15, fingers=1),
+    nand_n=Mos(finger_width=0.42, length=0.15, fingers=1),
+    nand_p=Mos(finger_width=0.84, length=0.15, fingers=1),
+    delay_n=Mos(finger_width=0.42, length=0.15, fingers=1),
+    delay_p=Mos(finger_width=0.42, length=0.3, fingers=1),
+)
+
+
+@dataclass(frozen=True)
 class ComparatorSizes:
     input_pair: Mos
     isolation: Mos
@@ -39,6 +70,7 @@ class ComparatorSizes:
     reference: Resistor
     inverter_n: Mos
     inverter_p: Mos
+    output: OutputStageSizes = OUTPUT_STAGE
 
 
 # Hand sizing, checked by the schematic sanity runs

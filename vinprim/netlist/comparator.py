@@ -4,10 +4,12 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives
 
-from vinprim.sizes import COMPARATOR, ComparatorSizes, Mos, Resistor
+from vinprim.netlist.devices import nfet, pfet
+from vinprim.netlist.output_stage import output_stage
+from vinprim.sizes import COMPARATOR, ComparatorSizes, Resistor
 
-PORTS = ("vdd", "vss", "clk", "inp", "inn", "outp", "outn")
-NETS = ("dp", "dn", "sp", "sl", "tail", "bias", "clkb")
+PORTS = ("vdd", "vss", "clk", "inp", "inn", "q", "qb")
+NETS = ("outp", "outn", "dp", "dn", "sp", "sl", "tail", "bias", "clkb")
 
 RESISTOR_MODULES = {
     0.35: primitives.PP_PREC_0p35,
@@ -16,19 +18,6 @@ RESISTOR_MODULES = {
     2.85: primitives.PP_PREC_2p85,
     5.73: primitives.PP_PREC_5p73,
 }
-
-
-def _mos_params(size: Mos) -> sky130.MosParams:
-    # The kit's w is the sum over fingers, and nf does not multiply it
-    return sky130.MosParams(w=size.width, l=size.length, nf=size.fingers, m=1)
-
-
-def nfet(size: Mos) -> h.Instantiable:
-    return primitives.NMOS_1p8V_STD(_mos_params(size))
-
-
-def pfet(size: Mos) -> h.Instantiable:
-    return primitives.PMOS_1p8V_STD(_mos_params(size))
 
 
 def resistor_segment(size: Resistor) -> h.Instantiable:
@@ -84,5 +73,9 @@ def comparator(sizes: ComparatorSizes = COMPARATOR) -> h.Module:
     # clock inverter
     m.add(nfet(sizes.inverter_n)(d=m.clkb, g=m.clk, s=m.vss, b=m.vss), name="M11")
     m.add(pfet(sizes.inverter_p)(d=m.clkb, g=m.clk, s=m.vdd, b=m.vdd), name="M12")
+
+    # output stage
+    stage = output_stage(sizes.output)(vdd=m.vdd, vss=m.vss, clkb=m.clkb, outp=m.outp, outn=m.outn, q=m.q, qb=m.qb)
+    m.add(stage, name="output")
 
     return module
