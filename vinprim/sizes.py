@@ -48,12 +48,12 @@ OUTPUT_STAGE = OutputStageSizes(
     input_pair=Mos(finger_width=0.84, length=0.15, fingers=1),
     tail=Mos(finger_width=0.84, length=0.15, fingers=2),
     latch_n=Mos(finger_width=0.84, length=0.15, fingers=1),
-    latch_p=Mos(finger_width=0.42, length=0.15, fingers=1),
-    reset=Mos(finger_width=0.42, length=0.15, fingers=1),
+    latch_p=Mos(finger_width=0.84, length=0.15, fingers=1),
+    reset=Mos(finger_width=0.84, length=0.15, fingers=1),
     nand_n=Mos(finger_width=0.42, length=0.15, fingers=1),
     nand_p=Mos(finger_width=0.84, length=0.15, fingers=1),
     delay_n=Mos(finger_width=0.42, length=0.15, fingers=1),
-    delay_p=Mos(finger_width=0.42, length=0.3, fingers=1),
+    delay_p=Mos(finger_width=0.42, length=0.25, fingers=1),
 )
 
 
