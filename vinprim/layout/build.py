@@ -3,7 +3,12 @@
 import sys
 from pathlib import Path
 
-from vinprim.layout import comparator
+from vinprim.layout import comparator, output_stage
+
+
+def report(path: Path, cell) -> None:
+    box = cell.dbbox()
+    print(f"wrote {path}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.2f} um2", flush=True)
 
 
 def main(folder: str) -> None:
@@ -14,8 +19,16 @@ def main(folder: str) -> None:
     layout, cell = comparator.build()
     path = out / "comparator.gds"
     layout.write(str(path))
-    box = cell.dbbox()
-    print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
+    report(path, cell)
+
+    # Output stage on its own, with its connection points labelled for sign-off
+    layout, cell, ports = output_stage.build()
+    output_stage.label_ports(layout, cell, ports)
+    path = out / "output_stage.gds"
+    layout.write(str(path))
+    report(path, cell)
+    for port in ports.values():
+        print(f"  {port.net:5s} {port.layer} at ({port.x:.3f}, {port.y:.3f})", flush=True)
 
 
 if __name__ == "__main__":
