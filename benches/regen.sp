@@ -7,7 +7,7 @@ vclk clk 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
 vinp inp 0 {vdd - 0.1 + 0.0025}
 vinn inn 0 {vdd - 0.1 - 0.0025}
 
-xdut vdd vss clk inp inn outp outn comparator
+xdut vdd vss clk inp inn q qb comparator
 
 * Take the magnitude of the split for the crossings
 bsplit split 0 v = abs(v(xdut.outp) - v(xdut.outn))

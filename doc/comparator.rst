@@ -9,7 +9,7 @@ schematic generator and the layout generator read. The devices were first sized 
 wider fingers and then split into narrower fingers of the same W and L, so that the rows fit the
 layout's height. The reference was first twelve load segments and is now six narrower segments
 of the same total resistance, as described under Tail and reference. Every width below is the total over all
-fingers, as the PDK's ``w`` counts it. The output stage is not part of this sizing.
+fingers, as the PDK's ``w`` counts it. The output stage is sized under Output stage.
 
 .. list-table:: Core sizes
    :header-rows: 1
@@ -315,6 +315,141 @@ layout. The 600 um2 design target is missed by 139 um2, mostly in the met2 track
 row carries its own. Some asymmetries remain. clk and bias run up the left side and clkb and vdd
 up the right, and in the pfet block the clk riser crosses the dn track while clkb crosses dp. The
 offset bench will show whether they matter.
+
+Output stage
+------------
+
+The output stage turns outp and outn into full-swing q and qb. A StrongARM latch with its nfet
+inputs on outp and outn fires on clkd, which a second inverter makes from clkb, so clkd follows
+clk after two inverter delays. A set-reset latch of two NAND2 gates holds q and qb while the
+StrongARM resets. outp above outn pulls sb low and sets q, so q = 1 means that inp was above inn
+at the rising edge of clk. The stage is its own subcircuit (``output_stage``, in
+``vinprim/netlist/output_stage.py``) and its sizes are ``OUTPUT_STAGE`` in ``vinprim/sizes.py``.
+
+.. list-table:: Output stage sizes, L = 0.15 um unless given
+   :header-rows: 1
+
+   * - devices
+     - role
+     - fingers x finger width (um)
+   * - MS2, MS3
+     - StrongARM inputs, nfet_01v8
+     - 1 x 0.84
+   * - MS1
+     - StrongARM tail, nfet_01v8
+     - 2 x 0.84
+   * - MS4, MS5 and MS6, MS7
+     - StrongARM cross-coupled nfets and pfets
+     - 1 x 0.84
+   * - MS8, MS9
+     - reset pfets on sb and rb
+     - 1 x 0.84
+   * - MN1, MN2, MN5, MN6 and MN3, MN4, MN7, MN8
+     - NAND2 nfets and pfets
+     - 1 x 0.42 and 1 x 0.84
+   * - MD1, MD2
+     - clkd inverter, nfet_01v8 and pfet_01v8 (L = 0.25 um)
+     - 1 x 0.42
+
+The pfet of the clkd inverter is long so that the StrongARM fires late enough for the core's
+split to stand well above the StrongARM's own offset. The StrongARM has no reset on its inner
+nodes xs and xr, which charge to about vdd - V_T through the latch nfets while sb and rb are
+reset.
+
+You can repeat the sizing runs with::
+
+    .venv/bin/python studies/output_stage/run.py
+
+which simulates the schematic netlist at every corner, two at a time, and writes
+``build/output_stage/summary.txt`` (a copy is kept in ``studies/output_stage/summary.txt``). The
+testbench adds an ideal 25 fF capacitor from each of outp and outn to vss in place of the
+extracted wiring, and 5 fF on each of q and qb. The split alternates between +5 and -5 mV at
+vdd - 0.1 V from one cycle to the next, so that q toggles on every decision. The first decision
+is warm-up and the next six are counted.
+
+.. list-table:: Output stage on the schematic
+   :header-rows: 1
+
+   * - corner
+     - right, +5 / -5 mV
+     - clock-to-Q (ps)
+     - clk to clkd (ps)
+     - split at fire (V)
+     - stage current (uA)
+     - load on outp / outn (fF)
+   * - tt_1v80_27
+     - 3/3, 3/3
+     - 311
+     - 185
+     - 0.586
+     - 21.3
+     - 1.27 / 1.21
+   * - ss_1v60_125
+     - 3/3, 3/3
+     - 450
+     - 254
+     - 0.440
+     - 19.0
+     - 1.24 / 1.10
+   * - ss_1v60_n40
+     - 3/3, 3/3
+     - 498
+     - 277
+     - 0.630
+     - 17.6
+     - 1.25 / 1.08
+   * - ff_1v95_n40
+     - 3/3, 3/3
+     - 234
+     - 146
+     - 0.616
+     - 23.2
+     - 1.29 / 1.27
+   * - ff_1v95_125
+     - 3/3, 3/3
+     - 248
+     - 144
+     - 0.218
+     - 25.9
+     - 1.29 / 1.32
+
+Clock-to-Q runs from clk to the first of q and qb at vdd/2, worst over the counted decisions.
+The split at fire is the smallest magnitude of outp - outn at the moment sb or rb falls below
+0.9 vdd. The stage current is the average of the drain currents of the stage's pfets, whose
+sources are all on vdd, so it includes the clkd inverter and leaves out the extra load on the
+core's own clock inverter. The load is the input capacitance at 100 MHz with outp and outn at
+vdd - 0.45 V and clkd low, and with outp at vdd - 0.1 V, outn at vdd - 0.8 V and clkd high,
+whichever is larger. The schematic carries no junction areas, so the extracted stage will be
+slower. Every device elaborates at tt, ss and ff, with the same non-fatal BSIM4 parameter
+warnings (Eta0, A2, Pdibl1) that the core's devices give.
+
+The cell ``output_stage`` (``vinprim.layout.output_stage``) places the nfets in a p-tap ring and
+the pfets in an n-tap ring beside it, with the tops of all rows on one line. It draws no pins.
+The builder returns the connection points below, in the cell's frame with the lower left corner
+of its bounding box at the origin. ``make views`` writes it to ``build/gds/output_stage.gds``
+with pins on those points, for its own DRC and LVS.
+
+.. list-table:: Output stage connection points
+   :header-rows: 1
+
+   * - net
+     - layer
+     - x, y (um)
+   * - outp, outn
+     - met3 pad, 0.4 x 0.65 um
+     - (1.63, 4.145), (3.07, 4.145)
+   * - qb, q, clkb
+     - met3 riser end at the bottom edge, 0.4 um wide
+     - (5.29, 0.2), (6.04, 0.2), (9.145, 0.2)
+   * - vss, vdd
+     - met3 pad on the ring side
+     - (0.295, 2.48), (14.895, 2.48)
+
+The cell is 15.245 x 4.965 um (75.7 um2, rings included). It passes the PDK's KLayout deck,
+Magic's DRC and LVS in Netgen with device sizes (19 devices, 7 ports) through the
+``output_stage`` cell entry in ``signoff/comparator.toml``. The input pair and the outp and
+outn connections are mirror images about the pair's axis, but the sb and rb tracks of the
+StrongARM are not, and the rb riser passes 0.3 um from the outn pad.
 
 Sign-off status
 ---------------

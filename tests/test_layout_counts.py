@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from vinprim import tech
-from vinprim.layout import comparator
+from vinprim.layout import comparator, output_stage
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
@@ -80,6 +80,39 @@ def test_layout_holds_the_schematic_devices(netlist):
     print("layout:   ", dict(drawn))
     print("schematic:", dict(wanted))
     assert drawn == wanted
+
+
+@pytest.fixture(scope="module")
+def stage_netlist(netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stage")
+    subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(folder)], check=True, cwd=ROOT)
+    return (folder / "output_stage.spice").read_text()
+
+
+def test_output_stage_layout_holds_its_devices(stage_netlist):
+    print("drawing the output stage layout")
+    layout, cell, ports = output_stage.build()
+    drawn = layout_fingers(layout, cell)
+    wanted = schematic_fingers(stage_netlist)
+    print("layout:   ", dict(drawn))
+    print("schematic:", dict(wanted))
+    assert drawn == wanted
+
+
+def test_output_stage_outline_and_ports():
+    print("checking the output stage outline and connection points")
+    layout, cell, ports = output_stage.build()
+    box = cell.dbbox()
+    print(f"  {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.2f} um2")
+    assert box.width() <= 15.8
+    assert box.width() * box.height() <= 90.0
+    assert set(ports) == set(output_stage.PORTS)
+    for port in ports.values():
+        assert box.left <= port.x <= box.right and box.bottom <= port.y <= box.top, port
+    # outp and outn mirror each other about the input pair's axis, near the top edge
+    outp, outn = ports["outp"], ports["outn"]
+    assert outp.y == pytest.approx(outn.y)
+    assert outp.y > box.top - 1.0
 
 
 def test_count_parser_reads_fingers():

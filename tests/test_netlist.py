@@ -7,13 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from vinprim.sizes import COMPARATOR
+from vinprim.sizes import COMPARATOR, OUTPUT_STAGE
 
 ROOT = Path(__file__).resolve().parent.parent
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
-PORTS = ["vdd", "vss", "clk", "inp", "inn", "outp", "outn"]
-NETS = {"dp", "dn", "sp", "sl", "tail", "bias", "clkb"}
+PORTS = ["vdd", "vss", "clk", "inp", "inn", "q", "qb"]
+NETS = {"outp", "outn", "dp", "dn", "sp", "sl", "tail", "bias", "clkb"}
+STAGE_PORTS = ["vdd", "vss", "clkb", "outp", "outn", "q", "qb"]
+STAGE_NETS = {"clkd", "sb", "rb", "xs", "xr", "foot", "ns", "nr"}
 CHAIN_NET = re.compile(r"^(rl1|rl2|rb)_\d+$")
 
 MOS_SIZES = {
@@ -31,22 +33,40 @@ MOS_SIZES = {
     "XM12": COMPARATOR.inverter_p,
 }
 
+STAGE_SIZES = {
+    "XMD1": OUTPUT_STAGE.delay_n,
+    "XMD2": OUTPUT_STAGE.delay_p,
+    "XMS1": OUTPUT_STAGE.tail,
+    "XMS2": OUTPUT_STAGE.input_pair,
+    "XMS3": OUTPUT_STAGE.input_pair,
+    "XMS4": OUTPUT_STAGE.latch_n,
+    "XMS5": OUTPUT_STAGE.latch_n,
+    "XMS6": OUTPUT_STAGE.latch_p,
+    "XMS7": OUTPUT_STAGE.latch_p,
+    "XMS8": OUTPUT_STAGE.reset,
+    "XMS9": OUTPUT_STAGE.reset,
+    **{f"XMN{i}": OUTPUT_STAGE.nand_n for i in (1, 2, 5, 6)},
+    **{f"XMN{i}": OUTPUT_STAGE.nand_p for i in (3, 4, 7, 8)},
+}
+
 
 def parameters(fields: list[str]) -> dict[str, str]:
     return dict(field.split("=", 1) for field in fields if "=" in field)
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory) -> dict:
+def built(tmp_path_factory) -> Path:
     # build in the Hdl21 environment, which must exist
     assert HDL_PYTHON.exists(), f"{HDL_PYTHON} is missing, run make setup"
     out = tmp_path_factory.mktemp("netlist")
-    print(f"building the netlist into {out}", flush=True)
+    print(f"building the netlists into {out}", flush=True)
     subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(out)], cwd=ROOT, check=True)
-    text = (out / "comparator.spice").read_text()
+    return out
 
-    # split the file into its subcircuit header and instances
-    subckt, instances, header = None, [], []
+
+def read(text: str) -> dict:
+    """Split a netlist into its subcircuits, each with its ports and instances."""
+    subckts, header, current = {}, [], None
     for line in text.splitlines():
         if line.startswith("*"):
             header.append(line)
@@ -55,15 +75,33 @@ def netlist(tmp_path_factory) -> dict:
         if not fields:
             continue
         if fields[0].lower() == ".subckt":
-            assert subckt is None, "more than one subcircuit"
-            subckt = fields[1:]
+            assert current is None, f"nested subcircuit {fields[1]}"
+            assert fields[1] not in subckts, f"{fields[1]} defined twice"
+            current = fields[1]
+            subckts[current] = {"ports": fields[2:], "instances": []}
         elif fields[0].lower() == ".ends":
-            continue
+            assert current is not None, ".ends without .subckt"
+            current = None
         else:
             assert fields[0][0] in "xX", f"unexpected card {line!r}"
-            instances.append(fields)
-    assert subckt is not None, "no .subckt card"
-    return {"subckt": subckt, "instances": instances, "header": header}
+            assert current is not None, f"instance outside a subcircuit: {line!r}"
+            subckts[current]["instances"].append(fields)
+    assert current is None, "subcircuit without .ends"
+    return {"subckts": subckts, "header": header}
+
+
+@pytest.fixture(scope="module")
+def netlist(built) -> dict:
+    parsed = read((built / "comparator.spice").read_text())
+    assert set(parsed["subckts"]) == {"comparator", "output_stage"}
+    comparator = parsed["subckts"]["comparator"]
+    return {"subckt": ["comparator"] + comparator["ports"], "instances": comparator["instances"],
+            "header": parsed["header"], "subckts": parsed["subckts"]}
+
+
+@pytest.fixture(scope="module")
+def stage(netlist) -> dict:
+    return netlist["subckts"]["output_stage"]
 
 
 def split_instance(fields: list[str]) -> tuple[str, list[str], str, dict[str, str]]:
@@ -106,6 +144,55 @@ def test_device_count_by_kind(netlist):
     assert counts == {"nfet": 9, "pfet": 3, "res_high_po": resistors}
 
 
+def test_output_stage_instance(netlist):
+    print("checking the one output stage instance and its nets", flush=True)
+    calls = [split_instance(fields) for fields in netlist["instances"]
+             if split_instance(fields)[2] == "output_stage"]
+    assert len(calls) == 1
+    name, nets, model, values = calls[0]
+    assert nets == STAGE_PORTS
+    assert not values
+
+
+def test_output_stage_ports_and_nets(stage):
+    print("checking the output stage ports and inner nets", flush=True)
+    assert stage["ports"] == STAGE_PORTS
+    nets = set()
+    for fields in stage["instances"]:
+        nets.update(split_instance(fields)[1])
+    assert nets - set(STAGE_PORTS) == STAGE_NETS
+
+
+def test_output_stage_sizes(stage):
+    print("checking the output stage devices against OUTPUT_STAGE", flush=True)
+    seen = set()
+    for fields in stage["instances"]:
+        name, nets, model, values = split_instance(fields)
+        size = STAGE_SIZES[name]
+        seen.add(name)
+        kind = "pfet" if model.endswith("pfet_01v8") else "nfet"
+        assert nets[3] == ("vdd" if kind == "pfet" else "vss"), f"{name}: body on {nets[3]}"
+        assert float(values["w"]) == pytest.approx(size.width, abs=1e-6), name
+        assert float(values["l"]) == pytest.approx(size.length, abs=1e-6), name
+        assert int(values["nf"]) == size.fingers, name
+    assert seen == set(STAGE_SIZES)
+
+
+def test_output_stage_sense(stage):
+    print("checking that outp pulls sb low and that sb low sets q", flush=True)
+    devices = {split_instance(f)[0]: split_instance(f)[1] for f in stage["instances"]}
+    drain_of_outp = next(nets[0] for nets in devices.values() if nets[1] == "outp")
+    assert any(nets[0] == "sb" and nets[2] == drain_of_outp for nets in devices.values())
+    assert any(nets[0] == "q" and nets[1] == "sb" for nets in devices.values())
+
+
+def test_output_stage_netlist_alone(built):
+    print("checking the output stage netlist written on its own", flush=True)
+    parsed = read((built / "output_stage.spice").read_text())
+    assert list(parsed["subckts"]) == ["output_stage"]
+    assert parsed["subckts"]["output_stage"]["ports"] == STAGE_PORTS
+
+
 def test_transistor_sizes(netlist):
     print("checking w, l and nf against the sizes", flush=True)
     seen = set()
@@ -136,7 +223,7 @@ def test_resistor_segments(netlist):
 
 def test_no_multiplier_on_own_subcircuits(netlist):
     print("checking that only kit devices carry m=", flush=True)
-    for fields in netlist["instances"]:
+    for fields in [f for subckt in netlist["subckts"].values() for f in subckt["instances"]]:
         name, nets, model, values = split_instance(fields)
         if not model.startswith("sky130_fd_pr__"):
             assert "m" not in values and "mult" not in values, f"{name} calls {model} with a multiplier"

@@ -101,3 +101,93 @@ def test_avt_by_hand():
 def test_avt_refuses_garbled_input(values, area):
     with pytest.raises(ValueError):
         mismatch.summarise(values, area)
+
+
+# Output stage study
+
+stage = load("studies/output_stage/run.py")
+
+NETLIST = ".SUBCKT output_stage vdd vss clkb outp outn q qb\nXM1 a b c d model\n.ends\n" \
+          ".SUBCKT comparator vdd vss clk inp inn q qb\nXM1 outp outn sl vss model\n.ends\n"
+
+
+def test_with_wiring_adds_both_capacitors_inside_the_comparator():
+    print("adding the wiring stand-in to a two-subcircuit netlist")
+    lines = stage.with_wiring(NETLIST, 25e-15).splitlines()
+    ends = [i for i, line in enumerate(lines) if line.startswith(".ends")]
+    assert lines[ends[1] - 2:ends[1]] == ["Cwiring_outp outp vss 2.5e-14", "Cwiring_outn outn vss 2.5e-14"]
+    assert not any(line.startswith("Cwiring") for line in lines[:ends[0]])
+
+
+@pytest.mark.parametrize("text", ["", NETLIST.replace(".SUBCKT comparator", ".SUBCKT other"),
+                                  NETLIST.replace("outp outn sl", "a b sl"), NETLIST.rsplit(".ends", 1)[0]])
+def test_with_wiring_refuses_a_garbled_netlist(text):
+    with pytest.raises(ValueError):
+        stage.with_wiring(text, 25e-15)
+
+
+def clocked(levels, vdd=1.8, half=1e-9, step=1e-12, tcq=300e-12):
+    """Ideal clock and q, qb that settle to each level tcq after its rising edge."""
+    time = np.arange(0, (2 * len(levels) + 1) * half, step)
+    clk = np.where(((time // half) % 2) == 1, vdd, 0.0)
+    q = np.full(time.size, vdd / 2)
+    for k, level in enumerate(levels):
+        after = time >= half * (1 + 2 * k) + tcq
+        q = np.where(after, {1: vdd, -1: 0.0, 0: vdd / 2}[level], q)
+    return time, clk, q, vdd - q
+
+
+def test_decisions_right_and_clock_to_q():
+    print("three right decisions after warm-up, 300 ps each")
+    time, clk, q, qb = clocked([-1, 1, -1, 1])
+    results = stage.decisions(time, clk, q, qb, 1.8, 1e-9, 4)
+    assert [(r["expected"], r["decided"]) for r in results] == [(1, 1), (-1, -1), (1, 1)]
+    for r in results:
+        assert r["tcq"] == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_decisions_wrong_and_undecided():
+    print("a wrong and an undecided decision count as not right")
+    time, clk, q, qb = clocked([-1, -1, 0, 1])
+    results = stage.decisions(time, clk, q, qb, 1.8, 1e-9, 4)
+    assert [r["decided"] for r in results] == [-1, 0, 1]
+    assert results[0]["tcq"] is None and results[1]["tcq"] is None
+    assert stage.summarize(results, 1) == (1, 2, pytest.approx(300e-12, abs=2e-12))
+
+
+def test_decisions_refuse_a_run_that_ends_early():
+    time, clk, q, qb = clocked([-1, 1])
+    with pytest.raises(RuntimeError):
+        stage.decisions(time, clk, q, qb, 1.8, 1e-9, 3)
+
+
+def test_decisions_refuse_empty_input():
+    empty = np.array([])
+    with pytest.raises(ValueError):
+        stage.decisions(empty, empty, empty, empty, 1.8, 1e-9, 3)
+
+
+@pytest.mark.parametrize("order", [(100e-12, 200e-12), (200e-12, 100e-12)])
+def test_summarize_takes_the_slowest(order):
+    results = [{"expected": 1, "decided": 1, "tcq": order[0]}, {"expected": 1, "decided": 1, "tcq": order[1]}]
+    assert stage.summarize(results, 1) == (2, 2, 200e-12)
+
+
+def test_summarize_refuses_a_missing_sign():
+    with pytest.raises(ValueError):
+        stage.summarize([{"expected": 1, "decided": 1, "tcq": 1e-10}], -1)
+
+
+def test_crossing_just_inside_and_outside_the_window():
+    time = np.linspace(0, 1e-9, 1001)
+    ramp = time / 1e-9
+    assert stage.crossing(time, ramp, 0.5, 0.0, 0.5001e-9) == pytest.approx(0.5e-9)
+    assert stage.crossing(time, ramp, 0.5, 0.0, 0.4999e-9) is None
+    assert stage.crossing(time, ramp, 0.5, 0.0, 1e-9, rising=False) is None
+
+
+def test_average_refuses_an_empty_window():
+    time = np.linspace(0, 1e-9, 11)
+    assert stage.average(time, np.ones(11), 0, 1e-9) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        stage.average(time, np.ones(11), 2e-9, 3e-9)

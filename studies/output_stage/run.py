@@ -251,7 +251,8 @@ def main() -> int:
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(one, corners))
 
-    text = table(results)
+    text = (f"# Schematic, {args.wiring:g} fF on outp and outn, {args.load:g} fF on q and qb, "
+            f"{args.overdrive * 1e3:g} mV alternating at vdd - 0.1 V, 500 MHz\n" + table(results))
     (out / "summary.txt").write_text(text)
     print(text, end="")
     return 0
