@@ -316,6 +316,111 @@ row carries its own. Some asymmetries remain. clk and bias run up the left side 
 up the right, and in the pfet block the clk riser crosses the dn track while clkb crosses dp. The
 offset bench will show whether they matter.
 
+Overdrive bench
+---------------
+
+The overdrive bench (``benches/overdrive.sp``) repeats the two overdrive tests of the comparator
+paper (Park and Flynn, section V, Fig. 10) at a 500 MHz clock. The inputs sit at a common mode of
+vdd - 0.1 V and carry a 250 MHz differential cosine plus an offset, with its peaks on the rising
+clock edges (vdd/2 at 1 ns + k x 2 ns). The samples alternate between a large and a small value,
+and each pattern runs for eight decisions. Two cycles of the first pattern come first as warm-up.
+
+.. list-table:: Patterns
+   :header-rows: 1
+
+   * - decisions
+     - samples (mV)
+     - q
+   * - 0 to 7
+     - +200, +5
+     - holds 1
+   * - 8 to 15
+     - +200, -5
+     - toggles
+   * - 16 to 23
+     - -200, -5
+     - holds 0
+   * - 24 to 31
+     - -200, +5
+     - toggles
+
+Each of q and qb carries 5 fF, which stands in for the input of the register file column's
+output inverter and its route to the dout pin. The transient runs to 68.99 ns with a 50 ps
+step. Everything follows ``{vdd}``, so the same deck serves the 1.4 V stretch row.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - from
+   * - ``errors``
+     - decisions whose q or qb is not within 10 % of vdd of its rail 20 ps before the next rising
+       edge, over all 32 decisions
+     - post script
+   * - ``supply_ma``
+     - average vdd current over the 32 decision cycles
+     - deck
+   * - ``tcq_ps``
+     - largest delay from rising clk at vdd/2 to the later of q and qb at vdd/2, on the eight
+       5 mV decisions that toggle the outputs
+     - post script
+
+The post script ``benches/overdrive.py`` reads ``overdrive.txt`` from the run folder. It fails
+when the file is missing, empty or unreadable, when it does not find exactly 34 evenly spaced
+rising edges, and when the input at an edge is more than 0.5 mV from its pattern value. A
+decision that stays between the rails counts as an error. When q or qb does not cross vdd/2 on a
+toggling decision, the script prints ``errors`` but leaves ``tcq_ps`` out, so signoff reports the
+clock-to-Q row as not measured. The 5 mV decisions of the hold patterns do not move the outputs
+and are not timed.
+
+Note that the preamplifier follows the input with its own tracking time constant tau, so the
+split that the latch sees at the edge lags the cosine. For a first-order response the offset
+passes whole and the cosine's peak is divided by 1 + (2 pi 250 MHz tau)^2. By hand, the 5 mV
+samples of the hold patterns then look like 5.9 mV and those of the toggle patterns like 4.0 mV
+at tau = 62.5 ps (the schematic at tt), and 10.1 mV and 0.4 mV at tau = 150 ps. The toggle
+patterns are therefore the hard half of the test when tracking is slow.
+
+Stand-in runs
+~~~~~~~~~~~~~
+
+``tests/cases/overdrive`` holds a behavioural comparator with the same ports, built from
+B-sources and XSPICE bridges around a D flip-flop, and four planted variants. You can run the deck
+on them without signoff with::
+
+    .venv/bin/python tests/cases/overdrive/run.py [--vdd 1.4] [CELL ...]
+
+which writes one folder a stand-in under ``build/overdrive_standin``. The tests in
+``tests/test_overdrive.py`` run the same helper.
+
+.. list-table:: Stand-in results at 1.8 V
+   :header-rows: 1
+
+   * - stand-in
+     - errors
+     - tcq_ps
+     - supply_ma
+   * - ``comparator``
+     - 0
+     - 121
+     - 0
+   * - ``inverted`` (inverted sense)
+     - 32
+     - 121
+     - 0
+   * - ``stuck`` (keeps its decision within 10 mV of zero)
+     - 8
+     - not printed
+     - 0
+   * - ``slow`` (300 ps flip-flop delay in place of 100 ps)
+     - 0
+     - 321
+     - 0
+   * - ``resistor`` (``comparator`` with 1.8 kohm from vdd to vss)
+     - 0
+     - 121
+     - 1.000 (V/R = 1.000)
+
 Sign-off status
 ---------------
 
