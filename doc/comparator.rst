@@ -428,3 +428,8 @@ Sign-off status
 other binding rows stand on the pending list until the comparator testbenches are written, so no
 electrical figure of the extracted netlist is claimed here. Only the schematic figures under
 Sizing have been simulated.
+
+The overdrive bench runs on the extracted netlist, but the cell has no output stage yet. signoff
+connects the bench's q and qb to outp and outn by position, and these never reach the rails, so
+every decision counts as unresolved and no clock-to-Q is printed. The supply_current row is met
+at 0.48 to 0.95 mA over the five corners, which is the core's current without the output stage.
