@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from vinprim import devices, tech
-from vinprim.devices import Canvas
-from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, VIA_REACH, Wiring, connect_columns, connect_gates,
+from vinprim.devices import Canvas, nm
+from vinprim.layout import output_stage
+from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Wiring, connect_columns, connect_gates,
                                    gate_tracks, place_row, sd_tracks)
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
@@ -14,7 +15,7 @@ R = tech.rule
 RING_MARGIN = 0.6
 # Space between blocks, ring to ring; p-tap rings that follow each other
 # share one side instead
-BLOCK_GAP = 0.9
+BLOCK_GAP = 0.5
 SHARED_SIDE = -devices.RING_TAP
 # Distances from a row to its first track, and from a last track to the ring
 SD_FIRST = 0.45
@@ -24,6 +25,8 @@ TRACK_CLEAR = 0.4
 RISER_PITCH = 0.8
 # Space between resistor segments
 RESISTOR_GAP = 0.6
+# Share of the outputs' difference in run that outp's pad riser makes up, set on the extracted C
+OUTP_BALANCE = 1.0
 # Space between rows that sit side by side in one tier
 INVERTER_GAP = 0.8
 PFET_GAP = 0.5
@@ -141,7 +144,10 @@ class ComparatorLayout:
 
     def fitted(self, net: str, y: float) -> tuple[float, float]:
         """The least span of a track that reaches its strips and its net's risers."""
-        xs = self.reached.get((net, y), []) + self.riser_columns(net)
+        return self.fitted_to(net, self.reached.get((net, y), []))
+
+    def fitted_to(self, net: str, reached: list[float]) -> tuple[float, float]:
+        xs = reached + self.riser_columns(net)
         if not xs:
             raise ValueError(f"track {net} at y={y} reaches nothing")
         if net in MIRRORED:
@@ -355,9 +361,14 @@ class ComparatorLayout:
         self.dummy_resistors = [(shapes[name].width, 1) for name in ("dummy_left", "dummy_right")]
         devices.resistor_markers(self.top, xs[0] - outer_width / 2, base, xs[-1] + outer_width / 2, high)
 
-        vdd_y, cross_high, bias_high = (tech.snap(high + 0.6 + i * TRACK_PITCH) for i in range(3))
+        # An even chain ends at the top, and it crosses the axis at the bottom when each half is odd,
+        # so the level above vdd is taken only where the crossing needs it
+        vdd_y = tech.snap(high + 0.6)
+        levels = iter(tech.snap(vdd_y + i * TRACK_PITCH) for i in range(1, 3))
         below = tech.snap(base - 0.6)
-        self.blocks["resistor"] = (bottom, bias_high + 0.6)
+        cross_high = below if half_count % 2 else next(levels)
+        bias_high = next(levels)
+        self.blocks["resistor"] = (bottom, max(vdd_y, cross_high, bias_high) + 0.6)
         reach = max(self.half + devices.RING_TAP + 0.2, xs[-1] + outer_width / 2)
 
         def drop(name, end, y):
@@ -416,10 +427,52 @@ class ComparatorLayout:
         y = self.input_block(y) + SHARED_SIDE
         y = self.cross_block(y) + BLOCK_GAP
         y = self.pfet_block(y) + BLOCK_GAP
-        self.resistor_block(y)
+        y = self.resistor_block(y)
+        self.output_block(y)
         self.draw_risers()
         self.draw_pins()
         return self.top.cell
+
+    def output_block(self, bottom: float) -> None:
+        """The output stage on top, turned half a turn so its inputs face the core, over a routing band.
+
+        The stage's inputs sit off the axis, so outp takes a stub that matches the
+        length of outn's longer run, to keep the two loads equal.
+        """
+        layout, cell, ports = output_stage.build(self.sizes.output, self.layout)
+        box = cell.dbbox()
+        band = [tech.snap(bottom - 0.6 + (i + 1) * TRACK_PITCH) for i in range(3)]
+        clkb_y, outp_y, outn_y = band
+        low = tech.snap(outn_y + TRACK_WIDTH / 2 + 0.4)
+        centre = tech.snap(box.width() / 2)
+        self.top.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R180, nm(centre), nm(low + box.height()))))
+
+        def placed(net):
+            port = ports[net]
+            return tech.snap(centre - port.x), tech.snap(low + box.height() - port.y)
+
+        # Inputs, each from its core riser to a pad. outn runs further, so the riser to
+        # outp's pad reaches down by the difference to balance the two loads.
+        (outn_x, pad_y), (outp_x, _) = placed("outn"), placed("outp")
+        outn_riser, outp_riser = -self.riser_x["outp"], self.riser_x["outp"]
+        extra = (outn_x - outn_riser) - (outp_x - outp_riser)
+        self.track("outn", outn_y, outn_riser - TRACK_END, outn_x + TRACK_END)
+        self.track("outp", outp_y, outp_riser - TRACK_END, outp_x + TRACK_END)
+        self.wiring.riser("outn", outn_x, outn_y - TRACK_END, pad_y)
+        self.wiring.riser("outp", outp_x, tech.snap(outp_y - TRACK_END - extra * OUTP_BALANCE), pad_y)
+
+        # Clock, from the left clkb riser only, which keeps it away from outp's track
+        clkb_x, clkb_port_y = placed("clkb")
+        self.track("clkb", clkb_y, -self.riser_x["clkb"] - TRACK_END, clkb_x + TRACK_END)
+        self.wiring.riser("clkb", clkb_x, clkb_y - TRACK_END, clkb_port_y)
+
+        # Supplies, vss from the ring riser below and vdd from the resistors' vdd track
+        vss_x, vss_y = placed("vss")
+        vdd_x, vdd_y = placed("vdd")
+        self.stage_supplies = {"vss": (vss_x, vss_y), "vdd": (vdd_x, vdd_y)}
+        self.wiring.riser("vdd", vdd_x, max(self.tracks["vdd"]) - TRACK_END, vdd_y)
+        self.outputs = {net: placed(net) for net in ("q", "qb")}
+        self.blocks["output"] = (bottom, low + box.height())
 
     def inside(self, block: str, net: str) -> list[float]:
         low, high = self.blocks[block]
@@ -452,6 +505,10 @@ class ComparatorLayout:
         for side in (-1, 1):
             riser = side * x["vss"]
             w.riser("vss", riser, low, high + reach)
+        stage_x, stage_y = self.stage_supplies["vss"]
+        w.riser("vss", stage_x, high - reach, stage_y)
+        for side in (-1, 1):
+            riser = side * x["vss"]
             for ring_bottom, ring_top in self.ptap_rings:
                 for y in (ring_bottom + devices.RING_TAP / 2, ring_top - devices.RING_TAP / 2):
                     devices.via_stack(self.top, riser, y, "met1", "met3")
@@ -460,13 +517,14 @@ class ComparatorLayout:
         w, x, size = self.wiring, self.riser_x, RISER_WIDTH
         for net in ("inp", "inn"):
             w.pin(net, "met3", x[net], min(self.tracks[net]), size, size)
-        for net in ("outp", "outn", "vdd"):
-            w.pin(net, "met3", x[net], max(self.tracks[net]), size, size)
+        w.pin("vdd", "met3", x["vdd"], max(self.tracks["vdd"]), size, size)
+        for net, (x_pin, y_pin) in self.outputs.items():
+            w.pin(net, "met3", x_pin, y_pin, size, size)
         w.pin("clk", "met3", x["clk"], min(self.tracks["clk"]), size, size)
         w.pin("vss", "met3", -x["vss"], self.ptap_rings[0][0] + devices.RING_TAP / 2, size, size)
 
         # Label the inner nets that the testbenches probe
-        for net in ("dn", "dp", "sp", "sl", "tail", "bias"):
+        for net in ("outp", "outn", "dn", "dp", "sp", "sl", "tail", "bias"):
             track = next(t for t in w.tracks if t.net == net)
             self.top.label("met2_label", net, (track.left + track.right) / 2, (track.bottom + track.top) / 2)
 

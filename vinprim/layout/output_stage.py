@@ -173,7 +173,8 @@ class OutputStageLayout:
         n_row, nand, _, _, p_row = self.placed
         boundary = (self.n_opening[1] + self.p_opening[0]) / 2
 
-        # Riser columns, kept 0.75 um apart; q, qb and clkb run on to the bottom edge as ports
+        # Riser columns, kept 0.75 um apart; q and qb run on to the bottom edge as ports and
+        # clkb to the top edge, on the side of the inputs where the core meets the stage
         self.riser_x = {
             ("rb", "n"): n_row.column(6),
             ("sb", "n"): tech.snap(n_row.column(6) + 0.75),
@@ -283,6 +284,7 @@ class OutputStageLayout:
 
     def draw_risers(self) -> None:
         bottom_edge = self.inner_bottom - devices.RING_TAP - R("difftap.10")
+        top_edge = self.inner_top + devices.RING_TAP + R("difftap.10")
         for (net, ring), x in self.riser_x.items():
             ys = []
             for side in ("s", "g"):
@@ -293,12 +295,14 @@ class OutputStageLayout:
             if len(ys) != 2 and not (port and len(ys) == 1):
                 raise ValueError(f"riser {net} at x={x}: expected a source and a gate track, found {len(ys)}")
             low, high = min(ys) - RISER_HALF_SPAN, max(ys) + RISER_HALF_SPAN
-            if port:
+            half = 0.2
+            if port and net == "clkb":
+                high = top_edge
+                self.ports[net] = Port(net, "met3", x, tech.snap(top_edge - half), 2 * half, 2 * half)
+            elif port:
                 low = bottom_edge
-            self.wiring.riser(net, x, tech.snap(low), tech.snap(high))
-            if port:
-                half = 0.2
                 self.ports[net] = Port(net, "met3", x, tech.snap(bottom_edge + half), 2 * half, 2 * half)
+            self.wiring.riser(net, x, tech.snap(low), tech.snap(high))
 
     def draw_inputs(self) -> None:
         """outp and outn rise from their gates to a level of their own, mirror images about the pair's axis."""
