@@ -53,7 +53,7 @@ OUTPUT_STAGE = OutputStageSizes(
     nand_n=Mos(finger_width=0.42, length=0.15, fingers=1),
     nand_p=Mos(finger_width=0.84, length=0.15, fingers=1),
     delay_n=Mos(finger_width=0.42, length=0.15, fingers=1),
-    delay_p=Mos(finger_width=0.42, length=0.25, fingers=1),
+    delay_p=Mos(finger_width=0.84, length=0.15, fingers=1),
 )
 
 

@@ -27,6 +27,8 @@ RISER_PITCH = 0.8
 RESISTOR_GAP = 0.6
 # Share of the outputs' difference in run that outp's pad riser makes up, set on the extracted C
 OUTP_BALANCE = 1.0
+# Run of the band's clkb track past outp's riser, set on the extracted coupling to outp and outn
+CLKB_BESIDE_OUTP = 4.1
 # Space between rows that sit side by side in one tier
 INVERTER_GAP = 0.8
 PFET_GAP = 0.5
@@ -461,9 +463,10 @@ class ComparatorLayout:
         self.wiring.riser("outn", outn_x, outn_y - TRACK_END, pad_y)
         self.wiring.riser("outp", outp_x, tech.snap(outp_y - TRACK_END - extra * OUTP_BALANCE), pad_y)
 
-        # Clock, from the left clkb riser only, which keeps it away from outp's track
+        # Clock, from the left clkb riser. Its crossings load outn alone, so the track runs on
+        # beside outp's track by enough to give outp the same coupling to clkb.
         clkb_x, clkb_port_y = placed("clkb")
-        self.track("clkb", clkb_y, -self.riser_x["clkb"] - TRACK_END, clkb_x + TRACK_END)
+        self.track("clkb", clkb_y, -self.riser_x["clkb"] - TRACK_END, tech.snap(outp_riser + CLKB_BESIDE_OUTP))
         self.wiring.riser("clkb", clkb_x, clkb_y - TRACK_END, clkb_port_y)
 
         # Supplies, vss from the ring riser below and vdd from the resistors' vdd track
