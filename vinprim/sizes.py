@@ -77,15 +77,15 @@ class ComparatorSizes:
 # Several total widths fail the ss model bins in ngspice, so re-run the sanity runs after any change.
 COMPARATOR = ComparatorSizes(
     input_pair=Mos(finger_width=1.25, length=0.18, fingers=8),
-    isolation=Mos(finger_width=2.0, length=0.15, fingers=8),
+    isolation=Mos(finger_width=2.0, length=0.15, fingers=10),
     cross_pair=Mos(finger_width=2.0, length=0.15, fingers=8),
     track=Mos(finger_width=1.25, length=0.15, fingers=8),
     latch=Mos(finger_width=1.25, length=0.15, fingers=8),
     tail=Mos(finger_width=4.0, length=0.5, fingers=10),
     bias=Mos(finger_width=4.0, length=0.5, fingers=1),
-    load=Resistor(width=1.41, segment_length=3.8, segments=1),
+    load=Resistor(width=1.41, segment_length=2.97, segments=1),
     # Six 0.69 um segments equal twelve loads (2306 ohm each at tt) in half the area
-    reference=Resistor(width=0.69, segment_length=3.78, segments=6),
+    reference=Resistor(width=0.69, segment_length=2.96, segments=6),
     inverter_n=Mos(finger_width=1.0, length=0.15, fingers=2),
     inverter_p=Mos(finger_width=2.0, length=0.15, fingers=2),
 )
