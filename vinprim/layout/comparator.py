@@ -31,7 +31,8 @@ OUTP_BALANCE = 1.0
 CLKB_BESIDE_OUTP = 4.1
 # Space between rows that sit side by side in one tier
 INVERTER_GAP = 0.8
-PFET_GAP = 0.5
+# Keeps the psdm gap between pfet rows at psdm.1 or more
+PFET_GAP = 0.65
 # A track runs this far past its last strip or riser
 TRACK_END = 0.3
 # Nets that the mirror maps onto each other; every other net maps onto itself,
@@ -237,7 +238,10 @@ class ComparatorLayout:
         # Sources and drains of both tiers meet on shared tracks
         y = tech.snap(p_mirror.top + 2 * SD_FIRST + 5 * TRACK_PITCH)
         p_switch = place_row(self.top, switches, -switches.width / 2, y)
-        p_inverter = place_row(self.top, inverter, tech.snap(switches.width / 2 + INVERTER_GAP), y)
+        # The inverter sits left of the switches, where its outer column and the mirror's end
+        # column are both vss, so their strips can be joined instead of spaced
+        x_inverter = tech.snap(-switches.width / 2 - INVERTER_GAP - inverter.width)
+        p_inverter = place_row(self.top, inverter, x_inverter, y)
         shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss", "clkb"])
         switch_gates = gate_tracks(p_switch, ["clkb", "clk"])
         top = switch_gates["clk"] + TRACK_CLEAR
@@ -248,6 +252,13 @@ class ComparatorLayout:
             self.connect(placed, shared)
         for placed in (p_switch, p_inverter):
             self.connect(placed, switch_gates, gates=True)
+
+        # Join the inverter's vss strip to the mirror's, which runs beside it
+        if inverter.diffusion_nets[-1] != "vss" or mirror.diffusion_nets[0] != "vss":
+            raise ValueError("rows: the inverter's right column and the mirror's left column must both be vss")
+        left, right = p_inverter.column(len(inverter.diffusion_nets) - 1), p_mirror.column(0)
+        if right - left < STRIP_WIDTH + R("m1.2"):
+            self.top.box("met1", left, shared["vss"] - VIA_REACH, right, p_inverter.y)
 
         # Strap the tail pads, which both tiers bring to one track from opposite sides
         tail_x = [p.column(i) for p in (p_mirror, p_switch) for i, n in enumerate(p.row.diffusion_nets) if n == "tail"]
@@ -509,7 +520,8 @@ class ComparatorLayout:
             riser = side * x["vss"]
             w.riser("vss", riser, low, high + reach)
         stage_x, stage_y = self.stage_supplies["vss"]
-        w.riser("vss", stage_x, high - reach, stage_y)
+        # Start above the top vss track, so only the ring riser drops a via2 there
+        w.riser("vss", stage_x, high + TRACK_WIDTH / 2 + 0.05, stage_y)
         for side in (-1, 1):
             riser = side * x["vss"]
             for ring_bottom, ring_top in self.ptap_rings:
