@@ -5,11 +5,12 @@ Sizing
 ------
 
 The sizes of the comparator core live in ``vinprim/sizes.py`` (``COMPARATOR``), which both the
-schematic generator and the layout generator read. The devices were first sized with fewer,
-wider fingers and then split into narrower fingers of the same W and L, so that the rows fit the
-layout's height. The reference was first twelve load segments and is now six narrower segments
-of the same total resistance, as described under Tail and reference. Every width below is the total over all
+schematic generator and the layout generator read. Every width below is the total over all
 fingers, as the PDK's ``w`` counts it. The output stage is sized under Output stage.
+
+The core was first sized on the schematic netlist, as the hand calculation and the sanity runs
+below describe (sizes of commit 82b0d5e). It was then resized on the extracted netlist, as
+described under Rework on the extracted netlist. The table gives the sizes that are signed off.
 
 .. list-table:: Core sizes
    :header-rows: 1
@@ -24,12 +25,12 @@ fingers, as the PDK's ``w`` counts it. The output stage is sized under Output st
      - 10
    * - M9, M10
      - isolation switches, pfet_01v8
-     - 8 x 2.0 / 0.15
-     - 16
+     - 10 x 2.0 / 0.15
+     - 20
    * - M3, M4
      - cross-coupled pair, nfet_01v8
-     - 8 x 1.0 / 0.18
-     - 8
+     - 8 x 2.0 / 0.15
+     - 16
    * - M5, M6
      - track and latch switches, nfet_01v8
      - 8 x 1.25 / 0.15
@@ -44,15 +45,15 @@ fingers, as the PDK's ``w`` counts it. The output stage is sized under Output st
      - 4
    * - M11, M12
      - clock inverter, nfet_01v8 and pfet_01v8
-     - 1 x 0.65 / 0.15 and 1 x 1.3 / 0.15
-     - 0.65 and 1.3
+     - 2 x 1.0 / 0.15 and 2 x 2.0 / 0.15
+     - 2 and 4
    * - RL1, RL2
      - loads, res_high_po_1p41
-     - 1 segment of 3.8 um
+     - 1 segment of 2.97 um
      -
    * - RB
      - reference, res_high_po_0p69
-     - 6 segments of 3.78 um in series
+     - 6 segments of 2.96 um in series
      -
 
 Mismatch coefficient
@@ -94,6 +95,11 @@ sample on every run.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
+
+This is the first cut on the schematic, with the sizes of commit 82b0d5e (cross-coupled pair
+8 x 1.0 / 0.18 um, isolation switches 8 x 2.0 / 0.15 um, loads of 3.8 um, reference segments of
+3.78 um). The figures that were later measured on the extracted netlist differ, and they are
+given under Rework on the extracted netlist.
 
 **Tail and reference.** M7 is ten fingers of the M8 finger, so the tail current is about ten
 times the reference current (vdd - V_GS8) / R_B. At ff_1v95_n40, where the current is highest,
@@ -157,6 +163,8 @@ ff, and the g_m of each nfet at a fixed current was compared over the corners. R
 
 Sanity runs
 ~~~~~~~~~~~
+
+The sanity runs are also the first cut, on the schematic with the sizes of commit 82b0d5e.
 
 The sanity runs simulate the schematic netlist from ``vinprim.netlist.build`` with ideal sources,
 one ngspice thread, and no mismatch. The clock runs at 500 MHz with 20 ps edges, and the
@@ -265,14 +273,14 @@ inp and inn exchanged by the mirror. You can write it with ``make views``, which
      - contents
      - ring
    * - tail
-     - M7 and M8 in one row on the tail's finger shape, with M8 at its end; the clock inverter's
-       nfet beside it; M5 halves either side of M6 in the row above
+     - M7 and M8 in one row on the tail's finger shape, with M8 at its end; M5 halves either side
+       of M6 in the row above, with the clock inverter's nfet to their left
      - p-tap, vss
    * - input pair
      - common-centroid quad in two rows (A B over B A, each half a device), a dummy at each end
      - p-tap, vss
    * - cross-coupled pair
-     - one row, A B A B, a dummy at each end
+     - one row, M4 left of the axis and M3 right of it, a dummy at each end
      - p-tap, vss
    * - pfets
      - M9, the inverter's pfet and M10 side by side in one n-well
@@ -281,6 +289,12 @@ inp and inn exchanged by the mirror. You can write it with ``make views``, which
      - one res_high_po array: dummy, three reference segments, RL2, RL1, three reference
        segments, dummy
      - none
+   * - routing band
+     - three met2 tracks that carry outn, outp and clkb to the output stage
+     - none
+   * - output stage
+     - the ``output_stage`` cell, turned half a turn so that its inputs face the core
+     - its own p-tap and n-tap rings
 
 Every finger row brings its sources and drains on met1 to met2 tracks on one side and its gates
 to met2 tracks on the other. Two rows that face each other share the tracks between them where
@@ -289,32 +303,45 @@ and dp column by column. Met3 risers join the blocks, and a riser drops a via2 o
 of its own net. Consecutive p-tap rings share one side, and every ring has the same width, so
 the vss risers run over the rings' sides and tie each ring at its corners.
 
+Each track is only as long as its strips and risers need. A track of a net that the mirror maps
+onto itself (sp, sl, tail, bias and the clocks) is drawn symmetric about the axis, so that it
+loads outp and outn alike. sl, clk and clkb rise on both sides of the axis. The cross-coupled
+pair is split at the axis, so the drains of M4 (outn) and of M3 (outp) sit on one track height
+on opposite sides, and only the two gate tracks cross the axis.
+
 Each end dummy has its gate, source and drain on the net of its row's outer diffusion (sp, sl,
 tail or vss), so LVS drops it. A dummy whose gate was on vss with its diffusion on sp was kept by
 LVS as an extra device. The resistor dummies have both heads on vss.
 
-The pins vdd, vss, clk, inp, inn, outp and outn are labelled on met3 in the top cell, and the
-inner nets dn, dp, sp, sl, tail and bias carry met2 labels for the testbenches.
+The output stage's inputs sit to the right of the axis, so the routing band is not a mirror
+image. outn runs further than outp to reach its pad, and outp's pad riser reaches down by the
+difference to balance the two loads. The band's clkb track comes from the left clkb riser and
+runs on beside outp's track. Its length was set on the extracted netlist, where clkb couples
+1.65 fF into outp and 1.64 fF into outn. With clkb feeding only the left end, outn took 0.35 fF
+more than outp, and the falling edge of clkb then kicked the latch by about 8 mV.
 
-.. list-table:: Layout figures
+The pins vdd, vss, clk, inp, inn, q and qb are labelled on met3 in the top cell. The inner nets
+outp, outn, dn, dp, sp, sl, tail and bias carry met2 labels for the testbenches, which probe them
+as ``v(xdut.outp)``.
+
+.. list-table:: Layout figures, from ``make signoff`` on commit 6ced2fc
    :header-rows: 1
 
    * - figure
      - value
      - limit or target
    * - bounding box
-     - 15.85 x 46.62 um
+     - 15.31 x 51.21 um
      -
    * - area, guard rings included
-     - 739.01 um2
+     - 784.03 um2
      - 800 um2 limit, 600 um2 design target (missed)
 
-The area comes from ``signoff run signoff/comparator.toml`` (figure comparator.area_um2), which
-also passed the PDK's KLayout deck, Magic's full DRC, LVS in Netgen and RC extraction on this
-layout. The 600 um2 design target is missed by 139 um2, mostly in the met2 tracks, of which each
-row carries its own. Some asymmetries remain. clk and bias run up the left side and clkb and vdd
-up the right, and in the pfet block the clk riser crosses the dn track while clkb crosses dp. The
-offset bench will show whether they matter.
+The same run passed the PDK's KLayout deck, Magic's full DRC, LVS in Netgen and RC extraction on
+the comparator and on the ``output_stage`` cell alone. The 600 um2 design target is missed,
+because the output stage (75.4 um2 of cell and a 1.5 um routing band) was added to a core of
+715 um2. The bias riser still runs up the left side and vdd up the right. The offset bench of
+the next issue will show whether they matter.
 
 Output stage
 ------------
@@ -348,17 +375,25 @@ at the rising edge of clk. The stage is its own subcircuit (``output_stage``, in
      - NAND2 nfets and pfets
      - 1 x 0.42 and 1 x 0.84
    * - MD1, MD2
-     - clkd inverter, nfet_01v8 and pfet_01v8 (L = 0.25 um)
-     - 1 x 0.42
+     - clkd inverter, nfet_01v8 and pfet_01v8
+     - 1 x 0.42 and 1 x 0.84
 
-The pfet of the clkd inverter is long so that the StrongARM fires late enough for the core's
-split to stand well above the StrongARM's own offset. The StrongARM has no reset on its inner
+The StrongARM must fire late enough for the core's split to stand well above its own offset. The
+clkd inverter's pfet was first drawn 0.42 um wide at L = 0.25 um for that delay, on the
+schematic. On the extracted netlist clkd then rose so slowly that clock-to-Q reached 1.38 ns at
+ss_1v60_125, and at ss_1v60_n40 the StrongARM did not resolve before clk fell. The pfet is now
+0.84 um wide at L = 0.15 um. The wiring on clkd supplies the delay that the long gate gave on the
+schematic. The StrongARM has no reset on its inner
 nodes xs and xr, which charge to about vdd - V_T through the latch nfets while sb and rb are
 reset.
 
 You can repeat the sizing runs with::
 
     .venv/bin/python studies/output_stage/run.py
+
+Note that the table below was made with the first clkd inverter (0.42 um pfet at L = 0.25 um), on
+the schematic. It was not run again after the change. The stage's figures on the extracted
+netlist are in the sign-off results.
 
 which simulates the schematic netlist at every corner, two at a time, and writes
 ``build/output_stage/summary.txt`` (a copy is kept in ``studies/output_stage/summary.txt``). The
@@ -438,14 +473,19 @@ with pins on those points, for its own DRC and LVS.
    * - outp, outn
      - met3 pad, 0.4 x 0.65 um
      - (1.63, 4.145), (3.07, 4.145)
-   * - qb, q, clkb
+   * - qb, q
      - met3 riser end at the bottom edge, 0.4 um wide
-     - (5.29, 0.2), (6.04, 0.2), (9.145, 0.2)
+     - (5.29, 0.2), (6.04, 0.2)
+   * - clkb
+     - met3 riser end at the top edge, beside the inputs, 0.4 um wide
+     - (9.145, 4.765)
    * - vss, vdd
      - met3 pad on the ring side
-     - (0.295, 2.48), (14.895, 2.48)
+     - (0.295, 2.48), (14.845, 2.48)
 
-The cell is 15.245 x 4.965 um (75.7 um2, rings included). It passes the PDK's KLayout deck,
+The comparator places the cell turned half a turn, so that outp, outn and clkb face the core and
+q and qb reach the top edge, where they are pinned. The cell is 15.195 x 4.965 um (75.4 um2, rings
+included). It passes the PDK's KLayout deck,
 Magic's DRC and LVS in Netgen with device sizes (19 devices, 7 ports) through the
 ``output_stage`` cell entry in ``signoff/comparator.toml``. The input pair and the outp and
 outn connections are mirror images about the pair's axis, but the sb and rb tracks of the
@@ -556,15 +596,205 @@ which writes one folder a stand-in under ``build/overdrive_standin``. The tests 
      - 121
      - 1.000 (V/R = 1.000)
 
-Sign-off status
----------------
+Regeneration bench
+------------------
 
-``make signoff`` ends in SIGNOFF OPEN. drc, lvs, pex and lock pass, and the area row is met. The
-other binding rows stand on the pending list until the comparator testbenches are written, so no
-electrical figure of the extracted netlist is claimed here. Only the schematic figures under
-Sizing have been simulated.
+The regeneration bench (``benches/regen.sp``) clocks the comparator once at 500 MHz with a 5 mV
+split at vdd - 0.1 V. It finds the times at which the magnitude of v(xdut.outp) - v(xdut.outn)
+first passes 30 mV and 300 mV after the rising edge, and prints their difference divided by
+ln 10 as ``tau_ps``. That is the inverse log slope between the two bounds.
 
-The overdrive bench runs on the extracted netlist, but the cell has no output stage yet. signoff
-connects the bench's q and qb to outp and outn by position, and these never reach the rails, so
-every decision counts as unresolved and no clock-to-Q is printed. The supply_current row is met
-at 0.48 to 0.95 mA over the five corners, which is the core's current without the output stage.
+Rework on the extracted netlist
+-------------------------------
+
+Every figure in this section is the ``tau_ps`` of the regeneration bench at ss_1v60_125, from
+``signoff sim signoff/comparator.toml regen --corner ss_1v60_125`` on the RC-extracted netlist of
+the variant named. Only the signed-off variant was committed. The first core (commit 82b0d5e, no
+output stage) gave 95.4 ps with this bench, and 92.4 ps with the deck of the layout review.
+
+.. list-table:: Steps and attempts, tau_regen at ss_1v60_125
+   :header-rows: 1
+
+   * - variant
+     - tau (ps)
+     - what else the runs showed
+   * - commit 82b0d5e
+     - 95.4
+     - outp carried 22.1 fF of wiring, 5.7 fF of it to outn
+   * - cross-coupled pair 8 x 2.0 / 0.15 um in place of 8 x 1.0 / 0.18 um
+     - 60.8
+     - on the old wiring
+   * - tracks fitted to their strips, cross-coupled pair split at the axis
+     - 50.1
+     - outp wiring 16.1 fF, 2.2 fF of it to outn, but the decision was wrong
+   * - clk and clkb risers on both sides of the axis
+     - 64.6
+     - the first variant that decides right on +5 mV
+   * - output stage and routing band added
+     - 75.1
+     - small-signal C' rose from 69.3 to 73.8 fF
+   * - tail current up 28 % (reference segments of 2.9 um), isolation switches 12 um
+     - 59.4
+     - ss_1v60_n40 fails every decision, see below
+   * - first currents, isolation switches 16 um
+     - 79.2
+     - ss_1v60_125 misses four toggle decisions
+   * - loads and reference divided by 1.2, isolation switches 16 um
+     - 73.4
+     - ss_1v60_n40 misses four decisions
+   * - loads and reference divided by 1.2, isolation switches 20 um (signed off)
+     - 76.1
+     - every corner decides right
+   * - loads and reference divided by 1.29, isolation switches 25 um
+     - 77.0
+     - supply 1.24 mA at ff_1v95_n40
+   * - signed-off variant, cross-coupled pair of 12, 20 or 24 um (8 fingers)
+     - 80.4, 76.9, 80.2
+     -
+   * - signed-off variant, cross-coupled pair of 6 x 2.5, 6 x 3.0 or 4 x 4.0 um
+     - 75.1, 76.1, 71.9
+     - 4 x 4.0 um is 814.7 um2, over the area limit
+   * - signed-off variant with every wiring capacitor on outp and outn deleted from the netlist
+     - 51.8
+     - 39.2 fF of wiring removed over both nets
+
+The 60 ps design target at ss_1v60_125 is missed. The signed-off core reaches 76.1 ps against
+the 90 ps limit. Three findings set that figure.
+
+- The isolation switches limit the tail current. While tracking, M9 and M10 see a V_SG of only
+  vdd - I_tail R_L / 2. At ss_1v60_n40 on the extracted netlist, where each finger is its own
+  2 um device, 16 um of switch dropped 0.85 V at 0.245 mA a side, and 12 um dropped 0.93 V. The
+  input pair then sits in triode and the preamplifier loses its gain, so every decision follows
+  the latch's own offset. The schematic had shown a drop of 0.15 V at 16 um. Dividing both
+  resistors by 1.2 raises the current without moving the output common mode, and the wider
+  switches win back the headroom, but their capacitance takes back most of the gain.
+- The fit window lies in the large-signal region. The swing is about 0.6 V at ss_1v60_125, so
+  the split at 300 mV has turned one half of the cross-coupled pair nearly off. Equation (5) with
+  the small-signal C' and g gives 52.5 ps (see Second calculation), 1.45 times faster than the
+  fitted slope.
+- The output stage and its route add about 10 ps, and 24 ps of the 76.1 ps still comes from
+  wiring on outp and outn, most of it inside the finger rows where source and drain strips
+  alternate.
+
+A bias that gives more current at the slow hot corner only (a constant-g_m reference), or a
+preamplifier that stays biased and drives a separate latch, are the changes that remain. Each is
+a change beyond sizing and needs a reviewer's pass first.
+
+The tracking also sets the overdrive row at the slow corners. At ss_1v60_125 with the first
+currents, the split 100 ps before the edge still held -7.8 mV from the preceding -200 mV decision
+when the input asked for +5 mV, and the decision went wrong.
+
+Second calculation
+------------------
+
+``studies/eq5/run.py`` evaluates equation (5) of the comparator paper (Park and Flynn, section II)
+on the extracted netlist at one corner and compares it with the bench. It holds clk high and
+inp = inn = vdd - 0.1 V, so the latch sits at its metastable point. An operating-point run gives
+g_m3 as the sum of the g_m of the cross-coupled fingers whose drain is on outp, and R' as the
+load resistance in parallel with the output conductance on outp. An AC run drives a differential
+current into outp and outn and takes C' from the imaginary part of the admittance. Its real part
+checks g_m3 - 1/R'. The study then runs the regeneration bench at the same corner. You can
+repeat it with::
+
+    .venv/bin/python studies/eq5/run.py --corner ss_1v60_125
+
+which writes ``build/eq5/summary.txt``. ``tests/test_eq5_study.py`` runs it and fails when the
+two figures differ by more than a factor of 2.
+
+.. list-table:: Equation (5) against the bench at ss_1v60_125
+   :header-rows: 1
+
+   * - figure
+     - commit 82b0d5e
+     - commit 6ced2fc
+   * - g_m3 (mS)
+     - 1.434
+     - 2.487
+   * - R' (ohm)
+     - 1270.5
+     - 993.3
+   * - g_m3 - 1/R' (mS)
+     - 0.647
+     - 1.480
+   * - -Re(Y) at 100 MHz (mS)
+     - 0.611
+     - 1.399
+   * - C' (fF)
+     - 57.7
+     - 77.7
+   * - tau from equation (5) (ps)
+     - 89.1
+     - 52.5
+   * - tau_ps of the bench (ps)
+     - 95.0
+     - 76.1
+   * - bench / equation (5)
+     - 1.07
+     - 1.45
+
+Note that the study composes the corner's models as the sizing study does, while signoff's bench
+header also includes the PDK's corner and linear resistor files, so the two figures do not rest
+on identical model files. The wider gap on the reworked core follows from its larger current and
+the fit window discussed above.
+
+Sign-off results
+----------------
+
+Every figure below is from ``make signoff`` on commit 6ced2fc, which ended in SIGNOFF OPEN. It
+ran the lock, DRC, LVS and RC extraction and caught the shrink_cross_pair fault (cross-coupled
+pair cut to 6 x 1.0 um), which moves tau_regen to 140.9 ps at ss_1v60_125. Every figure is from
+the extracted netlist. The offset, kickback and coherent-count rows have no bench yet and stay
+pending.
+
+.. list-table:: Bench figures on the extracted netlist
+   :header-rows: 1
+
+   * - corner
+     - overdrive errors
+     - supply (mA)
+     - tau_regen (ps)
+     - clock-to-Q (ps)
+     - errors at 1.4 V (stretch)
+   * - tt_1v80_27
+     - 0
+     - 0.870
+     - 45.4
+     - 686
+     - 0
+   * - ss_1v60_125
+     - 0
+     - 0.609
+     - 76.1
+     - 1145
+     - 0
+   * - ss_1v60_n40
+     - 0
+     - 0.614
+     - 57.4
+     - 1072
+     - 8
+   * - ff_1v95_n40
+     - 0
+     - 1.156
+     - 31.0
+     - 505
+     - 0
+   * - ff_1v95_125
+     - 0
+     - 1.098
+     - 42.6
+     - 558
+     - 0
+   * - limit
+     - 0
+     - 1.5
+     - 90
+     - stretch
+     - stretch
+
+The area row is met at 784.03 um2. Note that clock-to-Q exceeds half the period at the slow
+corners, so q changes after clk has fallen. It is valid before the next rising edge, and the
+overdrive row counts it there. At 1.4 V and ss_1v60_n40 the comparator misses the eight 5 mV
+decisions of the two hold patterns (decisions 1, 3, 5, 7, 17, 19, 21 and 23), whose sign follows
+the large decision before them. That row is a stretch row and gates nothing, and the cause was
+not looked into.

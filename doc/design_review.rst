@@ -82,7 +82,10 @@ First review
      - Size with the measured spread, at most 1.2 mA at ff_1v95_n40, and aim
        tau_regen at 60 ps at ss_1v60_125. A constant-g_m or swing-referenced
        bias is the better choice if a row is lost to the spread.
-     - supply_current and tau_regen rows, with the comparator benches
+     - supply_current and tau_regen rows at five corners, met in
+       ``make signoff`` on commit 6ced2fc (1.156 mA, 76.1 ps). The 60 ps aim
+       is missed, see the comparator guide, section Rework on the extracted
+       netlist
    * - R6
      - The coherent-sampling test could not be built as planned.
      - On bin 31 the samples are 5.625 degrees apart, so 100 mV against a
@@ -128,7 +131,8 @@ First review
      - medium
      - The overdrive bench prints tcq_ps on the 5 mV decisions, recorded by
        a stretch row.
-     - clock_to_q stretch row, with the comparator benches
+     - clock_to_q stretch row, measured in ``make signoff`` on commit
+       6ced2fc (505 to 1145 ps over the corners)
 
 Second review
 -------------
@@ -186,3 +190,51 @@ each, and no limit was eased.
        the write margin. The mean of each must exceed five sigma.
      - a bitcell margin row of the register file, on the pending list until
        the bitcell exists
+
+Review of the first layout
+--------------------------
+
+The first drawn core (commit 82b0d5e, no output stage) was simulated on its RC-extracted netlist
+at the five corners before any bench of the project existed. The limits were left as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 26 17
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Extraction triples C', so tau_regen misses its limit.
+     - tau_regen at ss_1v60_125 is 32.4 ps on the schematic and 92.4 ps on
+       the extracted core, before the output stage loads outp and outn. outp
+       carries 22 fF of wiring, 5.7 fF of it to outn. Without that wiring the
+       core reaches 48.5 ps.
+     - high
+     - Size on the extracted netlist, shorten outp and outn and keep them
+       apart, and aim at 60 ps with the output stage in place.
+     - tau_regen row at five corners and the shrink_cross_pair fault, met and
+       caught in ``make signoff`` on commit 6ced2fc (76.1 ps). The 60 ps aim
+       is missed, see the comparator guide, section Rework on the extracted
+       netlist
+   * - K2
+     - The isolation switches leave the input pair's drains floating, and
+       kickback is 31 to 38 mV.
+     - dp and dn share charge with sp while latching, and the switches
+       reconnect them to the latched split at the falling edge, so the
+       differential input moves twice by more than 30 mV at tt.
+     - high
+     - Hold dp and dn while latching and reset outp and outn before the
+       switches reconnect, then size the neutralising dummies.
+     - kickback row, with the kickback bench, not built yet
+   * - K3
+     - The output stage has almost no area left.
+     - The core is 739 um2 against the 800 um2 limit, and the plan gave the
+       output stage 100 um2.
+     - medium
+     - Compact the rings and tracks together with the cut in C'.
+     - area row, met in ``make signoff`` on commit 6ced2fc (784.03 um2 with
+       the output stage)
