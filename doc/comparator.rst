@@ -737,6 +737,50 @@ header also includes the PDK's corner and linear resistor files, so the two figu
 on identical model files. The wider gap on the reworked core follows from its larger current and
 the fit window discussed above.
 
+Kickback bench
+--------------
+
+The kickback bench (``benches/kickback.sp``) holds each input on a 100 fF capacitor, as a bitline
+after precharge. A switch charges the capacitors to vdd - 0.1 V + 2.5 mV and vdd - 0.1 V - 2.5 mV
+and opens 0.5 ns before the measured rising edge at 3 ns, after one warm-up decision with the
+inputs driven. The bench prints ``vdiff_mv``, the largest magnitude of the change of
+v(inp) - v(inn) from 2.99 ns to 4.99 ns, against its value at 2.99 ns. The window holds both clock
+edges. q and qb carry 5 fF each.
+
+.. list-table:: vdiff_mv (mV) on the extracted netlist
+   :header-rows: 1
+
+   * - corner
+     - commit 82b0d5e
+     - commit with this bench
+   * - tt_1v80_27
+     - 33.6
+     - 13.6
+   * - ss_1v60_125
+     - 30.2
+     - 11.6
+   * - ss_1v60_n40
+     - 29.7
+     - 13.2
+   * - ff_1v95_n40
+     - 35.8
+     - 15.0
+   * - ff_1v95_125
+     - 36.4
+     - 14.4
+
+Both columns come from ``signoff sim signoff/comparator.toml kickback``, the first on the layout
+of commit 82b0d5e (whose pins were still outp and outn, so the bench's 5 fF loads sat there). On
+the first layout the bitline split only grew, by up to 36 mV. When in the cycle it grew was not
+looked at. On the reworked core the split moves by a few millivolts at the rising edge
+and the largest kick comes at the falling edge. There the isolation switches reconnect dp and
+dn to the latched outputs, dp - dn jumps by about 390 mV within 30 ps (ff_1v95_n40), and the
+input pair's gate-drain capacitance carries the step onto the bitlines, which swing from +9 to
+-9 mV and return to +5 mV within 0.5 ns. The row's limit is 20 mV. The 12 mV aim is met only at
+ss_1v60_125, and holding dp and dn while latching with a reconnection delayed until outp and outn
+have recovered is the fix that remains. It adds devices, so it needs a reviewer's pass and area
+that the 784 um2 layout does not have.
+
 Sign-off results
 ----------------
 
