@@ -1,4 +1,4 @@
-"""Equation (5) against the regeneration bench"""
+"""Comparison of a hand figure with a simulated one"""
 
 import math
 import re
@@ -12,30 +12,35 @@ class CrossCheckError(ValueError):
     """A figure is missing or unreadable, or the two figures disagree."""
 
 
-def _number(name: str, value) -> float:
+def number(name: str, value) -> float:
+    """The value as a finite float, or raise naming the figure."""
     if value is None:
         raise CrossCheckError(f"{name}: missing")
     if isinstance(value, bool):
         raise CrossCheckError(f"{name}: {value!r} is not a number")
     try:
-        number = float(value)
+        result = float(value)
     except (TypeError, ValueError):
         raise CrossCheckError(f"{name}: {value!r} is not a number") from None
-    if not math.isfinite(number):
+    if not math.isfinite(result):
         raise CrossCheckError(f"{name}: {value!r} is not finite")
-    return number
+    return result
 
 
-def compare(tau_eq5, tau_bench, low: float = LOW_RATIO, high: float = HIGH_RATIO) -> float:
-    """Return tau_bench / tau_eq5, or raise when it lies outside [low, high]."""
-    eq5 = _number("tau_eq5", tau_eq5)
-    bench = _number("tau_bench", tau_bench)
-    for name, value in (("tau_eq5", eq5), ("tau_bench", bench)):
+def compare(tau_eq5, tau_bench, low: float = LOW_RATIO, high: float = HIGH_RATIO,
+            names: tuple[str, str] = ("tau_eq5", "tau_bench")) -> float:
+    """Return tau_bench / tau_eq5, or raise when it lies outside [low, high].
+
+    names labels the two figures in the messages, the reference first.
+    """
+    eq5 = number(names[0], tau_eq5)
+    bench = number(names[1], tau_bench)
+    for name, value in zip(names, (eq5, bench)):
         if value <= 0:
             raise CrossCheckError(f"{name}: {value!r} must be positive")
     ratio = bench / eq5
     if not low <= ratio <= high:
-        raise CrossCheckError(f"tau_bench / tau_eq5 = {ratio:.4g} lies outside {low} to {high}")
+        raise CrossCheckError(f"{names[1]} / {names[0]} = {ratio:.4g} lies outside {low} to {high}")
     return ratio
 
 
@@ -45,8 +50,8 @@ def agree(name: str, first, second, tolerance: float) -> float:
     The difference is taken over the larger magnitude, so the order of the
     two figures does not matter.
     """
-    a = _number(f"{name} (first)", first)
-    b = _number(f"{name} (second)", second)
+    a = number(f"{name} (first)", first)
+    b = number(f"{name} (second)", second)
     scale = max(abs(a), abs(b))
     if scale == 0:
         raise CrossCheckError(f"{name}: both figures are zero")
@@ -71,7 +76,7 @@ def read_echoed(text: str, names) -> dict[str, float]:
         if name in found and found[name] != value:
             raise CrossCheckError(f"{name}: printed twice, as {found[name]} and {value}")
         found[name] = value
-    return {name: _number(name, found.get(name)) for name in names}
+    return {name: number(name, found.get(name)) for name in names}
 
 
 def read_bench_figure(text: str, bench: str, corner: str, figure: str) -> float:
@@ -90,4 +95,4 @@ def read_bench_figure(text: str, bench: str, corner: str, figure: str) -> float:
         raise CrossCheckError(f"{bench} at {corner}: no {figure} in the result line: {lines[0][:200]}")
     if len(values) != 1:
         raise CrossCheckError(f"{bench} at {corner}: {figure} printed {len(values)} times, once expected")
-    return _number(f"{bench}.{figure}", values[0])
+    return number(f"{bench}.{figure}", values[0])

@@ -1,5 +1,6 @@
 """Extracted netlist reader"""
 
+import math
 from dataclasses import dataclass, field
 
 # Kit models, MOS terminals d g s b and resistor terminals r0 r1 b
@@ -45,6 +46,7 @@ class Subcircuit:
     ports: tuple[str, ...]
     devices: list[Device]
     nets: set[str]
+    capacitors: list[tuple[str, str, float]] = field(default_factory=list)
 
     def node(self, net: str, instance: str = "xdut") -> str:
         """The ngspice name of a net seen from the top level of a deck that instantiates this cell."""
@@ -80,6 +82,7 @@ def read_subcircuit(text: str, name: str) -> Subcircuit:
     ports = None
     devices: list[Device] = []
     nets: set[str] = set()
+    capacitors: list[tuple[str, str, float]] = []
     closed = False
     for line in _logical_lines(text):
         fields = line.split()
@@ -112,13 +115,25 @@ def read_subcircuit(text: str, name: str) -> Subcircuit:
             nets.update(device.terminals)
         elif head[0] in "rc" and len(fields) == 4:
             nets.update(fields[1:3])
+            if head[0] == "c":
+                capacitors.append((fields[1], fields[2], _farads(name, line, fields[3])))
         else:
             raise NetlistError(f"{name}: cannot read element line: {line}")
     if ports is None:
         raise NetlistError(f"no .subckt {name} in the netlist")
     if not closed:
         raise NetlistError(f"{name}: the subcircuit has no .ends")
-    return Subcircuit(name, ports, devices, nets)
+    return Subcircuit(name, ports, devices, nets, capacitors)
+
+
+def _farads(name: str, line: str, text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"{name}: cannot read the capacitance of: {line}") from None
+    if not math.isfinite(value) or value < 0:
+        raise NetlistError(f"{name}: capacitance out of range in: {line}")
+    return value
 
 
 def cross_fingers(cell: Subcircuit, drain: str, gate: str, model: str = "sky130_fd_pr__nfet_01v8") -> list[Device]:
@@ -159,3 +174,13 @@ def touching(cell: Subcircuit, net: str) -> list[Device]:
     """Resistor segments with an end on the net."""
     return [device for device in cell.devices
             if device.is_resistor and any(on_net(node, net) for node in device.terminals[:2])]
+
+
+def wiring(cell: Subcircuit, net: str, other: str | None = None) -> float:
+    """Extracted capacitance from the pieces of one net to those of another, or to every other net."""
+    total = 0.0
+    for first, second, value in cell.capacitors:
+        for end, far in ((first, second), (second, first)):
+            if on_net(end, net) and not on_net(far, net) and (other is None or on_net(far, other)):
+                total += value
+    return total
