@@ -48,7 +48,9 @@ while step lt 12
     end
   end
 
-  * Set the split and decide
+  * Set the split and decide. The reset clears the event-driven state that XSPICE
+  * devices (as in a behavioural stand-in) otherwise carry into the next transient.
+  reset
   let half = input / 2
   let negative = -half
   alter vinp dc = $&half
