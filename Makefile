@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 PY_HDL := $(VENV_HDL)/bin/python
 
 
-.PHONY: setup views gds netlist test study signoff clean
+.PHONY: setup views gds netlist test study signoff mc clean
 
 setup: $(VENV)/.done $(VENV_HDL)/.done
 
@@ -48,6 +48,20 @@ signoff: setup views
 	  signoff run $$config > $$log 2>&1 || status=1; cat $$log; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
+
+# Offset record outside CI, at tt and at the corner of the largest systematic offset.
+# signoff sim exits 1 when the sigma row is missed, which still leaves a record.
+MC_SAMPLES ?= 500
+MC_CORES ?= 2
+MC_CORNERS ?= tt_1v80_27,ff_1v95_125
+MC_COMMAND = signoff sim signoff/comparator.toml offset --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc
+
+mc: setup views
+	@mkdir -p build; echo "$(MC_COMMAND)"; \
+	$(MC_COMMAND) > build/mc.txt 2>&1; status=$$?; cat build/mc.txt; \
+	test $$status -le 1 || exit $$status
+	$(PY) studies/offset_mc/record.py --runs build/mc/spec/offset --corners $(MC_CORNERS) \
+	  --samples $(MC_SAMPLES) --command "$(MC_COMMAND)" --out studies/offset_mc/record.txt
 
 clean:
 	rm -rf build
