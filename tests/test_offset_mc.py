@@ -98,37 +98,52 @@ def test_other_corners_are_left_out(tmp_path):
 
 # Incomplete or garbled runs
 
-def test_sample_without_a_figure_fails(tmp_path, capsys):
-    print("sample 2 found no switch point")
-    runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, None, 3.0])
-    status, out = main(runs, tmp_path)
+def incomplete(status, out, capsys):
     assert status != 0
-    assert not out.exists()
-    assert "sample 2" in capsys.readouterr().err
+    text = out.read_text()
+    print(text)
+    assert "INCOMPLETE" in text
+    return text, capsys.readouterr().err
+
+
+def test_sample_without_a_figure_fails(tmp_path, capsys):
+    print("sample 2 printed no figure")
+    runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, None, 3.0])
+    text, error = incomplete(*main(runs, tmp_path), capsys)
+    assert "tt_1v80_27  seed 2: no result" in text
+    assert int(text.splitlines()[5].split()[1]) == 2
+    assert "incomplete" in error
+
+
+@pytest.mark.parametrize("message, why", [
+    ("offset: q is low at the high end of the bracket", "above the bracket"),
+    ("offset: q is high at the low end of the bracket", "below the bracket"),
+])
+def test_sample_outside_the_bracket_is_named(tmp_path, capsys, message, why):
+    runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, 2.0, 3.0])
+    write_run(runs / "tt_1v80_27_sample_3", None, seed=3, log_text=message + "\n")
+    text, _ = incomplete(*main(runs, tmp_path), capsys)
+    assert f"seed 3: {why}" in text
+    assert float(text.splitlines()[5].split()[4]) == pytest.approx(2.0)
 
 
 def test_garbled_figure_fails(tmp_path, capsys):
     runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, 2.0, 3.0])
     write_run(runs / "tt_1v80_27_sample_3", None, seed=3, log_text="vos_mv = 3.0.1\n")
-    status, out = main(runs, tmp_path)
-    assert status != 0
-    assert not out.exists()
-    assert "not a number" in capsys.readouterr().err
+    _, error = incomplete(*main(runs, tmp_path), capsys)
+    assert "not a number" in error
 
 
-def test_figure_printed_twice_fails(tmp_path):
+def test_figure_printed_twice_fails(tmp_path, capsys):
     runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, 2.0, 3.0])
     write_run(runs / "tt_1v80_27_sample_1", None, seed=1, log_text="vos_mv = 1.0\nvos_mv = 1.5\n")
-    status, out = main(runs, tmp_path)
-    assert status != 0
-    assert not out.exists()
+    _, error = incomplete(*main(runs, tmp_path), capsys)
+    assert "2 times" in error
 
 
-def test_not_finite_figure_fails(tmp_path):
+def test_not_finite_figure_fails(tmp_path, capsys):
     runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, float("nan"), 3.0])
-    status, out = main(runs, tmp_path)
-    assert status != 0
-    assert not out.exists()
+    incomplete(*main(runs, tmp_path), capsys)
 
 
 @pytest.mark.parametrize("samples", [2, 4])
@@ -141,12 +156,11 @@ def test_sample_count_must_match(tmp_path, capsys, samples):
     assert "sample folders" in capsys.readouterr().err
 
 
-def test_missing_log_fails(tmp_path):
+def test_missing_log_fails(tmp_path, capsys):
     runs = write_runs(tmp_path / "offset", "tt_1v80_27", [1.0, 2.0, 3.0])
     (runs / "tt_1v80_27_sample_2" / "run.log").unlink()
-    status, out = main(runs, tmp_path)
-    assert status != 0
-    assert not out.exists()
+    text, _ = incomplete(*main(runs, tmp_path), capsys)
+    assert "seed 2: no result" in text
 
 
 def test_missing_systematic_run_fails(tmp_path):

@@ -33,6 +33,7 @@ class Statistics:
     sigma: float
     worst: Sample
     systematic: float
+    missing: tuple[tuple[int, str], ...] = ()
 
 
 def read_vos(log: Path) -> float:
@@ -63,8 +64,18 @@ def read_seed(deck: Path) -> int:
     return seeds[0]
 
 
-def read_corner(runs: Path, corner: str, samples: int) -> tuple[float, list[Sample]]:
-    """The systematic offset and every sample of one corner."""
+def reason(log: Path) -> str:
+    """Why a run printed no offset, from the deck's own messages."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if "q is low at the high end" in text:
+        return "above the bracket"
+    if "q is high at the low end" in text:
+        return "below the bracket"
+    return "no result"
+
+
+def read_corner(runs: Path, corner: str, samples: int) -> tuple[float, list[Sample], list[tuple[int, str]]]:
+    """The systematic offset, every sample with a figure, and the seed and reason of each without."""
     if not runs.is_dir():
         raise RecordError(f"{runs}: no run folder")
     folders = {}
@@ -80,22 +91,22 @@ def read_corner(runs: Path, corner: str, samples: int) -> tuple[float, list[Samp
                           f" (missing {missing[:10]}, unexpected {extra[:10]})")
 
     systematic = read_vos(runs / corner / "run.log")
-    found, failed = [], []
+    found, missing, seeds = [], [], []
     for number in sorted(folders):
+        seed = read_seed(folders[number] / "run.sp")
+        seeds.append(seed)
         try:
-            found.append(Sample(number, read_seed(folders[number] / "run.sp"),
-                                read_vos(folders[number] / "run.log")))
+            found.append(Sample(number, seed, read_vos(folders[number] / "run.log")))
         except RecordError as error:
-            failed.append(f"sample {number}: {error}")
-    if failed:
-        raise RecordError(f"{corner}: {len(failed)} of {samples} samples give no offset\n  " + "\n  ".join(failed))
-    seeds = [sample.seed for sample in found]
+            print(f"offset_mc: {error}", file=sys.stderr)
+            missing.append((seed, reason(folders[number] / "run.log")))
     if len(set(seeds)) != len(seeds):
         raise RecordError(f"{corner}: two samples share a seed")
-    return systematic, found
+    return systematic, found, missing
 
 
-def statistics(corner: str, samples: list[Sample], systematic: float) -> Statistics:
+def statistics(corner: str, samples: list[Sample], systematic: float,
+               missing: list[tuple[int, str]] | None = None) -> Statistics:
     """Mean, sigma and the sample furthest from zero."""
     if len(samples) < 2:
         raise RecordError(f"{corner}: {len(samples)} samples, at least two are needed")
@@ -103,7 +114,7 @@ def statistics(corner: str, samples: list[Sample], systematic: float) -> Statist
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     worst = max(samples, key=lambda sample: abs(sample.vos_mv))
-    return Statistics(corner, len(samples), mean, sigma, worst, systematic)
+    return Statistics(corner, len(samples), mean, sigma, worst, systematic, tuple(missing or ()))
 
 
 def commit(root: Path) -> str:
@@ -128,6 +139,12 @@ def record(rows: list[Statistics], command: str, revision: str) -> str:
     for row in rows:
         lines.append(f"{row.corner:<12}  {row.count:7d}  {row.mean:7.3f}  {row.sigma:8.3f}  {row.worst.vos_mv:8.3f}"
                      f"  {row.worst.number:12d}  {row.worst.seed:10d}  {row.systematic:13.3f}")
+    incomplete = [row for row in rows if row.missing]
+    if incomplete:
+        lines += ["", "INCOMPLETE. The samples below printed no offset, so the figures above leave them out."]
+        for row in incomplete:
+            for seed, why in row.missing:
+                lines.append(f"{row.corner}  seed {seed}: {why}")
     return "\n".join(lines) + "\n"
 
 
@@ -145,8 +162,8 @@ def main(argv: list[str] | None = None) -> int:
         rows = []
         for corner in [name.strip() for name in args.corners.split(",") if name.strip()]:
             print(f"offset_mc: reading {args.samples} samples at {corner} from {args.runs}", flush=True)
-            systematic, samples = read_corner(args.runs, corner, args.samples)
-            rows.append(statistics(corner, samples, systematic))
+            systematic, samples, missing = read_corner(args.runs, corner, args.samples)
+            rows.append(statistics(corner, samples, systematic, missing))
             row = rows[-1]
             print(f"offset_mc: {corner} mean {row.mean:+.3f} mV, sigma {row.sigma:.3f} mV, "
                   f"worst {row.worst.vos_mv:+.3f} mV (sample {row.worst.number})", flush=True)
@@ -157,10 +174,15 @@ def main(argv: list[str] | None = None) -> int:
         print(f"offset_mc: {error}", file=sys.stderr)
         return 1
 
+    # Write an incomplete record as well, marked as such, but exit non-zero
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
     print(f"offset_mc: wrote {args.out}")
     print(text, end="")
+    missing = sum(len(row.missing) for row in rows)
+    if missing:
+        print(f"offset_mc: {missing} samples printed no offset, so the record is incomplete", file=sys.stderr)
+        return 1
     return 0
 
 
