@@ -1,0 +1,190 @@
+"""Offset Monte Carlo record"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+FIGURE = re.compile(r"^\s*vos_mv\s*=\s*(\S+)\s*$")
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE)
+SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
+
+
+class RecordError(RuntimeError):
+    """The runs do not give a complete record."""
+
+
+@dataclass(frozen=True)
+class Sample:
+    number: int
+    seed: int
+    vos_mv: float
+
+
+@dataclass(frozen=True)
+class Statistics:
+    corner: str
+    count: int
+    mean: float
+    sigma: float
+    worst: Sample
+    systematic: float
+    missing: tuple[tuple[int, str], ...] = ()
+
+
+def read_vos(log: Path) -> float:
+    """The one vos_mv that a run printed."""
+    if not log.is_file():
+        raise RecordError(f"{log}: missing")
+    values = []
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values.append(float(match.group(1)))
+            except ValueError:
+                raise RecordError(f"{log}: vos_mv {match.group(1)!r} is not a number") from None
+    if len(values) != 1:
+        raise RecordError(f"{log}: vos_mv printed {len(values)} times, expected once")
+    if not math.isfinite(values[0]):
+        raise RecordError(f"{log}: vos_mv {values[0]} is not finite")
+    return values[0]
+
+
+def read_seed(deck: Path) -> int:
+    if not deck.is_file():
+        raise RecordError(f"{deck}: missing")
+    seeds = [int(match.group(1)) for line in deck.read_text().splitlines() if (match := SEED.match(line))]
+    if len(seeds) != 1:
+        raise RecordError(f"{deck}: {len(seeds)} seed options, expected one")
+    return seeds[0]
+
+
+def reason(log: Path) -> str:
+    """Why a run printed no offset, from the deck's own messages."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if "q is low at the high end" in text:
+        return "above the bracket"
+    if "q is high at the low end" in text:
+        return "below the bracket"
+    return "no result"
+
+
+def read_corner(runs: Path, corner: str, samples: int) -> tuple[float, list[Sample], list[tuple[int, str]]]:
+    """The systematic offset, every sample with a figure, and the seed and reason of each without."""
+    if not runs.is_dir():
+        raise RecordError(f"{runs}: no run folder")
+    folders = {}
+    for folder in runs.iterdir():
+        match = SAMPLE.match(folder.name)
+        if folder.is_dir() and match and match.group("corner") == corner:
+            folders[int(match.group("number"))] = folder
+    expected = set(range(1, samples + 1))
+    if set(folders) != expected:
+        missing = sorted(expected - set(folders))
+        extra = sorted(set(folders) - expected)
+        raise RecordError(f"{corner}: {len(folders)} sample folders, expected {samples}"
+                          f" (missing {missing[:10]}, unexpected {extra[:10]})")
+
+    systematic = read_vos(runs / corner / "run.log")
+    found, missing, seeds = [], [], []
+    for number in sorted(folders):
+        seed = read_seed(folders[number] / "run.sp")
+        seeds.append(seed)
+        try:
+            found.append(Sample(number, seed, read_vos(folders[number] / "run.log")))
+        except RecordError as error:
+            print(f"offset_mc: {error}", file=sys.stderr)
+            missing.append((seed, reason(folders[number] / "run.log")))
+    if len(set(seeds)) != len(seeds):
+        raise RecordError(f"{corner}: two samples share a seed")
+    return systematic, found, missing
+
+
+def statistics(corner: str, samples: list[Sample], systematic: float,
+               missing: list[tuple[int, str]] | None = None) -> Statistics:
+    """Mean, sigma and the sample furthest from zero."""
+    if len(samples) < 2:
+        raise RecordError(f"{corner}: {len(samples)} samples, at least two are needed")
+    values = [sample.vos_mv for sample in samples]
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    worst = max(samples, key=lambda sample: abs(sample.vos_mv))
+    return Statistics(corner, len(samples), mean, sigma, worst, systematic, tuple(missing or ()))
+
+
+def commit(root: Path) -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"git: {error}") from None
+    text = head.stdout.strip()
+    return text + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def record(rows: list[Statistics], command: str, revision: str) -> str:
+    lines = [
+        "# Generated by studies/offset_mc/record.py from the runs of make mc; do not edit.",
+        f"command: {command}",
+        f"commit: {revision}",
+        "",
+        "corner        samples  mean_mv  sigma_mv  worst_mv  worst_sample  worst_seed  systematic_mv",
+    ]
+    for row in rows:
+        lines.append(f"{row.corner:<12}  {row.count:7d}  {row.mean:7.3f}  {row.sigma:8.3f}  {row.worst.vos_mv:8.3f}"
+                     f"  {row.worst.number:12d}  {row.worst.seed:10d}  {row.systematic:13.3f}")
+    incomplete = [row for row in rows if row.missing]
+    if incomplete:
+        lines += ["", "INCOMPLETE. The samples below printed no offset, so the figures above leave them out."]
+        for row in incomplete:
+            for seed, why in row.missing:
+                lines.append(f"{row.corner}  seed {seed}: {why}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", type=Path, required=True, help="the bench's folder of signoff sim runs")
+    parser.add_argument("--corners", required=True, help="corners, with commas between them")
+    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--command", required=True, help="the command that made the runs")
+    parser.add_argument("--commit", help="the commit to record, from git by default")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        rows = []
+        for corner in [name.strip() for name in args.corners.split(",") if name.strip()]:
+            print(f"offset_mc: reading {args.samples} samples at {corner} from {args.runs}", flush=True)
+            systematic, samples, missing = read_corner(args.runs, corner, args.samples)
+            rows.append(statistics(corner, samples, systematic, missing))
+            row = rows[-1]
+            print(f"offset_mc: {corner} mean {row.mean:+.3f} mV, sigma {row.sigma:.3f} mV, "
+                  f"worst {row.worst.vos_mv:+.3f} mV (sample {row.worst.number})", flush=True)
+        if not rows:
+            raise RecordError("no corners given")
+        text = record(rows, args.command, args.commit or commit(ROOT))
+    except RecordError as error:
+        print(f"offset_mc: {error}", file=sys.stderr)
+        return 1
+
+    # Write an incomplete record as well, marked as such, but exit non-zero
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"offset_mc: wrote {args.out}")
+    print(text, end="")
+    missing = sum(len(row.missing) for row in rows)
+    if missing:
+        print(f"offset_mc: {missing} samples printed no offset, so the record is incomplete", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
