@@ -252,6 +252,21 @@ def test_comparator_sampling_at_the_falling_edge_is_caught(tmp_path, capsys):
     assert figures["count_error"] == 1
 
 
+@pytest.mark.xfail(
+    strict=True,
+    reason="a shift of the sampling instant moves the count of a 64-point grid in a fixed arc by at most one, "
+    "so a comparator that samples at the falling edge stays within the row's limit of 1; only wrong_decisions, "
+    "which gates nothing, shows it",
+)
+def test_falling_edge_comparator_misses_the_count_row(tmp_path, capsys):
+    print("offset +0.6 mV and phase 0, as on the extracted netlist at tt_1v80_27")
+    status, figures, _ = post(write_run(tmp_path, offset_mv=0.6, phase_deg=0.0, sample_shift=PERIOD / 2), capsys)
+    assert status == 0
+    print(f"count_error {figures['count_error']:g}, wrong_decisions {figures['wrong_decisions']:g}")
+    assert figures["wrong_decisions"] > 20
+    assert figures["count_error"] > 1
+
+
 # Margin
 
 # Phase steps 5 and 27 are decisions 27 and 5. At phase 0 both sample 120 sin(28.125 deg) - 50
