@@ -1,0 +1,134 @@
+* comparator figure of merit
+
+* Supply and a clock whose period the search sets, rising through vdd/2 at (k + 1/2) periods
+.param period = 2n
+.param patterns = 1
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} {period/2 - 10p} 20p 20p {period/2 - 20p} {period})
+
+* Differential input. With patterns = 1 it is the overdrive bench's stimulus scaled to the
+* period: a cosine at half the clock rate that peaks on every rising edge, with the offset
+* and amplitude changing on the peaks after decisions 7, 14 and 23. With patterns = 0 it is
+* the regen bench's fixed 5 mV split.
+bdiff diff 0 v = {patterns} * ((0.1025 - 0.005*u(time - {10.5*period}) - 0.2*u(time - {17.5*period})
++ + 0.005*u(time - {26.5*period}))
++ + (0.0975 + 0.005*u(time - {10.5*period}) - 0.2*u(time - {17.5*period}) - 0.005*u(time - {26.5*period}))
++ * cos(pi*(time - {period/2})/{period})) + (1 - {patterns}) * 0.005
+binp inp 0 v = {vdd - 0.1} + 0.5*v(diff)
+binn inn 0 v = {vdd - 0.1} - 0.5*v(diff)
+
+xdut vdd vss clk inp inn q qb comparator
+
+* Load each output with 5 fF, as in the overdrive bench
+cq q 0 5f
+cqb qb 0 5f
+
+.option klu
+
+.control
+* Start from a bracket of 0.4 to 2 ns with neither end confirmed
+setplot const
+let low = 0.4e-9
+let high = 2e-9
+let low_seen = 0
+let high_seen = 0
+let failed = 0
+let step = 0
+
+* Expected q after each of the 32 decisions: +200/+5, +200/-5, -200/-5 and -200/+5 mV
+compose expected values 1 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1
+
+* Run nine halvings (1.6 ns / 512) and then try any end that no run has confirmed. Each
+* step runs two warm-up cycles and 32 decisions at the trial period and judges q and qb
+* 20 ps before the next rising edge, as the overdrive post script does.
+while step lt 11
+  if step lt 9
+    let trial = (low + high) / 2
+  else
+    if high_seen eq 0
+      let trial = high
+    else
+      if low_seen eq 0
+        let trial = low
+      else
+        break
+      end
+    end
+  end
+
+  * Simulate the patterns. The reset clears the event-driven state that XSPICE devices
+  * (as in a behavioural stand-in) otherwise carry into the next transient.
+  alterparam period = $&trial
+  alterparam patterns = 1
+  reset
+  let time_step = trial / 40
+  let stop = 34.5 * trial - 10e-12
+  tran $&time_step $&stop
+
+  * Judge each decision. The measures go to /dev/null so that their lines are not read
+  * as figures of the run.
+  let supply = v(vdd)[0]
+  let margin = 0.1 * supply
+  let errors = 0
+  let index = 0
+  while index lt 32
+    let due = (index + 3.5) * trial - 20e-12
+    meas tran q_level find v(q) at=$&due > /dev/null
+    meas tran qb_level find v(qb) at=$&due > /dev/null
+    let is_high = (q_level gt (supply - margin)) * (qb_level lt margin)
+    let is_low = (q_level lt margin) * (qb_level gt (supply - margin))
+    let right = expected[index] * is_high + (1 - expected[index]) * is_low
+    let errors = errors + 1 - right
+    let index = index + 1
+  end
+  set step_errors = "$&errors"
+
+  * Keep the waveform of every passing step, so the file ends with the shortest period
+  if errors eq 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata merit_patterns.txt v(clk) v(q) v(qb) v(vdd) v(inp) v(inn) i(vdd)
+  end
+  setplot const
+  destroy all
+  let step = step + 1
+  echo "merit: step $&step, period $&trial s, $step_errors wrong decisions"
+
+  * Narrow the bracket, and fail when an end decides against its side
+  if $step_errors eq 0
+    if trial eq low
+      echo "merit: no wrong decision even at the shortest period of the bracket"
+      let failed = 1
+      break
+    end
+    let high = trial
+    let high_seen = 1
+  else
+    if trial eq high
+      echo "merit: wrong decisions at the longest period of the bracket"
+      let failed = 1
+      break
+    end
+    let low = trial
+    let low_seen = 1
+  end
+end
+
+if failed + (low_seen eq 0) + (high_seen eq 0)
+  echo "merit: no shortest clock period between 0.4 and 2 ns"
+  quit 1
+end
+echo "merit: shortest passing period $&high s, longest failing period $&low s"
+
+* Run one latch cycle on the 5 mV split at 500 MHz, as the regen bench does
+alterparam period = 2e-9
+alterparam patterns = 0
+reset
+tran 0.5e-12 2.2e-9
+set wr_singlescale
+set wr_vecnames
+wrdata merit_regen.txt v(clk) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
+quit 0
+.endc
+.end
