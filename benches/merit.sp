@@ -8,9 +8,9 @@ vss vss 0 0
 vclk clk 0 pulse(0 {vdd} {period/2 - 10p} 20p 20p {period/2 - 20p} {period})
 
 * Differential input. With patterns = 1 it is the overdrive bench's stimulus scaled to the
-* period: a cosine at half the clock rate that peaks on every rising edge, with the offset
-* and amplitude changing on the peaks after decisions 7, 14 and 23. With patterns = 0 it is
-* the regen bench's fixed 5 mV split.
+* period, a cosine at half the clock rate that peaks on every rising edge. Its offset and
+* amplitude change on the peaks of decisions 8, 15 and 24, where both patterns have the
+* same value and zero slope. With patterns = 0 it is the regen bench's fixed 5 mV split.
 bdiff diff 0 v = {patterns} * ((0.1025 - 0.005*u(time - {10.5*period}) - 0.2*u(time - {17.5*period})
 + + 0.005*u(time - {26.5*period}))
 + + (0.0975 + 0.005*u(time - {10.5*period}) - 0.2*u(time - {17.5*period}) - 0.005*u(time - {26.5*period}))
@@ -93,7 +93,7 @@ while step lt 11
   setplot const
   destroy all
   let step = step + 1
-  echo "merit: step $&step, period $&trial s, $step_errors wrong decisions"
+  echo "merit: step $&step, period $&trial s, wrong decisions $step_errors"
 
   * Narrow the bracket, and fail when an end decides against its side
   if $step_errors eq 0
