@@ -72,6 +72,7 @@ while step lt 11
   let margin = 0.1 * supply
   let errors = 0
   let index = 0
+  set wrong = ""
   while index lt 32
     let due = (index + 3.5) * trial - 20e-12
     meas tran q_level find v(q) at=$&due > /dev/null
@@ -80,6 +81,9 @@ while step lt 11
     let is_low = (q_level lt margin) * (qb_level gt (supply - margin))
     let right = expected[index] * is_high + (1 - expected[index]) * is_low
     let errors = errors + 1 - right
+    if right eq 0
+      set wrong = "$wrong $&index"
+    end
     let index = index + 1
   end
   set step_errors = "$&errors"
@@ -93,7 +97,7 @@ while step lt 11
   setplot const
   destroy all
   let step = step + 1
-  echo "merit: step $&step, period $&trial s, wrong decisions $step_errors"
+  echo "merit: step $&step, period $&trial s, $step_errors wrong:$wrong"
 
   * Narrow the bracket, and fail when an end decides against its side
   if $step_errors eq 0

@@ -453,3 +453,11 @@ def test_deck_fails_when_the_longest_period_fails(runs):
     assert result["returncode"] != 0
     assert any("longest period of the bracket" in line for line in result["steps"])
     assert not result["post"]
+
+
+def test_deck_expects_the_overdrive_schedule(runs):
+    # A stand-in stuck high is wrong on exactly the decisions that must leave q low
+    low = [index for index, (_, high) in enumerate(merit.schedule()) if not high]
+    first = next(line for line in runs["stuck"]["steps"] if "step 1," in line)
+    print(first)
+    assert [int(word) for word in first.split("wrong:")[1].split()] == low
