@@ -76,7 +76,7 @@ class ComparatorSizes:
 # Hand sizing, checked by the schematic sanity runs
 # Several total widths fail the ss model bins in ngspice, so re-run the sanity runs after any change.
 COMPARATOR = ComparatorSizes(
-    input_pair=Mos(finger_width=1.25, length=0.18, fingers=8),
+    input_pair=Mos(finger_width=1.25, length=0.18, fingers=12),
     isolation=Mos(finger_width=2.0, length=0.15, fingers=10),
     cross_pair=Mos(finger_width=2.0, length=0.15, fingers=8),
     track=Mos(finger_width=1.25, length=0.15, fingers=8),
