@@ -49,11 +49,12 @@ signoff: setup views
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-# Offset record outside CI, at tt and at the corner of the largest systematic offset.
+# Offset record outside CI, at tt and at ss_1v60_n40, the corner of the largest sigma in
+# the 40-sample runs at every corner.
 # signoff sim exits 1 when the sigma row is missed, which still leaves a record.
 MC_SAMPLES ?= 500
 MC_CORES ?= 2
-MC_CORNERS ?= tt_1v80_27,ff_1v95_125
+MC_CORNERS ?= tt_1v80_27,ss_1v60_n40
 MC_COMMAND = signoff sim signoff/comparator.toml offset --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc
 
 mc: setup views

@@ -22,19 +22,19 @@ vsteps steps 0 pwl(0 0 2.18n 0 2.2n 0 2.22n 0 2.24n 0 2.26n 0 2.28n 0 2.3n 0 2.3
 .control
 * Start from the bracket with neither end confirmed
 setplot const
-let low = -30e-3
-let high = 30e-3
+let low = -60e-3
+let high = 60e-3
 let low_seen = 0
 let high_seen = 0
 let failed = 0
 let step = 0
 
-* Run ten halvings (60 mV / 1024) and then check any end that no decision has confirmed.
+* Run eleven halvings (120 mV / 2048) and then check any end that no decision has confirmed.
 * Each step is its own transient from the operating point with the inputs held, so it
 * decides once at 0.2 ns to warm up and once at 2.2 ns for the reading, and q is read
 * 1.95 ns after that edge, which leaves room for the 1.15 ns clock-to-Q of the slow corners.
-while step lt 12
-  if step lt 10
+while step lt 13
+  if step lt 11
     let input = (low + high) / 2
   else
     if low_seen eq 0
@@ -101,7 +101,7 @@ end
 
 * Print the midpoint of the last bracket, or exit non-zero
 if failed + (low_seen eq 0) + (high_seen eq 0)
-  echo "offset: no switch point between -30 and +30 mV"
+  echo "offset: no switch point between -60 and +60 mV"
   quit 1
 end
 let vos_mv = (low + high) / 2 * 1e3
