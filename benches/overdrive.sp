@@ -8,12 +8,14 @@ vclk clk 0 pulse(0 {vdd} 0.99n 20p 20p 0.98n 2n)
 * Differential input, offset plus a 250 MHz cosine that peaks on every rising edge.
 * The four patterns sample +200/+5, +200/-5, -200/-5 and -200/+5 mV. Each change of
 * offset and amplitude falls on a peak where both patterns have the same value and
-* zero slope, at 21 ns, 35 ns and 53 ns, so the input stays smooth.
+* zero slope, at 21 ns, 35 ns and 53 ns, so the input stays smooth. The common mode
+* sits cm_drop below vdd.
+.param cm_drop = 0.1
 bdiff diff 0 v = (0.1025 - 0.005*u(time - 21n) - 0.2*u(time - 35n) + 0.005*u(time - 53n))
 + + (0.0975 + 0.005*u(time - 21n) - 0.2*u(time - 35n) - 0.005*u(time - 53n))
 + * cos(2*pi*250e6*(time - 1n))
-binp inp 0 v = {vdd - 0.1} + 0.5*v(diff)
-binn inn 0 v = {vdd - 0.1} - 0.5*v(diff)
+binp inp 0 v = {vdd - cm_drop} + 0.5*v(diff)
+binn inn 0 v = {vdd - cm_drop} - 0.5*v(diff)
 
 xdut vdd vss clk inp inn q qb comparator
 

@@ -1,11 +1,12 @@
 * comparator regeneration time constant
 
-* Supply, clock and a 5 mV split at vdd - 0.1 V
+* Supply, clock and a 5 mV split at vdd - cm_drop
+.param cm_drop = 0.1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
-vinp inp 0 {vdd - 0.1 + 0.0025}
-vinn inn 0 {vdd - 0.1 - 0.0025}
+vinp inp 0 {vdd - cm_drop + 0.0025}
+vinn inn 0 {vdd - cm_drop - 0.0025}
 
 xdut vdd vss clk inp inn q qb comparator
 
