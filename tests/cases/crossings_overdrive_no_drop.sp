@@ -1,0 +1,2 @@
+* crossings table test overdrive deck without a common mode parameter
+.end
