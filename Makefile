@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 PY_HDL := $(VENV_HDL)/bin/python
 
 
-.PHONY: setup views gds netlist test study signoff mc clean
+.PHONY: setup views gds netlist test study signoff mc crossings clean
 
 setup: $(VENV)/.done $(VENV_HDL)/.done
 
@@ -62,6 +62,19 @@ mc: setup views
 	test $$status -le 1 || exit $$status
 	$(PY) studies/offset_mc/record.py --runs build/mc/spec/offset --corners $(MC_CORNERS) \
 	  --samples $(MC_SAMPLES) --command "$(MC_COMMAND)" --out studies/offset_mc/record.txt
+
+# Corner crossings outside CI, both short benches once at each crossing of crossings.toml.
+# signoff sim exits 1 when a row is missed there, and the table still flags the miss.
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_COMMAND = signoff sim signoff/crossings.toml regen overdrive --corner $$corners -j 2 --out $(CROSSINGS_OUT)
+
+crossings: setup views
+	@mkdir -p build; corners=$$($(PY) studies/crossings/table.py corners) || exit 1; \
+	command="$(CROSSINGS_COMMAND)"; echo "$$command"; \
+	$$command > $(CROSSINGS_OUT).txt 2>&1; status=$$?; cat $(CROSSINGS_OUT).txt; \
+	test $$status -le 1 || exit $$status; \
+	$(PY) studies/crossings/table.py table --runs $(CROSSINGS_OUT) --command "$$command" \
+	  --out $(CROSSINGS_OUT)_table.rst
 
 clean:
 	rm -rf build
