@@ -238,3 +238,65 @@ at the five corners before any bench of the project existed. The limits were lef
      - Compact the rings and tracks together with the cut in C'.
      - area row, met in ``make signoff`` on commit 6ced2fc (784.03 um2 with
        the output stage)
+
+Review of the kickback fix
+--------------------------
+
+The kickback fix of K2 changes the circuit, so one reviewer read it before it was drawn. The
+proposal was to drive the isolation switches from a second inverter (M13 and M14, clkb to a
+new net iso) instead of from clk, so that the switches reconnect dp and dn only after outp and
+outn have recovered through the loads. It came with netlist studies on copies of the extracted
+core, where the switches' gates were tied to an ideal delayed clock. A clock delayed by 50 ps
+on both edges brought the kickback bench to 5.7 to 7.8 mV at the five corners with the
+eight-finger pair, and holding dp and dn with clamp pfets made it worse (about 21 mV).
+
+The reviewer rewired copies of the extracted core with the inverter itself and 10 fF of assumed
+wiring on iso, and ran the kickback and regeneration benches on them.
+
+.. list-table:: Reviewer's runs, kickback at tt_1v80_27, ss_1v60_125, ss_1v60_n40, ff_1v95_n40 and ff_1v95_125
+   :header-rows: 1
+
+   * - variant
+     - kickback (mV)
+     - tau_regen at ss_1v60_125 (ps)
+   * - 8-finger pair, switches on clk
+     - 13.6, 11.6, 13.3, 14.9, 14.4
+     - 76.2
+   * - 16-finger pair, switches on clk
+     - 18.2, 15.4, 16.1, 19.8, 19.6
+     - 78.2
+   * - 16-finger pair, driver pfet 1 x 2.0 um
+     - 11.8, 9.6, 6.4, 14.2, 15.1
+     - 89.9
+   * - 16-finger pair, driver pfet 2 x 2.0 um
+     - 7.7, 6.3, 5.1, 9.0, 8.8
+     - 77.5
+   * - 16-finger pair, driver pfet 2 x 2.0 um, M12 cut to 1 x 2.0 um
+     - 7.1, 6.0, 6.0, 8.2, 8.5
+     - 77.3
+
+The verdict was approval with conditions. The fix acts on the falling edge only, and the
+rising-edge kick stays as it was or grows. The second inverter delays iso by 151 to 270 ps on
+the rising edge and 157 to 299 ps on the falling edge over the corners, far more than the
+50 ps of the studies, and no size in the area reaches a 30 ps edge, so the driver is specified
+by its delay and not by its edge rate. A centre pfet row that holds M12 at two fingers and the
+driver's two fingers does not fit in 800 um2, so M12 is cut to one finger, which delays clkb.
+The isolation switches then open two to five time constants into regeneration, so any
+imbalance in the coupling of iso and the channel charge of M9 and M10 acts as offset. Its
+conditions were:
+
+1. Start from a driver of n 2 x 1.0 um and p 2 x 2.0 um with the 16-finger pair, and fit it by
+   cutting M12 to one finger or by another layout within 800 um2.
+2. Run iso up both sides of the axis and match its extracted coupling into outp and outn and into
+   dp and dn.
+3. Rerun kickback, tau_regen, the overdrive row at the slow corners, clock-to-Q, the supply,
+   offset_sigma (40 samples) and offset_systematic on the extracted layout at every corner.
+
+The drawn fix follows the first condition. With the driver's nfet at 2 x 1.0 um the overdrive
+row missed four decisions at ss_1v60_n40 (decisions 17, 19, 21 and 23, the -5 mV decisions
+after -200 mV), because M5 turns on at clkb while dp and dn are still isolated and the pair
+pulls them apart. An nfet of 2 x 1.25 um, which takes the clock inverter's finger place on the
+right of the switch row, shortens that gap, and the row holds. For the second condition iso
+runs up risers at both sides of the axis, and the extracted netlist couples 0.617 and 0.615 fF
+from iso into outp and outn and 0.604 and 0.599 fF into dp and dn. The third condition is met
+by the sign-off run named in the comparator guide, section Kickback fix.

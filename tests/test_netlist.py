@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 PORTS = ["vdd", "vss", "clk", "inp", "inn", "q", "qb"]
-NETS = {"outp", "outn", "dp", "dn", "sp", "sl", "tail", "bias", "clkb"}
+NETS = {"outp", "outn", "dp", "dn", "sp", "sl", "tail", "bias", "clkb", "iso"}
 STAGE_PORTS = ["vdd", "vss", "clkb", "outp", "outn", "q", "qb"]
 STAGE_NETS = {"clkd", "sb", "rb", "xs", "xr", "foot", "ns", "nr"}
 CHAIN_NET = re.compile(r"^(rl1|rl2|rb)_\d+$")
@@ -31,6 +31,8 @@ MOS_SIZES = {
     "XM8": COMPARATOR.bias,
     "XM11": COMPARATOR.inverter_n,
     "XM12": COMPARATOR.inverter_p,
+    "XM13": COMPARATOR.isolation_driver_n,
+    "XM14": COMPARATOR.isolation_driver_p,
 }
 
 STAGE_SIZES = {
@@ -141,7 +143,7 @@ def test_device_count_by_kind(netlist):
             if model.startswith(f"sky130_fd_pr__{kind}"):
                 counts[kind] += 1
     resistors = 2 * COMPARATOR.load.segments + COMPARATOR.reference.segments
-    assert counts == {"nfet": 9, "pfet": 3, "res_high_po": resistors}
+    assert counts == {"nfet": 10, "pfet": 4, "res_high_po": resistors}
 
 
 def test_output_stage_instance(netlist):

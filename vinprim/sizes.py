@@ -70,13 +70,15 @@ class ComparatorSizes:
     reference: Resistor
     inverter_n: Mos
     inverter_p: Mos
+    isolation_driver_n: Mos
+    isolation_driver_p: Mos
     output: OutputStageSizes = OUTPUT_STAGE
 
 
 # Hand sizing, checked by the schematic sanity runs
 # Several total widths fail the ss model bins in ngspice, so re-run the sanity runs after any change.
 COMPARATOR = ComparatorSizes(
-    input_pair=Mos(finger_width=1.25, length=0.18, fingers=12),
+    input_pair=Mos(finger_width=1.25, length=0.18, fingers=16),
     isolation=Mos(finger_width=2.0, length=0.15, fingers=10),
     cross_pair=Mos(finger_width=2.0, length=0.15, fingers=8),
     track=Mos(finger_width=1.25, length=0.15, fingers=8),
@@ -87,5 +89,8 @@ COMPARATOR = ComparatorSizes(
     # Six 0.69 um segments equal twelve loads (2306 ohm each at tt) in half the area
     reference=Resistor(width=0.69, segment_length=2.96, segments=6),
     inverter_n=Mos(finger_width=1.0, length=0.15, fingers=2),
-    inverter_p=Mos(finger_width=2.0, length=0.15, fingers=2),
+    inverter_p=Mos(finger_width=2.0, length=0.15, fingers=1),
+    # Second inverter, clkb to iso, which drives the isolation switches
+    isolation_driver_n=Mos(finger_width=1.25, length=0.15, fingers=2),
+    isolation_driver_p=Mos(finger_width=2.0, length=0.15, fingers=2),
 )

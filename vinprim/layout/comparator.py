@@ -31,8 +31,8 @@ OUTP_BALANCE = 1.0
 CLKB_BESIDE_OUTP = 4.1
 # Space between rows that sit side by side in one tier
 INVERTER_GAP = 0.8
-# Keeps the psdm gap between pfet rows at psdm.1 or more
-PFET_GAP = 0.65
+# Space between the pfet rows, which share one implant
+PFET_GAP = 0.56
 # A track runs this far past its last strip or riser
 TRACK_END = 0.3
 # Nets that the mirror maps onto each other; every other net maps onto itself,
@@ -41,7 +41,7 @@ MIRRORED = {"outp": "outn", "outn": "outp", "dp": "dn", "dn": "dp", "inp": "inn"
 # Nets that rise on both sides of the axis. A clock riser on one side only
 # coupled 1.1 fF more into one output than the other, and its edge kicked the
 # latch the wrong way on a 5 mV input.
-PAIRED = ("sl", "clk", "clkb")
+PAIRED = ("sl", "clk", "clkb", "iso")
 
 
 def unit_sequence(units: list[tuple[str, str, int]], outer: str) -> tuple[list[str], list[str]]:
@@ -182,12 +182,22 @@ class ComparatorLayout:
                 raise ValueError(f"sizes: {name} needs a multiple of four fingers to split about the axis")
         if s.cross_pair.fingers % 2:
             raise ValueError("sizes: cross_pair needs an even finger count, so each half ends on sl")
+        if (s.inverter_p.finger_width, s.inverter_p.length) != (s.isolation_driver_p.finger_width,
+                                                                  s.isolation_driver_p.length):
+            raise ValueError("sizes: the two inverters' pfets share a row, so they need one finger shape")
+        if s.inverter_p.fingers != 1 or s.isolation_driver_p.fingers != 2:
+            raise ValueError("sizes: the centre pfet row is drawn as one clock finger and two driver fingers")
+        driver, inverter = s.isolation_driver_n, s.inverter_n
+        if (driver.fingers, driver.length) != (inverter.fingers, inverter.length) or driver.finger_width > s.track.finger_width:
+            raise ValueError("sizes: the driver's nfet takes the clock inverter's place on the right of the switch row")
         self.rows = {
             # M8 sits at the end of the mirror row, on the tail's finger shape
             "mirror": self.row("mirror", "nfet_01v8", s.tail, unit_sequence(
                 [("bias", "tail", s.tail.fingers), ("bias", "bias", s.bias.fingers)], "vss")),
             "inverter_n": self.row("inverter_n", "nfet_01v8", s.inverter_n,
                                    alternating("vss", "clkb", "clk", s.inverter_n.fingers)),
+            "driver_n": self.row("driver_n", "nfet_01v8", s.isolation_driver_n,
+                                 alternating("iso", "vss", "clkb", s.isolation_driver_n.fingers)),
             "switches": self.row("switches", "nfet_01v8", s.track, unit_sequence(
                 [("clkb", "sp", s.track.fingers // 2), ("clk", "sl", s.latch.fingers),
                  ("clkb", "sp", s.track.fingers // 2)], "tail")),
@@ -199,12 +209,13 @@ class ComparatorLayout:
             "cross": self.row("cross", "nfet_01v8", s.cross_pair, unit_sequence(
                 [("outp", "outn", s.cross_pair.fingers), ("outn", "outp", s.cross_pair.fingers)], "sl")),
             "isolation_n": self.row("isolation_n", "pfet_01v8", s.isolation,
-                                    alternating("dn", "outn", "clk", s.isolation.fingers)),
+                                    alternating("dn", "outn", "iso", s.isolation.fingers)),
             "isolation_p": self.row("isolation_p", "pfet_01v8", s.isolation,
-                                    mirrored(alternating("dn", "outn", "clk", s.isolation.fingers),
+                                    mirrored(alternating("dn", "outn", "iso", s.isolation.fingers),
                                              {"dn": "dp", "outn": "outp"})),
+            # M12 on the left, then the driver's two fingers on a shared iso drain
             "inverter_p": self.row("inverter_p", "pfet_01v8", s.inverter_p,
-                                   alternating("vdd", "clkb", "clk", s.inverter_p.fingers)),
+                                   (["clkb", "vdd", "iso", "vdd"], ["clk", "clkb", "clkb"])),
         }
 
     def plan_width(self) -> None:
@@ -213,14 +224,14 @@ class ComparatorLayout:
         switch_tier = rows["switches"].width + 2 * (INVERTER_GAP + rows["inverter_n"].width)
         pfet_tier = rows["inverter_p"].width + 2 * (PFET_GAP + rows["isolation_n"].width)
         widest = max(rows["mirror"].width, switch_tier, pfet_tier, rows["quad_upper"].width, rows["cross"].width)
-        slots = 6
+        slots = 7
         # The outer slot must clear the vss riser over the ring's side
         least = slots * RISER_PITCH + RISER_WIDTH / 2 + R("m3.2") + RISER_WIDTH / 2 - devices.RING_TAP / 2
         self.half = tech.snap(max(widest / 2 + RING_MARGIN, least))
         p = RISER_PITCH
         self.riser_x = {"sp": 0.0, "sl": p, "dn": -2 * p, "dp": 2 * p, "inp": -3 * p, "inn": 3 * p,
                         "outn": -3 * p, "outp": 3 * p, "clk": 4 * p, "clkb": 5 * p, "bias": -6 * p,
-                        "vdd": 6 * p, "vss": self.half + devices.RING_TAP / 2}
+                        "vdd": 6 * p, "iso": 7 * p, "vss": self.half + devices.RING_TAP / 2}
 
     # Blocks
 
@@ -242,6 +253,10 @@ class ComparatorLayout:
         # column are both vss, so their strips can be joined instead of spaced
         x_inverter = tech.snap(-switches.width / 2 - INVERTER_GAP - inverter.width)
         p_inverter = place_row(self.top, inverter, x_inverter, y)
+        # The isolation driver's nfet mirrors it on the right. Its outer columns are iso, which
+        # stops at the nearest track, so its strips stay clear of the mirror's bias strip below
+        driver = rows["driver_n"]
+        p_driver = place_row(self.top, driver, tech.snap(switches.width / 2 + INVERTER_GAP), y)
         shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss", "clkb"])
         switch_gates = gate_tracks(p_switch, ["clkb", "clk"])
         top = switch_gates["clk"] + TRACK_CLEAR
@@ -250,8 +265,14 @@ class ComparatorLayout:
         self.connect(p_mirror, gates, gates=True)
         for placed in (p_mirror, p_switch, p_inverter):
             self.connect(placed, shared)
-        for placed in (p_switch, p_inverter):
+        for placed in (p_switch, p_inverter, p_driver):
             self.connect(placed, switch_gates, gates=True)
+
+        # The driver's iso drain takes the sl level, which is free that far out
+        iso_y = shared["sl"]
+        self.connect(p_driver, {"vss": shared["vss"], "iso": iso_y})
+        iso_reach = self.reached[("iso", iso_y)] + [self.riser_x["iso"]]
+        self.track("iso", iso_y, min(iso_reach) - TRACK_END, max(iso_reach) + TRACK_END)
 
         # Join the inverter's vss strip to the mirror's, which runs beside it
         if inverter.diffusion_nets[-1] != "vss" or mirror.diffusion_nets[0] != "vss":
@@ -318,20 +339,31 @@ class ComparatorLayout:
         p_inverter = place_row(self.top, inverter, -inverter.width / 2, y)
         p_m9 = place_row(self.top, m9, tech.snap(-inverter.width / 2 - gap - m9.width), y)
         p_m10 = place_row(self.top, m10, tech.snap(inverter.width / 2 + gap), y)
+        # Cover the three rows with one implant, so the gaps between them hold no narrow slot
+        enclosure = R("psd.5a")
+        self.top.box("psdm", p_m9.x - enclosure, y - enclosure, p_m10.x + m10.width + enclosure,
+                     y + m10.finger_width + enclosure)
         sd = sd_tracks(p_inverter, ["diff", "out", "clkb", "vdd"])
         gate_edge = max(p.gate_edge for p in (p_inverter, p_m9, p_m10))
-        clk_y = tech.snap(gate_edge + GATE_FIRST)
-        top = clk_y + TRACK_CLEAR
+        gates = {net: tech.snap(gate_edge + GATE_FIRST + i * TRACK_PITCH) for i, net in enumerate(["iso", "clk", "clkb"])}
+        top = gates["clkb"] + TRACK_CLEAR
         self.blocks["pfet"] = (bottom, self.ring("ring_pfet", "ntap", inner, top))
 
         left = {"dn": sd["diff"], "outn": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
         right = {"dp": sd["diff"], "outp": sd["out"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
+        centre = {"iso": sd["diff"], "clkb": sd["clkb"], "vdd": sd["vdd"]}
         self.connect(p_m9, left)
         self.connect(p_m10, right)
-        self.connect(p_inverter, left)
+        self.connect(p_inverter, centre)
         for placed in (p_inverter, p_m9, p_m10):
-            self.connect(placed, {"clk": clk_y}, gates=True)
-        self.tracks_of([left, {"dp": sd["diff"], "outp": sd["out"]}, {"clk": clk_y}])
+            self.connect(placed, gates, gates=True)
+
+        # The driver's pfet drain sits between dn's and dp's tracks, and a riser on the
+        # axis lifts it to the switches' gate track
+        drains = self.reached[("iso", sd["diff"])]
+        self.track("iso", sd["diff"], min(drains + [0.0]) - TRACK_END, max(drains + [0.0]) + TRACK_END)
+        self.tracks_of([left, {"dp": sd["diff"], "outp": sd["out"]}, gates])
+        self.wiring.riser("iso", 0.0, sd["diff"] - TRACK_END, gates["iso"] + TRACK_END)
         return self.blocks["pfet"][1]
 
     def resistor_block(self, bottom: float) -> float:
@@ -442,6 +474,7 @@ class ComparatorLayout:
         y = self.pfet_block(y) + BLOCK_GAP
         y = self.resistor_block(y)
         self.output_block(y)
+        self.draw_shields()
         self.draw_risers()
         self.draw_pins()
         return self.top.cell
@@ -488,6 +521,15 @@ class ComparatorLayout:
         self.outputs = {net: placed(net) for net in ("q", "qb")}
         self.blocks["output"] = (bottom, low + box.height())
 
+    def draw_shields(self) -> None:
+        """vss tracks over the ring sides that the input block shares, between the input tracks and their neighbours.
+
+        Without them the tail block's clk track coupled 0.25 fF more into inp than into inn,
+        which moved the bitline split by about 4 mV at each clock edge.
+        """
+        for y in (self.blocks["tail"][1], self.blocks["input"][1]):
+            self.track("vss", tech.snap(y - devices.RING_TAP / 2), tie=True)
+
     def inside(self, block: str, net: str) -> list[float]:
         low, high = self.blocks[block]
         return [y for y in self.tracks[net] if low <= y <= high]
@@ -505,6 +547,7 @@ class ComparatorLayout:
             "outp": (min(self.inside("cross", "outp")), max(self.tracks["outp"])),
             "clk": (min(self.tracks["clk"]), max(self.tracks["clk"])),
             "clkb": (min(self.tracks["clkb"]), max(self.tracks["clkb"])),
+            "iso": (min(self.tracks["iso"]), max(self.tracks["iso"])),
             "bias": (min(self.tracks["bias"]), max(self.tracks["bias"])),
             "vdd": (min(self.tracks["vdd"]), max(self.tracks["vdd"])),
         }

@@ -9,7 +9,7 @@ from vinprim.netlist.output_stage import output_stage
 from vinprim.sizes import COMPARATOR, ComparatorSizes, Resistor
 
 PORTS = ("vdd", "vss", "clk", "inp", "inn", "q", "qb")
-NETS = ("outp", "outn", "dp", "dn", "sp", "sl", "tail", "bias", "clkb")
+NETS = ("outp", "outn", "dp", "dn", "sp", "sl", "tail", "bias", "clkb", "iso")
 
 RESISTOR_MODULES = {
     0.35: primitives.PP_PREC_0p35,
@@ -52,8 +52,8 @@ def comparator(sizes: ComparatorSizes = COMPARATOR) -> h.Module:
     # input pair and isolation switches
     m.add(nfet(sizes.input_pair)(d=m.dn, g=m.inp, s=m.sp, b=m.vss), name="M1")
     m.add(nfet(sizes.input_pair)(d=m.dp, g=m.inn, s=m.sp, b=m.vss), name="M2")
-    m.add(pfet(sizes.isolation)(d=m.dn, g=m.clk, s=m.outn, b=m.vdd), name="M9")
-    m.add(pfet(sizes.isolation)(d=m.dp, g=m.clk, s=m.outp, b=m.vdd), name="M10")
+    m.add(pfet(sizes.isolation)(d=m.dn, g=m.iso, s=m.outn, b=m.vdd), name="M9")
+    m.add(pfet(sizes.isolation)(d=m.dp, g=m.iso, s=m.outp, b=m.vdd), name="M10")
 
     # latch and loads
     m.add(nfet(sizes.cross_pair)(d=m.outp, g=m.outn, s=m.sl, b=m.vss), name="M3")
@@ -73,6 +73,10 @@ def comparator(sizes: ComparatorSizes = COMPARATOR) -> h.Module:
     # clock inverter
     m.add(nfet(sizes.inverter_n)(d=m.clkb, g=m.clk, s=m.vss, b=m.vss), name="M11")
     m.add(pfet(sizes.inverter_p)(d=m.clkb, g=m.clk, s=m.vdd, b=m.vdd), name="M12")
+
+    # isolation driver, so the switches reconnect only after outp and outn have recovered
+    m.add(nfet(sizes.isolation_driver_n)(d=m.iso, g=m.clkb, s=m.vss, b=m.vss), name="M13")
+    m.add(pfet(sizes.isolation_driver_p)(d=m.iso, g=m.clkb, s=m.vdd, b=m.vdd), name="M14")
 
     # output stage
     stage = output_stage(sizes.output)(vdd=m.vdd, vss=m.vss, clkb=m.clkb, outp=m.outp, outn=m.outn, q=m.q, qb=m.qb)
