@@ -21,10 +21,10 @@ described under Rework on the extracted netlist. The table gives the sizes that 
      - total W (um)
    * - M1, M2
      - input pair, nfet_01v8
-     - 8 x 1.25 / 0.18
-     - 10
+     - 16 x 1.25 / 0.18
+     - 20
    * - M9, M10
-     - isolation switches, pfet_01v8
+     - isolation switches, pfet_01v8, gate iso
      - 10 x 2.0 / 0.15
      - 20
    * - M3, M4
@@ -44,9 +44,13 @@ described under Rework on the extracted netlist. The table gives the sizes that 
      - 1 x 4.0 / 0.5
      - 4
    * - M11, M12
-     - clock inverter, nfet_01v8 and pfet_01v8
-     - 2 x 1.0 / 0.15 and 2 x 2.0 / 0.15
-     - 2 and 4
+     - clock inverter, clk to clkb, nfet_01v8 and pfet_01v8
+     - 2 x 1.0 / 0.15 and 1 x 2.0 / 0.15
+     - 2 and 2
+   * - M13, M14
+     - isolation driver, clkb to iso, nfet_01v8 and pfet_01v8
+     - 2 x 1.25 / 0.15 and 2 x 2.0 / 0.15
+     - 2.5 and 4
    * - RL1, RL2
      - loads, res_high_po_1p41
      - 1 segment of 2.97 um
@@ -340,8 +344,8 @@ as ``v(xdut.outp)``.
 The same run passed the PDK's KLayout deck, Magic's full DRC, LVS in Netgen and RC extraction on
 the comparator and on the ``output_stage`` cell alone. The 600 um2 design target is missed,
 because the output stage (75.4 um2 of cell and a 1.5 um routing band) was added to a core of
-715 um2. The bias riser still runs up the left side and vdd up the right. The offset bench of
-the next issue will show whether they matter.
+715 um2. The bias riser still runs up the left side and vdd up the right. Under Offset bench you can
+read how far these asymmetries show in the systematic offset.
 
 Output stage
 ------------
