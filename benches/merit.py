@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from vinprim.analysis.waves import load_columns
+
 from overdrive import WARMUP, BenchError, evaluate, interpolate_crossing, rising_edges, schedule
 
 PATTERN_FILE = "merit_patterns.txt"
@@ -33,27 +35,7 @@ SPLIT_HIGH = 0.3
 
 
 def load(path: Path, columns: tuple[str, ...]) -> dict[str, np.ndarray]:
-    if not path.is_file():
-        raise BenchError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].split():
-        raise BenchError(f"{path}: empty waveform file")
-    header = lines[0].split()
-    if tuple(header) != columns:
-        raise BenchError(f"{path}: columns {' '.join(header)}, expected {' '.join(columns)}")
-    if len(lines) < 3:
-        raise BenchError(f"{path}: {len(lines) - 1} data rows")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable line ({error})") from None
-    if data.shape[1] != len(columns):
-        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.isfinite(data).all():
-        raise BenchError(f"{path}: value that is not finite")
-    if (np.diff(data[:, 0]) < 0).any():
-        raise BenchError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(columns)}
+    return load_columns(path, columns, BenchError)
 
 
 def average(time, values, start, stop) -> float:
