@@ -278,7 +278,8 @@ inp and inn exchanged by the mirror. You can write it with ``make views``, which
      - ring
    * - tail
      - M7 and M8 in one row on the tail's finger shape, with M8 at its end; M5 halves either side
-       of M6 in the row above, with the clock inverter's nfet to their left
+       of M6 in the row above, with the clock inverter's nfet to their left and the isolation
+       driver's nfet to their right
      - p-tap, vss
    * - input pair
      - common-centroid quad in two rows (A B over B A, each half a device), a dummy at each end
@@ -287,7 +288,8 @@ inp and inn exchanged by the mirror. You can write it with ``make views``, which
      - one row, M4 left of the axis and M3 right of it, a dummy at each end
      - p-tap, vss
    * - pfets
-     - M9, the inverter's pfet and M10 side by side in one n-well
+     - M9, a centre row (M12 and the isolation driver's two pfet fingers) and M10 side by side in
+       one n-well
      - n-tap, vdd
    * - resistors
      - one res_high_po array: dummy, three reference segments, RL2, RL1, three reference
@@ -662,8 +664,9 @@ output stage) gave 95.4 ps with this bench, and 92.4 ps with the deck of the lay
      - 51.8
      - 39.2 fF of wiring removed over both nets
 
-The 60 ps design target at ss_1v60_125 is missed. The signed-off core reaches 76.1 ps against
-the 90 ps limit. Three findings set that figure.
+The 60 ps design target at ss_1v60_125 is missed. The core of commit 6ced2fc reaches 76.1 ps
+against the 90 ps limit. The offset and kickback work that followed (see Kickback fix) raised it
+to 77.3 ps with the 12-finger pair and to 81.2 ps on the signed-off core. Three findings set that figure.
 
 - The isolation switches limit the tail current. While tracking, M9 and M10 see a V_SG of only
   vdd - I_tail R_L / 2. At ss_1v60_n40 on the extracted netlist, where each finger is its own
@@ -775,24 +778,674 @@ edges. q and qb carry 5 fF each.
 
 Both columns come from ``signoff sim signoff/comparator.toml kickback``, the first on the layout
 of commit 82b0d5e (whose pins were still outp and outn, so the bench's 5 fF loads sat there). On
-the first layout the bitline split only grew, by up to 36 mV. When in the cycle it grew was not
-looked at. On the reworked core the split moves by a few millivolts at the rising edge
-and the largest kick comes at the falling edge. There the isolation switches reconnect dp and
-dn to the latched outputs, dp - dn jumps by about 390 mV within 30 ps (ff_1v95_n40), and the
-input pair's gate-drain capacitance carries the step onto the bitlines, which swing from +9 to
--9 mV and return to +5 mV within 0.5 ns. The row's limit is 20 mV. The 12 mV aim is met only at
-ss_1v60_125, and holding dp and dn while latching with a reconnection delayed until outp and outn
-have recovered is the fix that remains. It adds devices, so it needs a reviewer's pass and area
-that the 784 um2 layout does not have.
+the first layout the bitline split only grew, by up to 36 mV. On the core of commit 6ced2fc the
+split moves by a few millivolts at the rising edge, and the largest kick comes at the falling
+edge. There the isolation switches reconnect dp and dn to the latched outputs, dp - dn jumps by
+about 390 mV within 30 ps (ff_1v95_n40), and the input pair's gate-drain capacitance carries the
+step onto the bitlines, which swing from +9 to -9 mV and return to +5 mV within 0.5 ns.
+
+A hand calculation of that step (``studies/kickback_check/run.py``) takes C_gd of M1 and M2 from
+an operating-point run and the drain step from the bench's waveforms, and gives -23.2 mV against
+-17.6 mV simulated at ff_1v95_n40 on the core of commit 6ced2fc (ratio 0.76, within the factor
+of 2 that its test holds). The study describes that core's falling-edge mechanism, which the fix
+below removes.
+
+Kickback fix
+------------
+
+Two mechanisms set the kickback of the core of commit 6ced2fc. At the falling edge the
+isolation switches reconnect dp and dn to the latched split, as described above. At both edges
+the clk track at the top of the tail block coupled 1.11 fF into inp's outermost gate track and
+0.86 fF into inn's, which moves the split by about 4 mV at each clock edge.
+
+The fix has three parts, each checked on the extracted netlist before it was kept.
+
+- **Isolation driver.** A second inverter (M13 and M14, clkb to iso) drives the gates of M9 and
+  M10 in place of clk. The switches therefore open two inverter delays after M6 starts the
+  latch and close two inverter delays after clk falls, when outp and outn have recovered
+  through the loads.
+  M12 is cut to one finger so that the driver's two pfet fingers fit in the centre row of the
+  pfet block, and the driver's nfet takes the free place right of the switch row. iso runs up
+  risers on both sides of the axis. This change was reviewed before it was drawn (see the
+  design review, section Review of the kickback fix).
+- **Shields.** A vss track on met2 lies over each ring side that the input block shares with
+  the tail block and the cross-coupled block, so clk now couples 0.997 fF into inp and 0.985 fF
+  into inn.
+- **Input pair.** The pair grows from 8 to 16 fingers for the offset row (see Offset bench),
+  which raises its gate-drain capacitance and the kick of the unmodified core.
+
+Netlist studies first tied the switches' gates to an ideal delayed clock on copies of the
+extracted core. A clock delayed by 50 ps on both edges brought the eight-finger core to 5.7 to
+7.8 mV, and OR(clk, clk delayed by 120 ps) to 3.6 to 6.6 mV. Clamp pfets that held dp and dn at
+vdd while latching made it worse (21.6 mV at tt), and 1 fF neutralising capacitors from outp to
+inp and from outn to inn gave 9.5 to 12.3 mV, because they add a kick at the rising edge. The
+neutralising dummies were therefore not drawn. These studies ran ngspice without the settings
+that signoff adds (among them ngbehavior=hsa), so their figures can differ from signoff's by a
+few tenths of a millivolt, and they guided the choice only.
+
+.. list-table:: vdiff_mv (mV) on the extracted netlist, from ``signoff sim signoff/comparator.toml kickback``
+   :header-rows: 1
+
+   * - corner
+     - commit 6ced2fc
+     - 16-finger pair, switches on clk
+     - driver nfet 2 x 1.0 um
+     - driver nfet 2 x 1.25 um
+     - with shields (signed off)
+   * - tt_1v80_27
+     - 13.6
+     - 18.2
+     - 9.2
+     - 9.8
+     - 8.8
+   * - ss_1v60_125
+     - 11.6
+     - 15.6
+     - 9.0
+     - 9.5
+     - 8.7
+   * - ss_1v60_n40
+     - 13.2
+     - 15.9
+     - 6.9
+     - 7.1
+     - 6.3
+   * - ff_1v95_n40
+     - 15.0
+     - 20.1
+     - 11.4
+     - 12.0
+     - 11.2
+   * - ff_1v95_125
+     - 14.4
+     - 19.6
+     - 11.6
+     - 12.0
+     - 11.0
+
+The signed-off core meets the 12 mV design aim at every corner, with 0.8 mV to spare at
+ff_1v95_n40. With the driver's nfet at 2 x 1.0 um the overdrive row missed four decisions at
+ss_1v60_n40 (17, 19, 21 and 23, the -5 mV decisions after -200 mV). M5 turns on at clkb while
+dp and dn are still isolated, so the pair pulls them apart until the switches close. The wider
+nfet shortens that gap, and the row holds. The margin there is small. With small decisions of
+4 mV instead of 5 mV, both the core with the 2 x 1.25 um driver nfet (before the shields) and
+the core before the fix (12-finger pair) miss four decisions at ss_1v60_n40 in netlist studies.
+
+The fix costs tau_regen at ss_1v60_125 (81.2 ps against 77.3 ps with the 12-finger pair on
+clk), up to 0.04 mA of supply (ff_1v95_125), and area (798.11 um2 against 784.03 um2).
+
+Offset bench
+------------
+
+The offset bench (``benches/offset.sp``) finds the differential DC input at which the decision
+changes, by bisection within one ngspice run. Each step is its own 4.15 ns transient from the
+operating point, with the clock running. It decides once at 0.2 ns to warm up and once at 2.2 ns
+for the reading, and q is read 1.95 ns after that edge. The bracket starts at -60 to +60 mV.
+After eleven halvings (120 mV / 2048) the deck simulates any end of the bracket that no decision
+has confirmed, and it prints the midpoint of the last bracket as ``vos_mv``. It exits non-zero
+when q and qb are not on opposite rails or when an end decides against its side. The bracket was
+first +-30 mV, which three of the 40 mismatch samples at ss_1v60_n40 overran.
+
+Without mismatch the bench serves the offset_systematic row at the five corners. With the 40
+fixed-seed samples at tt_1v80_27 it serves the offset_sigma row.
+
+Systematic offset
+~~~~~~~~~~~~~~~~~
+
+The layout asymmetries noted under Layout (clk and bias up one side, clkb and vdd up the other,
+the clk riser crossing dn) were looked for in the extracted netlist. Couplings into inp and inn
+cannot show in this bench, because its inputs are driven by sources. A netlist study on the core
+of commit ca33b65 scaled the clk-to-inp, dp-to-inn and sp-to-inn capacitors to their mirror
+values and got the same 0.732 mV at tt_1v80_27 to the last digit. The inner nets are close to
+balanced (outp 20.9 fF and outn 21.1 fF of wiring, dp 15.3 fF and dn 15.0 fF on that core). The
+clk coupling into the inputs does show in the kickback bench, which has floating inputs, and
+the shields above mend it.
+
+.. list-table:: vos_mv without mismatch on the extracted netlist (mV)
+   :header-rows: 1
+
+   * - corner
+     - commit ca33b65 (12-finger pair)
+     - signed off
+   * - tt_1v80_27
+     - 0.732
+     - -0.850
+   * - ss_1v60_125
+     - 0.615
+     - -0.498
+   * - ss_1v60_n40
+     - 0.732
+     - 0.322
+   * - ff_1v95_n40
+     - 0.967
+     - -0.967
+   * - ff_1v95_125
+     - 1.143
+     - -1.143
+
+The schematic gives 0.264 mV at tt_1v80_27 (commit 2344273). The row's limit is +-2 mV, and the
+signed-off core has 0.86 mV to spare.
+
+Offset budget
+~~~~~~~~~~~~~
+
+The PDK's nfet_01v8 model draws a threshold shift of 3.356 mV / sqrt(W L) for each device, and
+multiplies it by (0.064 / L + 0.992) (0.245 / W + 0.965) (0.056 / (W L) + 0.999), with W and L
+in um. The extracted netlist holds every finger as a device of its own, so the 1.25 um fingers
+of the pair carry the narrow-width factors in full. One finger of 1.25 x 0.18 um has a sigma of
+13.8 mV, and a pair of n fingers a side 13.8 sqrt(2 / n) mV. The schematic has one device of the
+total width, which gives 4.9 mV for the eight-finger pair against 6.9 mV extracted. That is why
+the schematic showed 7.5 mV of sigma where the extracted core showed 10.5 mV.
+
+.. list-table:: offset_sigma, 40 samples at tt_1v80_27, extracted
+   :header-rows: 1
+
+   * - core
+     - measured sigma (mV)
+     - input pair from the model (mV)
+     - rest, in quadrature (mV)
+   * - 8-finger pair (commit 6ced2fc)
+     - 10.51
+     - 6.91
+     - 7.92
+   * - 12-finger pair (commit ca33b65)
+     - 8.75
+     - 5.64
+     - 6.69
+   * - 16-finger pair, switches on clk
+     - 7.11
+     - 4.88
+     - 5.17
+   * - 16-finger pair with the fix (signed off)
+     - 6.98
+     - 4.88
+     - 4.99
+
+The rest falls about as 1 / sqrt(n) (7.92, 6.69, 5.17), as the cross-coupled pair's mismatch
+divided by the preamplifier gain would, since g_m of the pair grows as sqrt(n) at a fixed
+current. The cross-coupled pair alone has 5.6 mV of differential threshold sigma from the model,
+so the preamplifier gain at the moment of decision is near 1 for the eight-finger pair. The
+loads (sigma(dR/R) of 1.7 %) add about 2 mV.
+
+The 40-sample runs at the other corners, outside CI, on the 12-finger core (commit ca33b65,
+``signoff sim signoff/comparator.toml offset --corner ss_1v60_125,ss_1v60_n40,ff_1v95_n40,ff_1v95_125 --samples 40``)
+gave 9.82 mV at ss_1v60_125, 8.38 mV at ff_1v95_n40 and 9.53 mV at ff_1v95_125. At ss_1v60_n40
+three samples lay beyond the +-30 mV bracket of the time, and the other 37 gave 12.5 mV. The
+specification holds the sigma at the typical corner only, and ss_1v60_n40 is where the record
+below looks again.
+
+Second calculation
+~~~~~~~~~~~~~~~~~~
+
+``studies/offset_check/run.py`` runs the bench on one mismatch sample (seed 2, tt_1v80_27) and
+also ramps the split slowly across the threshold, one decision a cycle. A coarse ramp of 1 mV a
+cycle over the bench's bracket finds the region, and a fine ramp of 0.05 mV a cycle runs up and
+down across it. Up and down switch 0.15 mV apart, and their mean is compared with the bench.
+
+.. list-table:: Offset of seed 2 at tt_1v80_27, extracted
+   :header-rows: 1
+
+   * - core
+     - bisection (mV)
+     - coarse ramp (mV)
+     - fine ramps up and down (mV)
+     - bisection - ramp mean (mV)
+   * - 12-finger pair (commit ca33b65)
+     - -3.545
+     - -3.500
+     - -3.525, -3.575
+     - +0.005
+   * - signed off (commit 7ccba15)
+     - -2.549
+     - -2.500
+     - -2.475, -2.625
+     - +0.001
+
+Its test holds the two within 1 mV.
+
+Coherent-sampling bench
+-----------------------
+
+The coherent-sampling bench (``benches/coherent.sp``) counts the ones that the comparator gives
+over a 64-sample record of a sine and compares the count with that of an ideal comparator. The
+ideal comparator has the offset and the sampling instant that the same run measures first, so
+the count shows what the comparator gets wrong beyond a static offset and a fixed delay.
+
+Stimulus
+~~~~~~~~
+
+The clock runs at 500 MHz and rises through vdd/2 at 0.2 ns + k x 2 ns. The inputs sit at a
+common mode of vdd - 0.1 V, and half of the differential split is added to inp and half taken
+from inn. During the record the split is a sine on bin 31 of 64 (31/64 x 500 MHz,
+242.1875 MHz) with an amplitude of 120 mV, less a reference of 50 mV. The comparator therefore
+decides the sign of 120 mV sin(...) - 50 mV - V_os. Each of q and qb carries 5 fF, as in the
+overdrive bench. The transients use KLU and a 50 ps step.
+
+On bin 31 the phase advances by 31 x 5.625 degrees from one decision to the next. Because 31
+and 64 have no common factor, the 64 samples take every multiple of 5.625 degrees exactly once,
+only in another order. The count of ones is therefore the number of k from 0 to 63 for which
+120 mV sin(phase + k x 5.625 degrees) exceeds 50 mV + V_os, which you can work out by hand.
+
+Offset and aperture delay
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The control block of the deck first finds the offset as the offset bench does. It bisects a DC
+split from -30 to +30 mV with ten halvings and then tries any end of the bracket that no
+decision has confirmed. Each step is its own 4.15 ns transient with a warm-up decision at
+0.2 ns and the reading at 2.2 ns, and q is read 1.95 ns after that edge. A time point is forced
+every 20 ps from 2.18 to 2.5 ns, while the latch resolves.
+
+It then finds the aperture delay, the time after the rising clock edge at which a small input
+step stops changing the decision. The split steps from V_os - 5 mV to V_os + 5 mV with a 10 ps
+ramp, timed at its middle. A step before the sampling instant leaves q high and a later one
+leaves it low. The step time is bisected from 500 ps before to 500 ps after the edge at 2.2 ns
+with nine halvings, which resolves 2 ps, and the ends are checked as for the offset. A negative
+aperture delay means that the comparator samples the input before the clock edge, because the
+preamplifier lags the input.
+
+The deck fails, with a non-zero exit and no further figures, when q and qb are not on opposite
+rails after a step, when an end of either bracket decides against its side, or when a bracket
+has no switch point.
+
+Phase
+~~~~~
+
+The ideal comparator samples at each rising edge plus the aperture delay. Since only the
+phase within one 5.625 degree step matters, the deck tries 128 phases from 0 to 5.625 degrees
+at the first sampling instant. It keeps the phase whose sample nearest the threshold
+(50 mV + V_os) lies farthest from it. When that distance is under 2 mV, the deck prints
+``coherent: no phase keeps every sample 2 mV from the threshold`` and exits with 1.
+
+The record then runs two warm-up cycles and the 64 decisions from the edge at 4.2 ns, and it
+stops at 132.19 ns, 10 ps before the edge after the last decision. The deck writes the
+waveforms to ``coherent.txt`` and the offset, aperture delay, phase, amplitude and reference to
+``coherent_setup.txt``. No time point is forced during the record. The offset bench found that
+this can move a decision threshold by up to 0.12 mV, which the 2 mV margin covers.
+
+Ideal comparator and count
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The post script ``benches/coherent.py`` reads both files from the run folder. It finds the 66
+rising clock edges at vdd/2 and takes the sampling instants as the last 64 edges plus the
+aperture delay. At each instant it interpolates v(inp) - v(inn), and the ideal decision is 1
+where that sample exceeds V_os. q is read 20 ps before the next rising edge, where it must lie
+within 10 % of vdd of its rail and qb on the other.
+
+The post script exits with 1 and prints no figure in these cases:
+
+- either file is missing, empty or unreadable, or the setup lacks an entry
+- the record does not hold exactly 66 evenly spaced rising edges, or ends before the last reading
+- the input at a sampling instant is more than 0.5 mV from the sine that the setup describes
+- a sample lies less than 2 mV from V_os
+- q and qb are not on opposite rails at a reading
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - from
+   * - ``coherent_vos_mv``
+     - offset found by the first bisection
+     - deck
+   * - ``aperture_ps``
+     - sampling instant after the rising clock edge
+     - deck
+   * - ``phase_deg``
+     - phase of the sine at the first sampling instant
+     - deck
+   * - ``least_margin_mv``
+     - distance from V_os of the sample nearest to it
+     - post script
+   * - ``ones``, ``ideal_ones``
+     - count of ones of q and of the ideal comparator over the 64 decisions
+     - post script
+   * - ``wrong_decisions``
+     - decisions in which q differs from the ideal comparator
+     - post script
+   * - ``count_error``
+     - magnitude of ``ones`` - ``ideal_ones``, held by the coherent_count row
+     - post script
+
+Only ``count_error`` has a row, which allows at most 1. Note that the count reacts little to
+the sampling instant. A shift of every instant moves the 64 phases along their grid, and a
+fixed arc of the circle always holds the same number of grid points give or take one. The count
+of a comparator that samples at the falling edge therefore differs from the ideal count by at
+most one, which the row allows.
+``wrong_decisions`` compares each decision and shows such a fault. The expected failure in
+``tests/test_coherent.py`` shows this on a synthetic record with V_os = 0.6 mV and phase 0,
+where sampling at the falling edge gives ``count_error`` 1 and ``wrong_decisions`` 31.
+
+Results
+~~~~~~~
+
+The figures below come from ``make signoff`` on the files of commit 7ccba15 (the signed-off
+core), on the extracted netlist without mismatch.
+
+.. list-table:: Coherent-sampling bench on the extracted netlist
+   :header-rows: 1
+
+   * - corner
+     - V_os (mV)
+     - aperture (ps)
+     - phase (deg)
+     - least margin (mV)
+     - ones
+     - ideal ones
+     - wrong decisions
+     - count_error
+   * - tt_1v80_27
+     - -0.850
+     - -20.5
+     - 0
+     - 3.242
+     - 23
+     - 23
+     - 0
+     - 0
+   * - ss_1v60_125
+     - -0.498
+     - -8.8
+     - 0
+     - 3.580
+     - 24
+     - 23
+     - 1
+     - 1
+   * - ss_1v60_n40
+     - 0.322
+     - 81.1
+     - 0
+     - 4.416
+     - 24
+     - 23
+     - 1
+     - 1
+   * - ff_1v95_n40
+     - -0.967
+     - -14.6
+     - 0
+     - 3.111
+     - 23
+     - 23
+     - 0
+     - 0
+   * - ff_1v95_125
+     - -1.084
+     - -12.7
+     - 0
+     - 2.995
+     - 23
+     - 23
+     - 0
+     - 0
+   * - limit
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 1
+
+The row is met, at its limit at the two slow corners. There the comparator decides one sample
+3.6 to 4.4 mV from its threshold the wrong way. On bin 31 the input moves almost from one peak to
+the other between decisions, so this is probably the same memory of the preceding decision
+that sets the margin of the overdrive row at ss_1v60_n40 (see Kickback fix). It was not looked
+into further. On the core of commit 6842114,
+before the 16-finger pair and the isolation driver, every corner gave count_error 0, with
+apertures of -52 to -83 ps. Mismatch samples, transient noise and the crossings outside the five
+corners were not run with this bench.
+
+Stand-in runs
+~~~~~~~~~~~~~
+
+``tests/cases/coherent`` holds a behavioural comparator with a set threshold and a set delay
+from the rising clock edge to its flop, and two planted variants. The stand-in forces a time
+point every 5 ps, so its flop sees the input cross the threshold within 5 ps. You can run the
+deck and the post script on them without signoff with::
+
+    .venv/bin/python tests/cases/coherent/run.py [--cell comparator|falling|inverted] [--vdd 1.8] [--threshold-mv 3.7] [--aperture-ps 40]
+
+which writes one folder a run under ``build/coherent_standin``. The tests in
+``tests/test_coherent_deck.py`` run the same helper.
+
+.. list-table:: Stand-in results at commit f1a0b4b
+   :header-rows: 1
+
+   * - stand-in
+     - vdd (V)
+     - set threshold, delay
+     - V_os (mV)
+     - aperture (ps)
+     - phase (deg)
+     - count_error
+   * - ``comparator``
+     - 1.8
+     - +3.7 mV, 40 ps
+     - 3.721
+     - 38.1
+     - 0
+     - 0
+   * - ``comparator``
+     - 1.6
+     - +8.0 mV, 150 ps
+     - 7.998
+     - 149.4
+     - 2.8125
+     - 0
+   * - ``comparator``
+     - 1.95
+     - -12.2 mV, 5 ps
+     - -12.217
+     - 2.9
+     - 0
+     - 0
+   * - ``falling`` (samples at the falling edge)
+     - 1.8
+     - +3.7 mV, 40 ps
+     - fails, q is high with the step at the late end of the aperture bracket
+     -
+     -
+     -
+   * - ``inverted`` (q and qb exchanged)
+     - 1.8
+     - +3.7 mV, 40 ps
+     - fails, q is high at the low end of the offset bracket
+     -
+     -
+     -
+
+The stand-in's input bridge adds 1 ps, so its aperture delay is 1 ps less than the set delay.
+
+Figure of merit
+---------------
+
+The figure of merit weighs the sampling rate that the comparator sustains against its power and
+its probability of metastability. The project takes it from equation (13) of the comparator
+paper (Park and Flynn, "A Regenerative Comparator Structure With Integrated Inductors",
+section V). The paper does not write out P_m, and its footnote 4 names Razavi's Design of Analog
+CMOS Integrated Circuits for it. The project uses that form, and this is its definition of
+F_c::
+
+    F_c = f_ms / P * ln(1 / P_m)                              (samples/J)
+    P_m = V_swing / (A_v * V_range) * exp(-T_c / tau_regen)
+
+.. list-table:: Terms and how the merit bench measures them
+   :header-rows: 1
+
+   * - term
+     - meaning
+     - printed as
+   * - f_ms
+     - the inverse of the shortest clock period at which both overdrive patterns give no wrong
+       decision
+     - ``fms_ghz``
+   * - P
+     - average vdd power at f_ms over the 32 decision cycles of the patterns
+     - ``power_mw``
+   * - A_v
+     - v(xdut.outp) - v(xdut.outn) over v(inp) - v(inn), read 10 ps before clk starts to rise,
+       with a 5 mV input held since the start of the run
+     - ``av``
+   * - V_swing
+     - the largest magnitude of v(xdut.outp) - v(xdut.outn) while clk is high, in a 500 MHz
+       cycle on the same 5 mV input
+     - ``vswing_v``
+   * - tau_regen
+     - the inverse log slope of that split from 30 to 300 mV, as the regen bench fits it
+     - ``merit_tau_ps``
+   * - V_range
+     - 200 mV
+     -
+   * - T_c
+     - half the clock period at f_ms
+     -
+
+Because T_c is half the period, f_ms T_c / tau_regen is 1 / (2 tau_regen) whatever the period,
+and F_c splits into 1 / (2 tau_regen P) plus (f_ms / P) ln(A_v V_range / V_swing). At
+tt_1v80_27 the first term is 103 % of F_c and the second is -3 %, so F_c follows tau_regen and
+power far more than the overdrive period.
+
+The specification lists F_c as a stretch row (figure_of_merit, figure ``merit.fc``) at
+tt_1v80_27 only, with no limit.
+
+Merit bench
+~~~~~~~~~~~
+
+The merit bench (``benches/merit.sp``) runs the overdrive bench's stimulus with the clock period
+as a parameter. The input is a cosine at half the clock rate whose samples at the rising edges
+give +200/+5 mV, +200/-5 mV, -200/-5 mV and -200/+5 mV, eight decisions each after two cycles of
+warm-up, and q and qb carry 5 fF each. A decision is right when q and qb sit within 10 % of vdd
+of their rails 20 ps before the next rising edge.
+
+The search runs within one ngspice run. It starts from a bracket of 0.4 to 2 ns and halves it
+nine times, to 3.1 ps, with each step a transient of its own after a reset. It then simulates
+any end of the bracket that no step has confirmed. The run exits non-zero when the shortest
+period passes or the longest one fails, because f_ms would then lie outside the bracket. The
+bisection assumes that the decisions switch from wrong to right only once inside the bracket.
+Every passing step overwrites ``merit_patterns.txt``, so the file ends as the run at the kept
+period. A last transient of 2.2 ns repeats the regen bench's latch cycle (a fixed 5 mV split
+at vdd - 0.1 V, clk rising at 1 ns) and writes ``merit_regen.txt``.
+
+The post script (``benches/merit.py``) judges the kept run again with the overdrive post
+script's own judge and fails on any wrong decision. It then reads the parts above and prints
+``fc`` with them. It fails, and prints no figure, when a record is missing or unreadable, when
+the gain input is zero or larger than 10 mV, when the split does not rise through 30 mV and then
+300 mV after the edge, and when P_m is not below 1. ``tests/test_merit.py`` covers these cases
+and a hand calculation of F_c. It also runs the deck on the behavioural stand-ins under
+``tests/cases/merit``, which you can run yourself with::
+
+    .venv/bin/python tests/cases/merit/run.py
+
+Results
+~~~~~~~
+
+The figures below come from ``make signoff`` on the files of commit 7ccba15, at tt_1v80_27 on
+the extracted netlist. The bench's first version ran on commit 6b211cf, before the 16-finger pair
+and the isolation driver, and its figures are given beside them.
+
+.. list-table:: Merit bench on the extracted netlist at tt_1v80_27
+   :header-rows: 1
+
+   * - figure
+     - signed off
+     - commit 6b211cf
+   * - shortest passing period (ps)
+     - 1050.00
+     - 1493.75
+   * - f_ms (GHz)
+     - 0.952381
+     - 0.669456
+   * - P (mW)
+     - 1.69273
+     - 1.60438
+   * - A_v
+     - 2.79694
+     - 2.10965
+   * - V_swing (V)
+     - 0.728858
+     - 0.712924
+   * - tau_regen (ps)
+     - 50.9965
+     - 45.4404
+   * - P_m
+     - 4.40502e-5
+     - 1.22908e-7
+   * - F_c (samples/J)
+     - 5.6433e12
+     - 6.6395e12
+
+On the signed-off core the search stops at decision 9 (the first -5 mV decision after +200 mV)
+for periods up to 1046.9 ps. On the earlier core the +5 mV decisions after -200 mV set f_ms. The
+isolation driver keeps dp and dn away from the latched split, so the core recovers from a large
+decision faster, and f_ms rises by 42 %. F_c still falls, because it follows 1 / (2 tau_regen P)
+and both tau_regen and P rose. The tau_regen part agrees with the regen bench at the same corner
+(tau_ps = 51.00 in the same sign-off run). Both runs use the same stimulus, so the agreement
+checks the post script's crossing times against the ngspice measure and not the time constant
+itself. Second calculation compares the regen bench with equation (5).
+
+The paper's figures are listed below beside those of the merit bench. Table I (section V) gives the minimum clock
+period at which each of COMP I to III passes both overdrive tests, from simulations with
+extracted parasitics in 0.18 um CMOS and 4 fF loads. Its F_c are relative to COMP I, and the
+paper gives the power of COMP I to III only as relations (COMP II draws the same power as
+COMP I and COMP III half of it). Table II (section VI) gives the measured maximum sampling
+frequency and power of the fabricated part but no F_c, tau_regen or A_v, so its F_c cannot be
+formed. Its f_ms / P is shown instead.
+
+.. list-table:: Figure of merit beside the paper's comparators
+   :header-rows: 1
+
+   * - comparator
+     - source
+     - shortest period or f_ms
+     - tau_regen (ps)
+     - power
+     - F_c
+   * - COMP I
+     - Table I
+     - 650 ps
+     - 55
+     - not given
+     - 1 (reference)
+   * - COMP II
+     - Table I
+     - 250 ps
+     - 33
+     - same as COMP I
+     - 7.8 times COMP I
+   * - COMP III
+     - Table I
+     - 650 ps
+     - 41
+     - half of COMP I
+     - 3.3 times COMP I
+   * - fabricated part
+     - Table II
+     - 3.84 GHz
+     - not given
+     - 1.85 mW
+     - not given, f_ms / P = 2.08e12 samples/J
+   * - vinprim comparator, tt_1v80_27
+     - merit bench, signed off
+     - 1050.00 ps (0.952 GHz)
+     - 51.0
+     - 1.69 mW
+     - 5.64e12 samples/J, f_ms / P = 5.63e11 samples/J
+
+Note that the paper's relative F_c cannot be set on the absolute scale of the merit bench, and
+that the fabricated part's frequency was measured with coherent sampling rather than with the
+overdrive tests.
 
 Sign-off results
 ----------------
 
-Every figure below is from ``make signoff`` on commit 6ced2fc, which ended in SIGNOFF OPEN. It
-ran the lock, DRC, LVS and RC extraction and caught the shrink_cross_pair fault (cross-coupled
-pair cut to 6 x 1.0 um), which moves tau_regen to 140.9 ps at ss_1v60_125. Every figure is from
-the extracted netlist. The offset, kickback and coherent-count rows have no bench yet and stay
-pending.
+Every figure below is from ``make signoff`` on the files of commit 7ccba15, which ended in
+SIGNOFF PASS for the comparator's own checks. That run was made in a worktree without the lock
+folder, so its lock check was not applicable. It ran DRC, LVS and RC extraction, and it caught
+the shrink_cross_pair fault (cross-coupled pair cut to 6 x 1.0 um), which moves tau_regen to
+136.0 ps at ss_1v60_125. Every figure is from the extracted netlist.
 
 .. list-table:: Bench figures on the extracted netlist
    :header-rows: 1
@@ -801,48 +1454,85 @@ pending.
      - overdrive errors
      - supply (mA)
      - tau_regen (ps)
+     - systematic offset (mV)
+     - kickback (mV)
+     - coherent count error
      - clock-to-Q (ps)
      - errors at 1.4 V (stretch)
    * - tt_1v80_27
      - 0
-     - 0.870
-     - 45.4
-     - 686
+     - 0.892
+     - 51.0
+     - -0.850
+     - 8.80
+     - 0
+     - 702
      - 0
    * - ss_1v60_125
      - 0
-     - 0.609
-     - 76.1
-     - 1145
+     - 0.625
+     - 81.2
+     - -0.498
+     - 8.67
+     - 1
+     - 1095
      - 0
    * - ss_1v60_n40
      - 0
-     - 0.614
-     - 57.4
-     - 1072
-     - 8
+     - 0.600
+     - 64.9
+     - 0.322
+     - 6.34
+     - 1
+     - 1092
+     - 16
    * - ff_1v95_n40
      - 0
-     - 1.156
-     - 31.0
-     - 505
+     - 1.183
+     - 37.4
+     - -0.967
+     - 11.16
+     - 0
+     - 517
      - 0
    * - ff_1v95_125
      - 0
-     - 1.098
-     - 42.6
-     - 558
+     - 1.140
+     - 49.4
+     - -1.143
+     - 11.00
+     - 0
+     - 589
      - 0
    * - limit
      - 0
      - 1.5
      - 90
+     - +-2
+     - 20
+     - 1
      - stretch
      - stretch
 
-The area row is met at 784.03 um2. Note that clock-to-Q exceeds half the period at the slow
-corners, so q changes after clk has fallen. It is valid before the next rising edge, and the
-overdrive row counts it there. At 1.4 V and ss_1v60_n40 the comparator misses the eight 5 mV
-decisions of the two hold patterns (decisions 1, 3, 5, 7, 17, 19, 21 and 23), whose sign follows
-the large decision before them. That row is a stretch row and gates nothing, and the cause was
-not looked into.
+.. list-table:: Rows with one figure
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - offset_sigma, 40 fixed-seed samples at tt_1v80_27
+     - 6.98 mV
+     - 10 mV
+   * - area, guard rings included
+     - 798.11 um2
+     - 800 um2
+   * - figure_of_merit at tt_1v80_27 (stretch)
+     - 5.64e12 samples/J
+     - none
+
+Every binding row is met. The area row holds with 1.89 um2 to spare, and tau_regen misses its
+60 ps design target at ss_1v60_125 (81.2 ps against the 90 ps limit). Note that clock-to-Q
+exceeds half the period at the slow corners, so q changes after clk has fallen. It is valid
+before the next rising edge, and the overdrive row counts it there. At 1.4 V and ss_1v60_n40 the
+comparator misses 16 of the 32 decisions. That row is a stretch row and gates nothing, and
+the cause was not looked into.
