@@ -14,33 +14,17 @@ DECK = ROOT / "benches" / "coherent.sp"
 POST = ROOT / "benches" / "coherent.py"
 CELLS = ("comparator", "falling", "inverted")
 
-# The same .spiceinit lines that signoff writes for this project
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# Share the header and the figure reader with the other stand-in runners
+sys.path.insert(0, str(HERE.parent))
+import standin as shared  # noqa: E402
+
+SPICEINIT = shared.SPICEINIT
+figures = shared.figures
 
 
 def compose(deck: str, vdd: float, threshold_mv: float, aperture_ps: float) -> str:
-    """Put the header that signoff would write in front of the deck's body."""
-    lines = deck.splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    header = [
-        f"* coherent on a stand-in at {vdd} V, threshold {threshold_mv} mV, aperture {aperture_ps} ps",
-        ".temp 27",
-        f".param vdd={vdd}",
-        f".param threshold={threshold_mv * 1e-3}",
-        f".param aperture={aperture_ps * 1e-12}",
-        ".include cells.spice",
-    ]
-    return "\n".join(header + body + [".end", ""])
-
-
-def figures(text: str) -> dict[str, float]:
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return shared.compose(deck, f"coherent on a stand-in at {vdd} V, threshold {threshold_mv} mV, aperture {aperture_ps} ps",
+                          vdd, {"threshold": threshold_mv * 1e-3, "aperture": aperture_ps * 1e-12})
 
 
 def run(cell: str, folder: Path, threshold_mv: float, aperture_ps: float, vdd: float = 1.8, deck: str | None = None) -> dict:

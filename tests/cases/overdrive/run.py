@@ -14,31 +14,16 @@ DECK = ROOT / "benches" / "overdrive.sp"
 POST = ROOT / "benches" / "overdrive.py"
 CELLS = ("comparator", "inverted", "stuck", "slow", "resistor")
 
-# The same .spiceinit lines that signoff writes for this project
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# Share the header and the figure reader with the other stand-in runners
+sys.path.insert(0, str(HERE.parent))
+import standin as shared  # noqa: E402
+
+SPICEINIT = shared.SPICEINIT
+figures = shared.figures
 
 
 def compose(deck: str, vdd: float) -> str:
-    """Put the header that signoff would write in front of the deck's body."""
-    lines = deck.splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    header = [
-        f"* overdrive on a stand-in at {vdd} V",
-        ".temp 27",
-        f".param vdd={vdd}",
-        ".include cells.spice",
-    ]
-    return "\n".join(header + body + [".end", ""])
-
-
-def figures(text: str) -> dict[str, float]:
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return shared.compose(deck, f"overdrive on a stand-in at {vdd} V", vdd)
 
 
 def run(cell: str, folder: Path, vdd: float = 1.8) -> dict:
