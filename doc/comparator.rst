@@ -784,11 +784,13 @@ edge. There the isolation switches reconnect dp and dn to the latched outputs, d
 about 390 mV within 30 ps (ff_1v95_n40), and the input pair's gate-drain capacitance carries the
 step onto the bitlines, which swing from +9 to -9 mV and return to +5 mV within 0.5 ns.
 
-A hand calculation of that step (``studies/kickback_check/run.py``) takes C_gd of M1 and M2 from
-an operating-point run and the drain step from the bench's waveforms, and gives -23.2 mV against
--17.6 mV simulated at ff_1v95_n40 on the core of commit 6ced2fc (ratio 0.76, within the factor
-of 2 that its test holds). The study describes that core's falling-edge mechanism, which the fix
-below removes.
+A hand calculation of that step (``studies/kickback_check/run.py``) takes C_gd of M1 from an
+operating-point run and the drain step from the bench's waveforms, and divides the charge by the
+bitline and the input capacitance. At ff_1v95_n40 on the core of commit 6ced2fc the drain step
+was 443 mV, and the hand figure -23.2 mV against -17.6 mV simulated (ratio 0.76). On the
+signed-off core (commit 7ccba15, run by the test suite) the step after the falling edge is only
+-95.6 mV, and the hand figure is 4.52 mV against 4.35 mV simulated (ratio 0.96). Its test holds
+the two within a factor of 2, and ``studies/kickback_check/summary.txt`` keeps the last summary.
 
 Kickback fix
 ------------
