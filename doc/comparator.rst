@@ -1440,6 +1440,364 @@ Note that the paper's relative F_c cannot be set on the absolute scale of the me
 that the fabricated part's frequency was measured with coherent sampling rather than with the
 overdrive tests.
 
+Corner crossings
+----------------
+
+The specification's five corners pair each transistor corner with one end of the supply and
+temperature ranges, and with the resistor and capacitor corner that moves the same way. The
+ranges also allow the combinations in between, which the sign-off run never reaches. The
+crossings study runs the two shortest benches that show the comparator working, the
+regeneration bench and the overdrive bench, once at each such crossing on the extracted
+netlist. It is run by hand and is not part of CI.
+
+Crossings
+~~~~~~~~~
+
+The crossings are corners of their own in ``signoff/crossings.toml``. That configuration
+includes the specification's limits, so every limit below is the specification's and is read
+from one place.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - group
+     - corners
+     - transistors, supply and temperature
+     - resistors and capacitors
+   * - slow and cold at high supply
+     - ss_1v95_n40
+     - ss, 1.95 V, -40 °C
+     - high
+   * - fast and hot at low supply
+     - ff_1v60_125
+     - ff, 1.6 V, 125 °C
+     - low
+   * - skewed transistors
+     - sf_1v60_n40 to fs_1v95_125 (12)
+     - sf and fs, 1.6 V and 1.95 V, -40 °C, 27 °C and 125 °C
+     - typical
+   * - passives against transistors
+     - ss_1v60_125_rclow, ff_1v95_n40_rchigh
+     - ss at 1.6 V and 125 °C, ff at 1.95 V and -40 °C
+     - low for ss, high for ff
+   * - input common mode
+     - the five specification corners with the suffix _cm_low or _cm_high (10)
+     - as the specification corner
+     - as the specification corner
+
+ss_1v95_n40 and ff_1v60_125 keep the resistor and capacitor corner that the specification pairs
+with their transistors, so only the supply and temperature are crossed. The two passive
+crossings take the supply and temperature of the matching specification corner (ss_1v60_125
+and ff_1v95_n40) and swap only the resistors and capacitors.
+
+The skewed corners run at both temperature ends as well as at 27 °C. Note that the PDK's sf
+parameter file speeds the nfet up (threshold 27 mV lower, u0 up 5 %, vsat up 15 %) and slows the
+pfet down (threshold 37 mV further from zero, u0 down 10 %, vsat down 40 %), and fs does the
+opposite, so sf here is the corner of the weak pfet. The temperature ends bind different
+devices: tau_regen is set by the nfet cross-coupled pair and is longest when hot, while the
+pfet isolation switches and the output stage are weakest when cold, so a single temperature
+would leave one of the two cases out.
+
+Input common mode
+~~~~~~~~~~~~~~~~~
+
+The inputs may sit anywhere from vdd - 0.15 V to vdd, while the benches use vdd - 0.1 V. Both
+decks place the inputs at ``vdd - cm_drop`` and set ``.param cm_drop = 0.1`` themselves, so a
+corner can move the common mode with ``params = {cm_drop = 0.15}`` (the _cm_low corners) or
+``params = {cm_drop = 0}`` (the _cm_high corners). The sign-off runs set no cm_drop, so their
+inputs stay at vdd - 0.1 V. signoff writes a corner's parameters both before and after the deck, and the
+checks below show that the corner's value takes effect.
+
+This was checked on the runs themselves. The table script reads the waveform of every overdrive
+run and fails unless the mean of v(inp) and v(inn) stays within 1 mV of vdd - cm_drop over the
+whole run, and unless v(vdd) is the corner's supply. All 26 overdrive runs pass this check.
+The regeneration deck writes no waveform, so three of its run decks from the earlier run
+described under Results (tt_1v80_27_cm_low, tt_1v80_27_cm_high and ss_1v60_n40_cm_low) were
+copied with ``.meas tran vinp_level find v(inp) at=0.5n`` and the same for inn added, and run
+again with ``ngspice -b``. They gave 1.6525 and 1.6475 V, 1.8025 and 1.7975 V, and 1.4525 and
+1.4475 V, with the same tau_ps as before.
+
+Running the study
+~~~~~~~~~~~~~~~~~
+
+Run it with::
+
+    make crossings
+
+The target runs ``signoff sim signoff/crossings.toml regen overdrive`` on every crossing of the
+configuration (``studies/crossings/table.py corners`` lists them), two runs at a time, into
+``build/crossings``. It then writes the table to ``build/crossings_table.rst`` with
+``studies/crossings/table.py table``. Set ``CROSSINGS_OUT`` to use another run folder. On a
+shared machine of eight cores the whole study took 17.5 minutes at commit 38f4971, and about
+40 minutes at commit 556eec9 beside the Monte Carlo record.
+
+A figure outside its limit is printed in bold and named in the last column. tcq_ps belongs to a
+stretch row without a limit and is never flagged. A figure that a run did not print is shown as
+not measured, and the target then fails after writing the table. Note that signoff leaves every
+figure of a row out of ``spec/values.csv`` when one run printed none, so the script reads such
+figures from each run's own log. Because the specification's limits are included, signoff also
+repeats the overdrive bench at 1.4 V at every crossing for the decisions_1v4 stretch row. Those
+runs are printed in ``build/crossings.txt`` but are not in the table.
+
+Results
+~~~~~~~
+
+The table below was made on commit 556eec9 (the signed-off core of commit 7ccba15) with
+``make crossings``, which ran ``signoff sim signoff/crossings.toml regen overdrive --corner
+CROSSINGS -j 2 --out build/crossings`` with the 26 crossings in place of CROSSINGS and then
+``studies/crossings/table.py table --runs build/crossings``. The target exited non-zero, because
+the table holds a figure that was not measured.
+
+.. Generated by studies/crossings/table.py from the runs of make crossings; do not edit.
+.. command: signoff sim signoff/crossings.toml regen overdrive --corner ss_1v95_n40,ff_1v60_125,sf_1v60_n40,sf_1v60_27,sf_1v60_125,sf_1v95_n40,sf_1v95_27,sf_1v95_125,fs_1v60_n40,fs_1v60_27,fs_1v60_125,fs_1v95_n40,fs_1v95_27,fs_1v95_125,ss_1v60_125_rclow,ff_1v95_n40_rchigh,tt_1v80_27_cm_low,tt_1v80_27_cm_high,ss_1v60_125_cm_low,ss_1v60_125_cm_high,ss_1v60_n40_cm_low,ss_1v60_n40_cm_high,ff_1v95_n40_cm_low,ff_1v95_n40_cm_high,ff_1v95_125_cm_low,ff_1v95_125_cm_high -j 2 --out build/crossings
+.. commit: 556eec9
+
+.. list-table:: Corner crossings on the extracted netlist
+   :header-rows: 1
+
+   * - crossing
+     - R and C
+     - common mode (V)
+     - tau_ps
+     - errors
+     - supply_ma
+     - tcq_ps
+     - outside the limits
+   * - ss_1v95_n40
+     - high
+     - 1.85
+     - 45.4
+     - 0
+     - 0.935
+     - 715
+     - none
+   * - ff_1v60_125
+     - low
+     - 1.50
+     - 67.3
+     - 0
+     - 0.793
+     - 770
+     - none
+   * - sf_1v60_n40
+     - typical
+     - 1.50
+     - 50.1
+     - **8**
+     - 0.684
+     - **not measured**
+     - overdrive (at most 0 decisions), tcq_ps not measured
+   * - sf_1v60_27
+     - typical
+     - 1.50
+     - 59.5
+     - 0
+     - 0.711
+     - 844
+     - none
+   * - sf_1v60_125
+     - typical
+     - 1.50
+     - 69.9
+     - 0
+     - 0.718
+     - 835
+     - none
+   * - sf_1v95_n40
+     - typical
+     - 1.85
+     - 39.2
+     - 0
+     - 1.060
+     - 594
+     - none
+   * - sf_1v95_27
+     - typical
+     - 1.85
+     - 44.2
+     - 0
+     - 1.054
+     - 604
+     - none
+   * - sf_1v95_125
+     - typical
+     - 1.85
+     - 51.5
+     - 0
+     - 1.032
+     - 644
+     - none
+   * - fs_1v60_n40
+     - typical
+     - 1.50
+     - 59.9
+     - 0
+     - 0.676
+     - 910
+     - none
+   * - fs_1v60_27
+     - typical
+     - 1.50
+     - 65.5
+     - 0
+     - 0.682
+     - 927
+     - none
+   * - fs_1v60_125
+     - typical
+     - 1.50
+     - 77.0
+     - 0
+     - 0.679
+     - 1001
+     - none
+   * - fs_1v95_n40
+     - typical
+     - 1.85
+     - 42.3
+     - 0
+     - 1.023
+     - 616
+     - none
+   * - fs_1v95_27
+     - typical
+     - 1.85
+     - 47.1
+     - 0
+     - 1.013
+     - 658
+     - none
+   * - fs_1v95_125
+     - typical
+     - 1.85
+     - 54.9
+     - 0
+     - 0.989
+     - 734
+     - none
+   * - ss_1v60_125_rclow
+     - low
+     - 1.50
+     - 81.2
+     - 0
+     - 0.722
+     - 1093
+     - none
+   * - ff_1v95_n40_rchigh
+     - high
+     - 1.85
+     - 39.1
+     - 0
+     - 0.978
+     - 519
+     - none
+   * - tt_1v80_27_cm_low
+     - typical
+     - 1.65
+     - 51.2
+     - 0
+     - 0.891
+     - 701
+     - none
+   * - tt_1v80_27_cm_high
+     - typical
+     - 1.80
+     - 50.7
+     - 0
+     - 0.895
+     - 703
+     - none
+   * - ss_1v60_125_cm_low
+     - high
+     - 1.45
+     - 81.3
+     - 0
+     - 0.623
+     - 1093
+     - none
+   * - ss_1v60_125_cm_high
+     - high
+     - 1.60
+     - 81.1
+     - 0
+     - 0.627
+     - 1100
+     - none
+   * - ss_1v60_n40_cm_low
+     - high
+     - 1.45
+     - 65.2
+     - 0
+     - 0.599
+     - 1092
+     - none
+   * - ss_1v60_n40_cm_high
+     - high
+     - 1.60
+     - 64.2
+     - **4**
+     - 0.604
+     - 1091
+     - overdrive (at most 0 decisions)
+   * - ff_1v95_n40_cm_low
+     - low
+     - 1.80
+     - 37.5
+     - 0
+     - 1.181
+     - 517
+     - none
+   * - ff_1v95_n40_cm_high
+     - low
+     - 1.95
+     - 37.1
+     - 0
+     - 1.185
+     - 518
+     - none
+   * - ff_1v95_125_cm_low
+     - low
+     - 1.80
+     - 49.5
+     - 0
+     - 1.138
+     - 586
+     - none
+   * - ff_1v95_125_cm_high
+     - low
+     - 1.95
+     - 49.1
+     - 0
+     - 1.142
+     - 594
+     - none
+
+The comparator misses the overdrive row at two crossings. At sf_1v60_n40 (weak pfet, 1.6 V,
+-40 °C) it makes 8 wrong decisions: every -5 mV decision (9, 11, 13, 15, 17, 19, 21 and 23)
+resolves to q = 1. tcq_ps is not measured there, because the decisions it is timed on did not
+toggle. The offset bench, run once outside the table with a configuration of the crossing
+corners and the offset bench (``signoff sim`` with ``--samples 0``), gives a systematic offset of
+-11.5 mV at sf_1v60_n40, against -1.2 mV at sf_1v60_27 and -0.5 mV at fs_1v60_n40. An operating
+point at the end of the tracking phase (regeneration deck, 0.95 ns) shows why. The slow pfet
+isolation switches drop 0.40 V from outp (1.30 V) to dp (0.91 V), against 0.17 V at sf_1v60_27,
+so the input pair is left with 0.35 V across it (sp at 0.56 V), and dp - dn reaches 58 mV while outp - outn
+holds only 6 mV for the 5 mV input. The latch then follows its own imbalance. On the core before
+the fix (commit 38f4971) the same crossing made the same 8 errors, with the +5 mV decisions
+wrong instead. At ss_1v60_n40_cm_high (inputs at vdd) the -5 mV decisions after -200 mV
+(17, 19, 21 and 23) go wrong, which is the small margin at ss_1v60_n40 described under Kickback
+fix.
+
+Both misses stay open in ``signoff/pending`` with their figures. Wider isolation switches would
+mend the first, but they add capacitance to outp and outn (tau_regen) and area that the layout
+does not have (798.11 of 800 um2). Every other crossing meets tau_regen, the overdrive row and
+the supply current. The longest tau_regen is 81.3 ps (ss_1v60_125_cm_low), the largest supply
+current 1.185 mA (ff_1v95_n40_cm_high) and the longest clock-to-Q 1100 ps
+(ss_1v60_125_cm_high).
+
+The study did not run the kickback or coherent benches at the crossings, or any mismatch
+samples, and the 1.4 V runs of the decisions_1v4 stretch row that signoff adds are left out of
+the table. The skewed corners were run with typical resistors and capacitors only.
+
 Sign-off results
 ----------------
 
