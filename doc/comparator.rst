@@ -1005,6 +1005,57 @@ down across it. Up and down switch 0.15 mV apart, and their mean is compared wit
 
 Its test holds the two within 1 mV.
 
+Offset record
+~~~~~~~~~~~~~
+
+``make mc`` runs the offset bench on 500 fixed-seed mismatch samples at tt_1v80_27 and at
+ss_1v60_n40, the corner of the largest sigma in the 40-sample runs above. It is not part of CI.
+The record below was made with ``make mc MC_CORES=3``, which ran::
+
+    signoff sim signoff/comparator.toml offset --corner tt_1v80_27,ss_1v60_n40 --samples 500 -j 3 --out build/mc
+
+from commit 556eec9 (the signed-off core of commit 7ccba15), and then
+``studies/offset_mc/record.py``, which wrote ``studies/offset_mc/record.txt``. The record file
+names commit d1de737 with uncommitted changes, because HEAD had moved on by documentation
+commits while the 1000 runs took 87 minutes on three cores. The circuit and layout did not
+change in between.
+
+.. list-table:: Offset over 500 fixed-seed samples, extracted
+   :header-rows: 1
+
+   * - corner
+     - samples with a figure
+     - mean (mV)
+     - sigma (mV)
+     - worst sample (mV)
+     - without mismatch (mV)
+   * - tt_1v80_27
+     - 500
+     - -0.436
+     - 6.718
+     - -21.182 (sample 305)
+     - -0.850
+   * - ss_1v60_n40
+     - 339
+     - -1.655
+     - 24.878
+     - -59.443 (sample 417)
+     - 0.322
+
+At tt_1v80_27 the record is complete, and its sigma of 6.72 mV agrees with the 6.98 mV of the
+40-sample row. At ss_1v60_n40 it is incomplete, and ``make mc`` exits non-zero. Of the 500
+samples, 32 have their threshold beyond the +-60 mV bracket, and 129 leave q and qb off their
+rails when the bench reads them, 1.95 ns after the edge. The bisection drives the input towards
+the threshold, so at this corner the latch and the output stage often have not resolved by
+then. The 339 samples with a figure give a sigma of 24.9 mV, well above the 10 mV of the
+specification's row, which holds the sigma at the typical corner only.
+
+The same record on the 12-finger core before the fix (commit 2b04e71, isolation switches on
+clk) gave 8.45 mV at tt_1v80_27 and, at ss_1v60_n40, 490 samples with a figure, a sigma of
+16.0 mV and 10 samples without a figure. The isolation driver delays the switches most at the
+cold slow corner, which shortens the tracking there, so the fix that brought the kickback under
+12 mV costs offset at ss_1v60_n40. The row stays open in ``signoff/pending`` for that corner.
+
 Coherent-sampling bench
 -----------------------
 
@@ -1805,7 +1856,9 @@ Every figure below is from ``make signoff`` on the files of commit 7ccba15, whic
 SIGNOFF PASS for the comparator's own checks. That run was made in a worktree without the lock
 folder, so its lock check was not applicable. It ran DRC, LVS and RC extraction, and it caught
 the shrink_cross_pair fault (cross-coupled pair cut to 6 x 1.0 um), which moves tau_regen to
-136.0 ps at ss_1v60_125. Every figure is from the extracted netlist.
+136.0 ps at ss_1v60_125. Every figure is from the extracted netlist. The CI run on a clean
+clone of commit d1de737 (``.ci/run`` with an empty HOME) gave the same ``spec/values.csv`` to the
+last digit.
 
 .. list-table:: Bench figures on the extracted netlist
    :header-rows: 1
