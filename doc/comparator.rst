@@ -1017,7 +1017,7 @@ The record below was made with ``make mc MC_CORES=3``, which ran::
 from commit 556eec9 (the signed-off core of commit 7ccba15), and then
 ``studies/offset_mc/record.py``, which wrote ``studies/offset_mc/record.txt``. The record file
 names commit d1de737 with uncommitted changes, because HEAD had moved on by documentation
-commits while the 1000 runs took 87 minutes on three cores. The circuit and layout did not
+commits while the 1000 runs took about 90 minutes on three cores. The circuit and layout did not
 change in between.
 
 .. list-table:: Offset over 500 fixed-seed samples, extracted
