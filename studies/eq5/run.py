@@ -6,7 +6,6 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import jinja2
 import numpy as np
 
 from vinprim.analysis import crosscheck, extracted, regeneration
+from vinprim.analysis.corners import Corner, load_corners
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -40,33 +40,8 @@ class StudyError(RuntimeError):
     """The study cannot give both figures."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
 def corners(config: Path) -> dict[str, Corner]:
-    """The corners of the configuration's specification, with the resistor and capacitor corners."""
-    with open(config, "rb") as handle:
-        settings = tomllib.load(handle)
-    includes = settings.get("include", [])
-    tables = [settings]
-    for name in [includes] if isinstance(includes, str) else includes:
-        with open(ROOT / name, "rb") as handle:
-            tables.append(tomllib.load(handle))
-    found = {}
-    for table in tables:
-        for row in table.get("corner", []):
-            found[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
-                                        row.get("res", "nom"), row.get("cap", "nom"))
-    if not found:
-        raise StudyError(f"{config}: no corners")
-    return found
+    return load_corners(config, ROOT)
 
 
 def run(command: list[str], **options) -> subprocess.CompletedProcess:

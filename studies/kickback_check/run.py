@@ -13,6 +13,7 @@ from pathlib import Path
 import jinja2
 
 from vinprim.analysis import crosscheck, extracted, kickback
+from vinprim.analysis.corners import CornerError
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -239,7 +240,8 @@ def main() -> int:
         input_capacitance = pair["m1"]["gg"] + wiring["inp"]
         hand = kickback.kick(gate_drain, edge.drain_step, BITLINE_F * 1e-15, input_capacitance)
         ratio = kickback.compare(hand, measured)
-    except (StudyError, crosscheck.CrossCheckError, extracted.NetlistError, kickback.WaveformError) as error:
+    except (StudyError, CornerError, crosscheck.CrossCheckError, extracted.NetlistError,
+            kickback.WaveformError) as error:
         print(f"kickback: FAIL {error}", file=sys.stderr, flush=True)
         status = 1
         ratio = kickback.ratio_or_none(hand, measured)

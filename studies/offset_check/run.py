@@ -6,12 +6,13 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 import numpy as np
+
+from vinprim.analysis.corners import Corner, load_corners
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -25,7 +26,8 @@ PERIOD = 2e-9
 READ_AFTER = 1.95e-9
 RAIL = 0.1
 
-# Coarse ramp over the bench's bracket, then a fine ramp each way about its switch point
+# Coarse ramp over the middle half of the bench's bracket, then a fine ramp each way about its
+# switch point
 COARSE_MV = (-30.0, 30.0, 1.0)
 FINE_SPAN_MV = 2.0
 FINE_STEP_MV = 0.05
@@ -40,16 +42,6 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 class StudyError(RuntimeError):
     """The study cannot give or compare its two figures."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
 
 
 @dataclass(frozen=True)
@@ -74,22 +66,7 @@ class Ramp:
 
 
 def corners(config: Path) -> dict[str, Corner]:
-    """The corners of the configuration's specification."""
-    with open(config, "rb") as handle:
-        settings = tomllib.load(handle)
-    includes = settings.get("include", [])
-    tables = [settings]
-    for name in [includes] if isinstance(includes, str) else includes:
-        with open(ROOT / name, "rb") as handle:
-            tables.append(tomllib.load(handle))
-    found = {}
-    for table in tables:
-        for row in table.get("corner", []):
-            found[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
-                                        row.get("res", "nom"), row.get("cap", "nom"))
-    if not found:
-        raise StudyError(f"{config}: no corners")
-    return found
+    return load_corners(config, ROOT)
 
 
 # Decks

@@ -4,25 +4,15 @@ import argparse
 import os
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
+from vinprim.analysis.corners import Corner
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
 
 CORNERS = {
     corner.name: corner
