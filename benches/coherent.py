@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vinprim.analysis.waves import load_columns
+from vinprim.analysis.waves import load_columns, rising_edges
 
 COLUMNS = ("time", "v(clk)", "v(q)", "v(qb)", "v(vdd)", "v(inp)", "v(inn)")
 WAVE_FILE = "coherent.txt"
@@ -67,19 +67,6 @@ def load_setup(path: Path) -> dict[str, float]:
     if values["amplitude_mv"] <= 0:
         raise BenchError(f"{path}: amplitude of {values['amplitude_mv']} mV")
     return values
-
-
-def rising_edges(time, clock, level) -> np.ndarray:
-    below = clock < level
-    starts = np.nonzero(below[:-1] & ~below[1:])[0]
-    return np.array([interpolate_crossing(time, clock, level, index) for index in starts])
-
-
-def interpolate_crossing(time, signal, level, index) -> float:
-    first, second = signal[index], signal[index + 1]
-    if second == first:
-        return float(time[index + 1])
-    return float(time[index] + (level - first) / (second - first) * (time[index + 1] - time[index]))
 
 
 def expected_samples(amplitude, reference, phase) -> np.ndarray:

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from vinprim.analysis.waves import load_columns
+from vinprim.analysis.waves import interpolate_crossing, load_columns, rising_edges
 
-from overdrive import WARMUP, BenchError, evaluate, interpolate_crossing, rising_edges, schedule
+from overdrive import WARMUP, BenchError, evaluate, schedule
 
 PATTERN_FILE = "merit_patterns.txt"
 REGEN_FILE = "merit_regen.txt"

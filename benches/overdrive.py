@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vinprim.analysis.waves import load_columns
+from vinprim.analysis.waves import interpolate_crossing, load_columns, rising_edges
 
 COLUMNS = ("time", "v(clk)", "v(q)", "v(qb)", "v(vdd)", "v(inp)", "v(inn)")
 FILE_NAME = "overdrive.txt"
@@ -43,12 +43,6 @@ def schedule() -> list[tuple[float, bool]]:
     return decisions
 
 
-def rising_edges(time, clock, level) -> np.ndarray:
-    below = clock < level
-    starts = np.nonzero(below[:-1] & ~below[1:])[0]
-    return np.array([interpolate_crossing(time, clock, level, index) for index in starts])
-
-
 def crossings(time, signal, level, start, stop) -> np.ndarray:
     above = signal >= level
     changes = np.nonzero(above[:-1] != above[1:])[0]
@@ -56,13 +50,6 @@ def crossings(time, signal, level, start, stop) -> np.ndarray:
     if times.size == 0:
         return times
     return times[(times > start) & (times <= stop)]
-
-
-def interpolate_crossing(time, signal, level, index) -> float:
-    first, second = signal[index], signal[index + 1]
-    if second == first:
-        return float(time[index + 1])
-    return float(time[index] + (level - first) / (second - first) * (time[index + 1] - time[index]))
 
 
 def resolved(q, qb, vdd, high) -> bool:

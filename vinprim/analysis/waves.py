@@ -31,3 +31,18 @@ def load_columns(path: Path, columns: tuple[str, ...], error: type[Exception]) -
     if (np.diff(data[:, 0]) < 0).any():
         raise error(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def interpolate_crossing(time, signal, level, index) -> float:
+    """Time at which signal passes level between samples index and index + 1."""
+    first, second = signal[index], signal[index + 1]
+    if second == first:
+        return float(time[index + 1])
+    return float(time[index] + (level - first) / (second - first) * (time[index + 1] - time[index]))
+
+
+def rising_edges(time, clock, level) -> np.ndarray:
+    """Every time the clock rises through level."""
+    below = clock < level
+    starts = np.nonzero(below[:-1] & ~below[1:])[0]
+    return np.array([interpolate_crossing(time, clock, level, index) for index in starts])
