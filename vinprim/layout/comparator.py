@@ -251,12 +251,14 @@ class ComparatorLayout:
         p_switch = place_row(self.top, switches, -switches.width / 2, y)
         # The inverter sits left of the switches, where its outer column and the mirror's end
         # column are both vss, so their strips can be joined instead of spaced
-        x_inverter = tech.snap(-switches.width / 2 - INVERTER_GAP - inverter.width)
+        # A narrow switch row would bring it right of the mirror's column, so it stops there
+        x_inverter = tech.snap(min(-switches.width / 2 - INVERTER_GAP - inverter.width,
+                                   p_mirror.column(0) - inverter.columns[-1]))
         p_inverter = place_row(self.top, inverter, x_inverter, y)
         # The isolation driver's nfet mirrors it on the right. Its outer columns are iso, which
         # stops at the nearest track, so its strips stay clear of the mirror's bias strip below
         driver = rows["driver_n"]
-        p_driver = place_row(self.top, driver, tech.snap(switches.width / 2 + INVERTER_GAP), y)
+        p_driver = place_row(self.top, driver, tech.snap(-x_inverter - inverter.width), y)
         shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss", "clkb"])
         switch_gates = gate_tracks(p_switch, ["clkb", "clk"])
         top = switch_gates["clk"] + TRACK_CLEAR
@@ -278,7 +280,7 @@ class ComparatorLayout:
         if inverter.diffusion_nets[-1] != "vss" or mirror.diffusion_nets[0] != "vss":
             raise ValueError("rows: the inverter's right column and the mirror's left column must both be vss")
         left, right = p_inverter.column(len(inverter.diffusion_nets) - 1), p_mirror.column(0)
-        if right - left < STRIP_WIDTH + R("m1.2"):
+        if 0 < right - left < STRIP_WIDTH + R("m1.2"):
             self.top.box("met1", left, shared["vss"] - VIA_REACH, right, p_inverter.y)
 
         # Strap the tail pads, which both tiers bring to one track from opposite sides
