@@ -26,8 +26,8 @@ cqb qb 0 5f
 vsteps steps 0 pwl(0 0 2.18n 0 2.2n 0 2.22n 0 2.24n 0 2.26n 0 2.28n 0 2.3n 0 2.32n 0
 + 2.34n 0 2.36n 0 2.38n 0 2.4n 0 2.42n 0 2.44n 0 2.46n 0 2.48n 0 2.5n 0)
 
-* Use KLU, as the offset bench does
-.option klu
+* Keep ngspice's default Sparse solver. With KLU, every aperture transient on the core of
+* commit 2f885d0 stopped at 0.4 ps at tt_1v80_27 (timestep too small), and Sparse ran them.
 
 .control
 * Set the stimulus and the search brackets
