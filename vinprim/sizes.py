@@ -81,6 +81,7 @@ COMPARATOR = ComparatorSizes(
     input_pair=Mos(finger_width=1.25, length=0.18, fingers=16),
     isolation=Mos(finger_width=2.0, length=0.15, fingers=10),
     cross_pair=Mos(finger_width=2.0, length=0.15, fingers=8),
+    # Four fingers close gently and load clkb less, so dp and dn recover before the edge at ss_1v60_n40
     track=Mos(finger_width=1.25, length=0.15, fingers=4),
     latch=Mos(finger_width=1.25, length=0.15, fingers=8),
     tail=Mos(finger_width=4.0, length=0.5, fingers=10),
@@ -88,6 +89,7 @@ COMPARATOR = ComparatorSizes(
     load=Resistor(width=1.41, segment_length=2.97, segments=1),
     # Six 0.69 um segments equal twelve loads (2306 ohm each at tt) in half the area
     reference=Resistor(width=0.69, segment_length=2.96, segments=6),
+    # The wider nfet makes clkb fall and iso rise sooner, which cuts the rising-edge kickback
     inverter_n=Mos(finger_width=1.25, length=0.15, fingers=2),
     inverter_p=Mos(finger_width=2.0, length=0.15, fingers=1),
     # Second inverter, clkb to iso, which drives the isolation switches

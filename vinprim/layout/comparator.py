@@ -5,8 +5,8 @@ import klayout.db as db
 from vinprim import devices, tech
 from vinprim.devices import Canvas, nm
 from vinprim.layout import output_stage
-from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Wiring, connect_columns, connect_gates,
-                                   gate_tracks, place_row, sd_tracks)
+from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Placed, Wiring,
+                                   connect_columns, connect_gates, gate_tracks, place_row, sd_tracks)
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
 R = tech.rule
@@ -99,6 +99,7 @@ class ComparatorLayout:
         self.tracks: dict[str, list[float]] = {}
         self.reached: dict[tuple[str, float], list[float]] = {}
         self.blocks: dict[str, tuple[float, float]] = {}
+        self.placed: dict[str, Placed] = {}
         self.ptap_rings: list[tuple[float, float]] = []
 
     # Helpers
@@ -259,6 +260,7 @@ class ComparatorLayout:
         # stops at the nearest track, so its strips stay clear of the mirror's bias strip below
         driver = rows["driver_n"]
         p_driver = place_row(self.top, driver, tech.snap(-x_inverter - inverter.width), y)
+        self.placed.update(mirror=p_mirror, switches=p_switch, inverter_n=p_inverter, driver_n=p_driver)
         shared = sd_tracks(p_switch, ["sl", "sp", "tail", "bias", "vss", "clkb"])
         switch_gates = gate_tracks(p_switch, ["clkb", "clk"])
         top = switch_gates["clk"] + TRACK_CLEAR
