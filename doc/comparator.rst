@@ -10,7 +10,8 @@ fingers, as the PDK's ``w`` counts it. The output stage is sized under Output st
 
 The core was first sized on the schematic netlist, as the hand calculation and the sanity runs
 below describe (sizes of commit 82b0d5e). It was then resized on the extracted netlist, as
-described under Rework on the extracted netlist. The table gives the sizes that are signed off.
+described under Rework on the extracted netlist, and M5 and M11 last under Tracking at the cold
+slow corner. The table gives the sizes that are signed off.
 
 .. list-table:: Core sizes
    :header-rows: 1
@@ -31,8 +32,12 @@ described under Rework on the extracted netlist. The table gives the sizes that 
      - cross-coupled pair, nfet_01v8
      - 8 x 2.0 / 0.15
      - 16
-   * - M5, M6
-     - track and latch switches, nfet_01v8
+   * - M5
+     - track switch, nfet_01v8, gate clkb
+     - 4 x 1.25 / 0.15
+     - 5
+   * - M6
+     - latch switch, nfet_01v8, gate clk
      - 8 x 1.25 / 0.15
      - 10
    * - M7
@@ -45,8 +50,8 @@ described under Rework on the extracted netlist. The table gives the sizes that 
      - 4
    * - M11, M12
      - clock inverter, clk to clkb, nfet_01v8 and pfet_01v8
-     - 2 x 1.0 / 0.15 and 1 x 2.0 / 0.15
-     - 2 and 2
+     - 2 x 1.25 / 0.15 and 1 x 2.0 / 0.15
+     - 2.5 and 2
    * - M13, M14
      - isolation driver, clkb to iso, nfet_01v8 and pfet_01v8
      - 2 x 1.25 / 0.15 and 2 x 2.0 / 0.15
@@ -278,8 +283,8 @@ inp and inn exchanged by the mirror. You can write it with ``make views``, which
      - ring
    * - tail
      - M7 and M8 in one row on the tail's finger shape, with M8 at its end; M5 halves either side
-       of M6 in the row above, with the clock inverter's nfet to their left and the isolation
-       driver's nfet to their right
+       of M6 in the row above, with the clock inverter's nfet to their left, its outer vss
+       column on the mirror's end column, and the isolation driver's nfet mirrored on the right
      - p-tap, vss
    * - input pair
      - common-centroid quad in two rows (A B over B A, each half a device), a dummy at each end
@@ -615,7 +620,7 @@ Rework on the extracted netlist
 
 Every figure in this section is the ``tau_ps`` of the regeneration bench at ss_1v60_125, from
 ``signoff sim signoff/comparator.toml regen --corner ss_1v60_125`` on the RC-extracted netlist of
-the variant named. Only the signed-off variant was committed. The first core (commit 82b0d5e, no
+the variant named. Only the variants that name a commit were committed. The first core (commit 82b0d5e, no
 output stage) gave 95.4 ps with this bench, and 92.4 ps with the deck of the layout review.
 
 .. list-table:: Steps and attempts, tau_regen at ss_1v60_125
@@ -648,25 +653,33 @@ output stage) gave 95.4 ps with this bench, and 92.4 ps with the deck of the lay
    * - loads and reference divided by 1.2, isolation switches 16 um
      - 73.4
      - ss_1v60_n40 misses four decisions
-   * - loads and reference divided by 1.2, isolation switches 20 um (signed off)
+   * - loads and reference divided by 1.2, isolation switches 20 um (commit 6ced2fc)
      - 76.1
      - every corner decides right
    * - loads and reference divided by 1.29, isolation switches 25 um
      - 77.0
      - supply 1.24 mA at ff_1v95_n40
-   * - signed-off variant, cross-coupled pair of 12, 20 or 24 um (8 fingers)
+   * - commit 6ced2fc, cross-coupled pair of 12, 20 or 24 um (8 fingers)
      - 80.4, 76.9, 80.2
      -
-   * - signed-off variant, cross-coupled pair of 6 x 2.5, 6 x 3.0 or 4 x 4.0 um
+   * - commit 6ced2fc, cross-coupled pair of 6 x 2.5, 6 x 3.0 or 4 x 4.0 um
      - 75.1, 76.1, 71.9
      - 4 x 4.0 um is 814.7 um2, over the area limit
-   * - signed-off variant with every wiring capacitor on outp and outn deleted from the netlist
+   * - commit 6ced2fc with every wiring capacitor on outp and outn deleted from the netlist
      - 51.8
      - 39.2 fF of wiring removed over both nets
+   * - isolation driver and 16-finger pair (commit 7ccba15)
+     - 81.2
+     - see Kickback fix
+   * - M5 cut to 4 fingers and M11 widened to 2 x 1.25 um (commit 2f885d0, signed off)
+     - 76.3
+     - see Tracking at the cold slow corner
 
 The 60 ps design target at ss_1v60_125 is missed. The core of commit 6ced2fc reaches 76.1 ps
 against the 90 ps limit. The offset and kickback work that followed (see Kickback fix) raised it
-to 77.3 ps with the 12-finger pair and to 81.2 ps on the signed-off core. Three findings set that figure.
+to 77.3 ps with the 12-finger pair and to 81.2 ps on the core of commit 7ccba15. The faster clkb
+of the signed-off core (see Tracking at the cold slow corner) brings it back to 76.3 ps. Three
+findings set that figure.
 
 - The isolation switches limit the tail current. While tracking, M9 and M10 see a V_SG of only
   vdd - I_tail R_L / 2. At ss_1v60_n40 on the extracted netlist, where each finger is its own
@@ -788,7 +801,7 @@ A hand calculation of that step (``studies/kickback_check/run.py``) takes C_gd o
 operating-point run and the drain step from the bench's waveforms, and divides the charge by the
 bitline and the input capacitance. At ff_1v95_n40 on the core of commit 6ced2fc the drain step
 was 443 mV, and the hand figure -23.2 mV against -17.6 mV simulated (ratio 0.76). On the
-signed-off core (commit 7ccba15, run by the test suite) the step after the falling edge is only
+core of commit 7ccba15 (run by the test suite at that commit) the step after the falling edge is only
 -95.6 mV, and the hand figure is 4.52 mV against 4.35 mV simulated (ratio 0.96). Its test holds
 the two within a factor of 2, and ``studies/kickback_check/summary.txt`` keeps the last summary.
 
@@ -833,41 +846,49 @@ few tenths of a millivolt, and they guided the choice only.
      - 16-finger pair, switches on clk
      - driver nfet 2 x 1.0 um
      - driver nfet 2 x 1.25 um
-     - with shields (signed off)
+     - with shields (commit 7ccba15)
+     - M5 4 fingers, M11 2 x 1.25 um (signed off)
    * - tt_1v80_27
      - 13.6
      - 18.2
      - 9.2
      - 9.8
      - 8.8
+     - 8.61
    * - ss_1v60_125
      - 11.6
      - 15.6
      - 9.0
      - 9.5
      - 8.7
+     - 7.79
    * - ss_1v60_n40
      - 13.2
      - 15.9
      - 6.9
      - 7.1
      - 6.3
+     - 5.25
    * - ff_1v95_n40
      - 15.0
      - 20.1
      - 11.4
      - 12.0
      - 11.2
+     - 10.80
    * - ff_1v95_125
      - 14.4
      - 19.6
      - 11.6
      - 12.0
      - 11.0
+     - 10.54
 
-The signed-off core meets the 12 mV design aim at every corner, with 0.8 mV to spare at
-ff_1v95_n40. With the driver's nfet at 2 x 1.0 um the overdrive row missed four decisions at
-ss_1v60_n40 (17, 19, 21 and 23, the -5 mV decisions after -200 mV). M5 turns on at clkb while
+The core of commit 7ccba15 met the 12 mV design aim at every corner, with 0.8 mV to spare at
+ff_1v95_n40, and the signed-off core meets it with 1.2 mV to spare there. The last column is from
+``signoff run signoff/comparator.toml`` on the files of commit 9404257.
+
+With the driver's nfet at 2 x 1.0 um the overdrive row missed four decisions at ss_1v60_n40 (17, 19, 21 and 23, the -5 mV decisions after -200 mV). M5 turns on at clkb while
 dp and dn are still isolated, so the pair pulls them apart until the switches close. The wider
 nfet shortens that gap, and the row holds. The margin there is small. With small decisions of
 4 mV instead of 5 mV, both the core with the 2 x 1.25 um driver nfet (before the shields) and
@@ -875,6 +896,119 @@ the core before the fix (12-finger pair) miss four decisions at ss_1v60_n40 in n
 
 The fix costs tau_regen at ss_1v60_125 (81.2 ps against 77.3 ps with the 12-finger pair on
 clk), up to 0.04 mA of supply (ff_1v95_125), and area (798.11 um2 against 784.03 um2).
+
+Tracking at the cold slow corner
+--------------------------------
+
+The offset record of the core of commit 7ccba15 (see Offset record) found a sigma of
+24.9 mV at ss_1v60_n40, and 161 of its 500 samples gave no figure. The transient of one
+decision on the extracted netlist shows why. In an operating-point run with clk low, dp sits at
+1.14 V and the input pair is saturated. In the running comparator, dp and dn sit at only 0.47 V
+50 ps before the sampling edge, 0.06 V above sp, so the pair is in triode and the preamplifier
+has almost no gain. Every decision then follows the latch's own offset.
+
+The cause is the falling edge of clk. M6 turns off at once, but M5 waits for clkb, which M12, a
+single 2 um pfet finger, lifts through about 0.5 ns at this corner. While both switches are
+off, M7 drains the tail node to 0 V. When M5 then turns on, the tail node pulls sp down, and the
+pair pulls dp and dn down with it, to 0.34 V. The isolation switches must lift them back through
+the loads. The tail's step also couples into the bias node through M7's gate-drain capacitance
+and raises the tail current by about a quarter through the tracking phase, and with that current the
+slow pfet switches sit in saturation and recover dp and dn at only about 0.3 V/ns.
+
+Netlist studies looked for the lever. They ran ngspice, with signoff's settings, on copies of
+the extracted netlist of commit 6706f39 (the core of commit 7ccba15) at ss_1v60_n40, with
++1 mV after -1 mV. The scripts were scratch work and are not kept, so the figures below guided
+the choice only.
+
+.. list-table:: dp 50 ps before the sampling edge at ss_1v60_n40, netlist studies
+   :header-rows: 1
+
+   * - copy of the extracted core
+     - dp (V)
+   * - as extracted
+     - 0.47
+   * - M12 doubled, or four times as wide
+     - 0.64, 0.86
+   * - bias node held at its operating point by an ideal source
+     - 0.61
+   * - M5 switched by an ideal NOR of clk and iso, so it closes after the isolation switches
+     - 0.64
+   * - clkb from an ideal source with 40 ps edges, and with the bias also held
+     - 1.07, 1.14
+   * - M5 cut to six, four, three or two of its eight fingers (the others removed or tied off)
+     - 0.53, 0.75, 1.02, 1.22
+
+A faster clkb is what the tracking needs, and a narrower M5 gives most of it: it loads clkb less,
+and it closes gently enough that the tail node no longer drags sp down. M12 has no room to grow,
+since the centre pfet row holds it and the isolation driver's two fingers (see the design
+review, section Review of the kickback fix). The layout splits M5 about the axis in multiples of
+four fingers, so the core now has M5 at 4 x 1.25 um. On the extracted layout that alone (on a
+scratch branch, not merged) held every row, and gave 56 of 60 samples with a figure and a
+sigma of 7.53 mV at ss_1v60_n40, but it raised the kickback at every corner, to 12.45 mV at
+ff_1v95_n40, over the 12 mV aim of the kickback fix. The peak is at the rising edge, where the
+isolation switches pass the latch's split to dp and dn until iso rises. Widening M11, the clock
+inverter's nfet, from 2 x 1.0 um to 2 x 1.25 um makes clkb fall and iso rise sooner, which
+brought the kickback below the figures of commit 7ccba15 at all five corners. M11 sits in the
+switch row, where the narrower M5 left room. Both changes are sizing, with the same circuit and
+the same area (798.11 um2).
+
+.. list-table:: Before and after, extracted
+   :header-rows: 1
+
+   * - figure
+     - commit 7ccba15
+     - M5 4 x 1.25 um
+     - and M11 2 x 1.25 um (signed off)
+   * - tau_regen at ss_1v60_125 (ps)
+     - 81.2
+     - 79.2
+     - 76.3
+   * - kickback, worst corner ff_1v95_n40 (mV)
+     - 11.16
+     - 12.45
+     - 10.80
+   * - offset_sigma, 40 samples at tt_1v80_27 (mV)
+     - 6.98
+     - 5.69
+     - 5.72
+   * - systematic offset, worst corner ff_1v95_125 (mV)
+     - -1.143
+     - -1.201
+     - -1.318
+   * - supply, worst corner ff_1v95_n40 (mA)
+     - 1.183
+     - 1.164
+     - 1.165
+   * - coherent count error, worst (samples)
+     - 1
+     - 1
+     - 1
+   * - clock-to-Q at tt_1v80_27 (ps)
+     - 702
+     - 691
+     - 676
+   * - errors at 1.4 V, ss_1v60_125 and ss_1v60_n40 (stretch)
+     - 0 and 16
+     - 4 and 16
+     - 8 and 16
+   * - offset at ss_1v60_n40, 60 samples: figures, sigma (mV)
+     - 40 of 60, 24.2
+     - 56 of 60, 7.53
+     - 60 of 60, 7.50
+
+The first column is from ``make signoff`` on the files of commit 7ccba15, the second from
+``signoff run`` on a scratch branch with M5 alone cut (not merged), and the third from ``signoff
+run signoff/comparator.toml`` on the files of commit 9404257. The 60-sample runs are ``signoff
+sim signoff/comparator.toml offset --corner ss_1v60_n40 --samples 60``, on the same designs;
+for commit 7ccba15 the first 60 seeds of the offset record below are counted instead. Every
+binding row stays met, and tau_regen, kickback, clock-to-Q, supply and offset_sigma improve. The
+systematic offset at ff_1v95_125 moves 0.18 mV towards its 2 mV bound, one coherent sample at
+tt_1v80_27 is now decided the wrong way (see Coherent-sampling bench), and the stretch row at
+1.4 V misses eight decisions at ss_1v60_125 where it missed none.
+
+The change does not reach the open crossing sf_1v60_n40, where the slow pfet isolation switches
+drop 0.36 V even in the tracking operating point (see Corner crossings), and the
+offset record at ss_1v60_n40 is still incomplete (see Offset record).
 
 Offset bench
 ------------
@@ -908,25 +1042,31 @@ the shields above mend it.
 
    * - corner
      - commit ca33b65 (12-finger pair)
-     - signed off
+     - commit 7ccba15
+     - signed off (commit 9404257)
    * - tt_1v80_27
      - 0.732
      - -0.850
+     - -0.967
    * - ss_1v60_125
      - 0.615
      - -0.498
+     - -0.674
    * - ss_1v60_n40
      - 0.732
      - 0.322
+     - -0.088
    * - ff_1v95_n40
      - 0.967
      - -0.967
+     - -1.143
    * - ff_1v95_125
      - 1.143
      - -1.143
+     - -1.318
 
 The schematic gives 0.264 mV at tt_1v80_27 (commit 2344273). The row's limit is +-2 mV, and the
-signed-off core has 0.86 mV to spare.
+signed-off core has 0.68 mV to spare, at ff_1v95_125.
 
 Offset budget
 ~~~~~~~~~~~~~
@@ -958,16 +1098,23 @@ the schematic showed 7.5 mV of sigma where the extracted core showed 10.5 mV.
      - 7.11
      - 4.88
      - 5.17
-   * - 16-finger pair with the fix (signed off)
+   * - 16-finger pair with the fix (commit 7ccba15)
      - 6.98
      - 4.88
      - 4.99
+   * - M5 4 fingers, M11 2 x 1.25 um (signed off, commit 9404257)
+     - 5.72
+     - 4.88
+     - 2.98
 
 The rest falls about as 1 / sqrt(n) (7.92, 6.69, 5.17), as the cross-coupled pair's mismatch
 divided by the preamplifier gain would, since g_m of the pair grows as sqrt(n) at a fixed
 current. The cross-coupled pair alone has 5.6 mV of differential threshold sigma from the model,
 so the preamplifier gain at the moment of decision is near 1 for the eight-finger pair. The
-loads (sigma(dR/R) of 1.7 %) add about 2 mV.
+loads (sigma(dR/R) of 1.7 %) add about 2 mV. On the signed-off core the rest falls to 2.98 mV,
+because dp and dn now sit in the pair's saturation region at the sampling edge and the
+preamplifier has more gain (see Tracking at the cold slow corner). The 40 samples allow a
+sigma estimate of about +-11 %, so the split between pair and rest is rough.
 
 The 40-sample runs at the other corners, outside CI, on the 12-finger core (commit ca33b65,
 ``signoff sim signoff/comparator.toml offset --corner ss_1v60_125,ss_1v60_n40,ff_1v95_n40,ff_1v95_125 --samples 40``)
@@ -997,7 +1144,7 @@ down across it. Up and down switch 0.15 mV apart, and their mean is compared wit
      - -3.500
      - -3.525, -3.575
      - +0.005
-   * - signed off (commit 7ccba15)
+   * - commit 7ccba15
      - -2.549
      - -2.500
      - -2.475, -2.625
@@ -1010,17 +1157,16 @@ Offset record
 
 ``make mc`` runs the offset bench on 500 fixed-seed mismatch samples at tt_1v80_27 and at
 ss_1v60_n40, the corner of the largest sigma in the 40-sample runs above. It is not part of CI.
-The record below was made with ``make mc MC_CORES=3``, which ran::
+The record below was made with ``make mc MC_CORES=6`` on a clean worktree of commit 2f885d0 (the
+signed-off core), which ran::
 
-    signoff sim signoff/comparator.toml offset --corner tt_1v80_27,ss_1v60_n40 --samples 500 -j 3 --out build/mc
+    signoff sim signoff/comparator.toml offset --corner tt_1v80_27,ss_1v60_n40 --samples 500 -j 6 --out build/mc
 
-from commit 556eec9 (the signed-off core of commit 7ccba15), and then
-``studies/offset_mc/record.py``, which wrote ``studies/offset_mc/record.txt``. The record file
-names commit d1de737 with uncommitted changes, because HEAD had moved on by documentation
-commits while the 1000 runs took about 90 minutes on three cores. The circuit and layout did not
-change in between.
+and then ``studies/offset_mc/record.py``, which wrote ``studies/offset_mc/record.txt``. The 1000
+runs took 37 minutes on six cores. Commit 9404257, whose files the sign-off figures come from,
+changes only the coherent bench, which the offset record does not use.
 
-.. list-table:: Offset over 500 fixed-seed samples, extracted
+.. list-table:: Offset over 500 fixed-seed samples, extracted, commit 2f885d0
    :header-rows: 1
 
    * - corner
@@ -1031,30 +1177,44 @@ change in between.
      - without mismatch (mV)
    * - tt_1v80_27
      - 500
-     - -0.436
-     - 6.718
-     - -21.182 (sample 305)
-     - -0.850
+     - -1.168
+     - 6.509
+     - -20.186 (sample 495)
+     - -0.967
    * - ss_1v60_n40
-     - 339
-     - -1.655
-     - 24.878
-     - -59.443 (sample 417)
-     - 0.322
+     - 481
+     - -0.737
+     - 7.732
+     - -22.588 (sample 189)
+     - -0.088
 
-At tt_1v80_27 the record is complete, and its sigma of 6.72 mV agrees with the 6.98 mV of the
-40-sample row. At ss_1v60_n40 it is incomplete, and ``make mc`` exits non-zero. Of the 500
-samples, 32 have their threshold beyond the +-60 mV bracket, and 129 leave q and qb off their
-rails when the bench reads them, 1.95 ns after the edge. The bisection drives the input towards
-the threshold, so at this corner the latch and the output stage often have not resolved by
-then. The 339 samples with a figure give a sigma of 24.9 mV, well above the 10 mV of the
-specification's row, which holds the sigma at the typical corner only.
+At tt_1v80_27 the record is complete, and its sigma of 6.51 mV agrees with the 5.72 mV of the
+40-sample row within the spread that 40 samples allow. At ss_1v60_n40 it is still incomplete,
+and ``make mc`` exits non-zero. No sample lies beyond the +-60 mV bracket, but in 19 samples q
+and qb were off their rails when the bench read them, 1.95 ns after the edge, each at one of the
+last four halvings (8 to 11), when the split was within 0.5 mV of where the bisection had
+narrowed.
 
-The same record on the 12-finger core before the fix (commit 2b04e71, isolation switches on
-clk) gave 8.45 mV at tt_1v80_27 and, at ss_1v60_n40, 490 samples with a figure, a sigma of
-16.0 mV and 10 samples without a figure. The isolation driver delays the switches most at the
-cold slow corner, which shortens the tracking there, so the fix that brought the kickback under
-12 mV costs offset at ss_1v60_n40. The row stays open in ``signoff/pending`` for that corner.
+One of them, sample 178, was simulated again with its last split (-10.72 mV) and its waveforms
+read. The core decides clearly: outp falls 0.6 V below outn. The output stage does not follow.
+At this corner its reset pfets (MS8 and MS9, 0.84 um) have not lifted sb back from the previous
+decision when clkd rises again (sb at 1.56 V, rb at 1.69 V), so the StrongARM latch starts with
+that imbalance, fires while the core's split is still about 10 mV, and drifts towards the previous decision, with
+sb and rb both pulled part-way down and q and qb not settled at the reading. The bisection of
+that sample therefore followed the output stage and not the core. The same memory can set q
+against the core in samples where it does settle, so not every one of the 481 figures at
+ss_1v60_n40 need be the core's threshold. Which of them are was not checked. The cure lies in the
+output stage (a faster reset of sb and rb, or a later clkd at the slow corners) and was not
+drawn. The row stays open in ``signoff/pending`` for that corner, with these figures.
+
+The record of commit 556eec9 (the core of commit 7ccba15, ``make mc MC_CORES=3``, about 90
+minutes on three cores) gave, at tt_1v80_27, 500 samples with a mean of -0.436 mV, a sigma of
+6.718 mV and a worst sample of -21.182 mV (sample 305), and at ss_1v60_n40 only 339 samples with
+a figure (32 beyond the +-60 mV bracket and 129 unresolved at the reading), with a sigma of
+24.9 mV. There, as Tracking at the cold slow corner describes, dp and dn had not recovered by the
+sampling edge, and every decision followed the latch's own offset. The 12-finger core before the
+kickback fix (commit 2b04e71, isolation switches on clk) gave 8.45 mV at tt_1v80_27 and, at
+ss_1v60_n40, 490 samples with a figure, a sigma of 16.0 mV and 10 samples without a figure.
 
 Coherent-sampling bench
 -----------------------
@@ -1072,7 +1232,9 @@ common mode of vdd - 0.1 V, and half of the differential split is added to inp a
 from inn. During the record the split is a sine on bin 31 of 64 (31/64 x 500 MHz,
 242.1875 MHz) with an amplitude of 120 mV, less a reference of 50 mV. The comparator therefore
 decides the sign of 120 mV sin(...) - 50 mV - V_os. Each of q and qb carries 5 fF, as in the
-overdrive bench. The transients use KLU and a 50 ps step.
+overdrive bench. The transients use ngspice's default Sparse solver and a 50 ps step. The
+bench first used KLU, as the offset bench does, but on the core of commit 2f885d0 KLU stopped
+every aperture transient at 0.4 ps at tt_1v80_27 (timestep too small).
 
 On bin 31 the phase advances by 31 x 5.625 degrees from one decision to the next. Because 31
 and 64 have no common factor, the 64 samples take every multiple of 5.625 degrees exactly once,
@@ -1172,8 +1334,8 @@ where sampling at the falling edge gives ``count_error`` 1 and ``wrong_decisions
 Results
 ~~~~~~~
 
-The figures below come from ``make signoff`` on the files of commit 7ccba15 (the signed-off
-core), on the extracted netlist without mismatch.
+The figures below come from ``make signoff`` on the files of commit 9404257 (the signed-off
+core, see Tracking at the cold slow corner), on the extracted netlist without mismatch.
 
 .. list-table:: Coherent-sampling bench on the extracted netlist
    :header-rows: 1
@@ -1188,46 +1350,46 @@ core), on the extracted netlist without mismatch.
      - wrong decisions
      - count_error
    * - tt_1v80_27
-     - -0.850
-     - -20.5
+     - -0.967
+     - -32.2
      - 0
-     - 3.242
+     - 3.141
+     - 24
      - 23
-     - 23
-     - 0
-     - 0
+     - 1
+     - 1
    * - ss_1v60_125
-     - -0.498
-     - -8.8
+     - -0.674
+     - -32.2
      - 0
-     - 3.580
+     - 3.436
      - 24
      - 23
      - 1
      - 1
    * - ss_1v60_n40
-     - 0.322
-     - 81.1
+     - -0.088
+     - -20.5
      - 0
-     - 4.416
-     - 24
+     - 4.006
      - 23
-     - 1
-     - 1
-   * - ff_1v95_n40
-     - -0.967
-     - -14.6
+     - 23
      - 0
-     - 3.111
+     - 0
+   * - ff_1v95_n40
+     - -1.143
+     - -22.5
+     - 0
+     - 2.949
      - 23
      - 23
      - 0
      - 0
    * - ff_1v95_125
-     - -1.084
-     - -12.7
+     - -1.318
+     - -26.4
      - 0
-     - 2.995
+     - 2.778
      - 23
      - 23
      - 0
@@ -1242,14 +1404,15 @@ core), on the extracted netlist without mismatch.
      -
      - 1
 
-The row is met, at its limit at the two slow corners. There the comparator decides one sample
-3.6 to 4.4 mV from its threshold the wrong way. On bin 31 the input moves almost from one peak to
-the other between decisions, so this is probably the same memory of the preceding decision
-that sets the margin of the overdrive row at ss_1v60_n40 (see Kickback fix). It was not looked
-into further. On the core of commit 6842114,
-before the 16-finger pair and the isolation driver, every corner gave count_error 0, with
-apertures of -52 to -83 ps. Mismatch samples, transient noise and the crossings outside the five
-corners were not run with this bench.
+The row is met, at its limit at tt_1v80_27 and ss_1v60_125. There the comparator decides one
+sample 3.1 to 3.4 mV from its threshold the wrong way. On bin 31 the input moves almost from one
+peak to the other between decisions, so this is probably the memory of the preceding decision
+that also sets the margin of the overdrive row at the slow corners. It was not looked into
+further. The core of commit 7ccba15 missed one sample at the two slow corners instead (3.6 and
+4.4 mV from its threshold) and none at tt_1v80_27. On the core of commit 6842114, before the
+16-finger pair and the isolation driver, every corner gave count_error 0, with apertures of -52
+to -83 ps. Mismatch samples, transient noise and the crossings outside the five corners were not
+run with this bench.
 
 Stand-in runs
 ~~~~~~~~~~~~~
@@ -1395,47 +1558,60 @@ and a hand calculation of F_c. It also runs the deck on the behavioural stand-in
 Results
 ~~~~~~~
 
-The figures below come from ``make signoff`` on the files of commit 7ccba15, at tt_1v80_27 on
-the extracted netlist. The bench's first version ran on commit 6b211cf, before the 16-finger pair
-and the isolation driver, and its figures are given beside them.
+The figures below come from ``signoff run signoff/comparator.toml`` on the files of commit
+9404257 (the signed-off core), at tt_1v80_27 on the extracted netlist. The core of commit 7ccba15
+and the bench's first version, on commit 6b211cf before the 16-finger pair and the isolation
+driver, are given beside them (both from ``make signoff``).
 
 .. list-table:: Merit bench on the extracted netlist at tt_1v80_27
    :header-rows: 1
 
    * - figure
-     - signed off
+     - signed off (commit 9404257)
+     - commit 7ccba15
      - commit 6b211cf
    * - shortest passing period (ps)
+     - 1021.88
      - 1050.00
      - 1493.75
    * - f_ms (GHz)
+     - 0.978588
      - 0.952381
      - 0.669456
    * - P (mW)
+     - 1.66279
      - 1.69273
      - 1.60438
    * - A_v
+     - 2.78697
      - 2.79694
      - 2.10965
    * - V_swing (V)
+     - 0.732002
      - 0.728858
      - 0.712924
    * - tau_regen (ps)
+     - 47.9044
      - 50.9965
      - 45.4404
    * - P_m
+     - 3.06365e-5
      - 4.40502e-5
      - 1.22908e-7
    * - F_c (samples/J)
+     - 6.1167e12
      - 5.6433e12
      - 6.6395e12
 
-On the signed-off core the search stops at decision 9 (the first -5 mV decision after +200 mV)
-for periods up to 1046.9 ps. On the earlier core the +5 mV decisions after -200 mV set f_ms. The
+On the core of commit 7ccba15 the search stops at decision 9 (the first -5 mV decision after
++200 mV) for periods up to 1046.9 ps. The narrower M5 and the faster clkb of the signed-off core
+(see Tracking at the cold slow corner) shorten the period by 28 ps and cut the power a little,
+and F_c rises by 8 %. On the earlier core the +5 mV decisions after -200 mV set f_ms. The
 isolation driver keeps dp and dn away from the latched split, so the core recovers from a large
 decision faster, and f_ms rises by 42 %. F_c still falls, because it follows 1 / (2 tau_regen P)
 and both tau_regen and P rose. The tau_regen part agrees with the regen bench at the same corner
-(tau_ps = 51.00 in the same sign-off run). Both runs use the same stimulus, so the agreement
+(tau_ps = 51.00 in the same sign-off run of commit 7ccba15, and 47.90 against 47.9044 on the
+signed-off core). Both runs use the same stimulus, so the agreement
 checks the post script's crossing times against the ngspice measure and not the time constant
 itself. Second calculation compares the regen bench with equation (5).
 
@@ -1482,10 +1658,10 @@ formed. Its f_ms / P is shown instead.
      - not given, f_ms / P = 2.08e12 samples/J
    * - vinprim comparator, tt_1v80_27
      - merit bench, signed off
-     - 1050.00 ps (0.952 GHz)
-     - 51.0
-     - 1.69 mW
-     - 5.64e12 samples/J, f_ms / P = 5.63e11 samples/J
+     - 1021.88 ps (0.979 GHz)
+     - 47.9
+     - 1.66 mW
+     - 6.12e12 samples/J, f_ms / P = 5.89e11 samples/J
 
 Note that the paper's relative F_c cannot be set on the absolute scale of the merit bench, and
 that the fabricated part's frequency was measured with coherent sampling rather than with the
@@ -1562,8 +1738,8 @@ checks below show that the corner's value takes effect.
 This was checked on the runs themselves. The table script reads the waveform of every overdrive
 run and fails unless the mean of v(inp) and v(inn) stays within 1 mV of vdd - cm_drop over the
 whole run, and unless v(vdd) is the corner's supply. All 26 overdrive runs pass this check.
-The regeneration deck writes no waveform, so three of its run decks from the earlier run
-described under Results (tt_1v80_27_cm_low, tt_1v80_27_cm_high and ss_1v60_n40_cm_low) were
+The regeneration deck writes no waveform, so three of its run decks from an earlier run of the
+study, before commit 9404257 (tt_1v80_27_cm_low, tt_1v80_27_cm_high and ss_1v60_n40_cm_low) were
 copied with ``.meas tran vinp_level find v(inp) at=0.5n`` and the same for inn added, and run
 again with ``ngspice -b``. They gave 1.6525 and 1.6475 V, 1.8025 and 1.7975 V, and 1.4525 and
 1.4475 V, with the same tau_ps as before.
@@ -1579,8 +1755,9 @@ The target runs ``signoff sim signoff/crossings.toml regen overdrive`` on every 
 configuration (``studies/crossings/table.py corners`` lists them), two runs at a time, into
 ``build/crossings``. It then writes the table to ``build/crossings_table.rst`` with
 ``studies/crossings/table.py table``. Set ``CROSSINGS_OUT`` to use another run folder. On a
-shared machine of eight cores the whole study took 17.5 minutes at commit 38f4971, and about
-40 minutes at commit 556eec9 beside the Monte Carlo record.
+shared machine of eight cores the whole study took 17.5 minutes at commit 38f4971, about
+40 minutes at commit 556eec9 beside the Monte Carlo record, and about 31 minutes at commit
+9404257.
 
 A figure outside its limit is printed in bold and named in the last column. tcq_ps belongs to a
 stretch row without a limit and is never flagged. A figure that a run did not print is shown as
@@ -1593,15 +1770,16 @@ runs are printed in ``build/crossings.txt`` but are not in the table.
 Results
 ~~~~~~~
 
-The table below was made on commit 556eec9 (the signed-off core of commit 7ccba15) with
-``make crossings``, which ran ``signoff sim signoff/crossings.toml regen overdrive --corner
-CROSSINGS -j 2 --out build/crossings`` with the 26 crossings in place of CROSSINGS and then
+The table below was made on commit 9404257 (the signed-off core) with ``make crossings``, which
+ran ``signoff sim signoff/crossings.toml regen overdrive --corner CROSSINGS -j 2 --out
+build/crossings`` with the 26 crossings in place of CROSSINGS and then
 ``studies/crossings/table.py table --runs build/crossings``. The target exited non-zero, because
-the table holds a figure that was not measured.
+the table holds a figure that was not measured. The whole study took about 31 minutes with two
+runs at a time.
 
 .. Generated by studies/crossings/table.py from the runs of make crossings; do not edit.
 .. command: signoff sim signoff/crossings.toml regen overdrive --corner ss_1v95_n40,ff_1v60_125,sf_1v60_n40,sf_1v60_27,sf_1v60_125,sf_1v95_n40,sf_1v95_27,sf_1v95_125,fs_1v60_n40,fs_1v60_27,fs_1v60_125,fs_1v95_n40,fs_1v95_27,fs_1v95_125,ss_1v60_125_rclow,ff_1v95_n40_rchigh,tt_1v80_27_cm_low,tt_1v80_27_cm_high,ss_1v60_125_cm_low,ss_1v60_125_cm_high,ss_1v60_n40_cm_low,ss_1v60_n40_cm_high,ff_1v95_n40_cm_low,ff_1v95_n40_cm_high,ff_1v95_125_cm_low,ff_1v95_125_cm_high -j 2 --out build/crossings
-.. commit: 556eec9
+.. commit: 9404257
 
 .. list-table:: Corner crossings on the extracted netlist
    :header-rows: 1
@@ -1617,248 +1795,247 @@ the table holds a figure that was not measured.
    * - ss_1v95_n40
      - high
      - 1.85
-     - 45.4
+     - 41.8
      - 0
-     - 0.935
-     - 715
+     - 0.920
+     - 687
      - none
    * - ff_1v60_125
      - low
      - 1.50
-     - 67.3
+     - 63.7
      - 0
-     - 0.793
-     - 770
+     - 0.767
+     - 755
      - none
    * - sf_1v60_n40
      - typical
      - 1.50
-     - 50.1
+     - 47.6
      - **8**
-     - 0.684
+     - 0.682
      - **not measured**
      - overdrive (at most 0 decisions), tcq_ps not measured
    * - sf_1v60_27
      - typical
      - 1.50
-     - 59.5
+     - 56.0
      - 0
-     - 0.711
-     - 844
+     - 0.698
+     - 810
      - none
    * - sf_1v60_125
      - typical
      - 1.50
-     - 69.9
+     - 66.1
      - 0
-     - 0.718
-     - 835
+     - 0.698
+     - 819
      - none
    * - sf_1v95_n40
      - typical
      - 1.85
-     - 39.2
+     - 36.6
      - 0
-     - 1.060
-     - 594
+     - 1.047
+     - 574
      - none
    * - sf_1v95_27
      - typical
      - 1.85
-     - 44.2
+     - 41.7
      - 0
-     - 1.054
-     - 604
+     - 1.036
+     - 584
      - none
    * - sf_1v95_125
      - typical
      - 1.85
-     - 51.5
+     - 48.8
      - 0
-     - 1.032
-     - 644
+     - 1.008
+     - 627
      - none
    * - fs_1v60_n40
      - typical
      - 1.50
-     - 59.9
+     - 55.3
      - 0
-     - 0.676
-     - 910
+     - 0.660
+     - 871
      - none
    * - fs_1v60_27
      - typical
      - 1.50
-     - 65.5
+     - 61.7
      - 0
-     - 0.682
-     - 927
+     - 0.662
+     - 896
      - none
    * - fs_1v60_125
      - typical
      - 1.50
-     - 77.0
+     - 72.6
      - 0
-     - 0.679
-     - 1001
+     - 0.654
+     - 992
      - none
    * - fs_1v95_n40
      - typical
      - 1.85
-     - 42.3
+     - 39.2
      - 0
-     - 1.023
-     - 616
+     - 1.005
+     - 594
      - none
    * - fs_1v95_27
      - typical
      - 1.85
-     - 47.1
+     - 44.1
      - 0
-     - 1.013
-     - 658
+     - 0.992
+     - 638
      - none
    * - fs_1v95_125
      - typical
      - 1.85
-     - 54.9
+     - 51.9
      - 0
-     - 0.989
-     - 734
+     - 0.963
+     - 721
      - none
    * - ss_1v60_125_rclow
      - low
      - 1.50
-     - 81.2
+     - 75.6
      - 0
-     - 0.722
-     - 1093
+     - 0.690
+     - 1070
      - none
    * - ff_1v95_n40_rchigh
      - high
      - 1.85
-     - 39.1
+     - 36.9
      - 0
-     - 0.978
-     - 519
+     - 0.965
+     - 504
      - none
    * - tt_1v80_27_cm_low
      - typical
      - 1.65
-     - 51.2
+     - 47.9
      - 0
-     - 0.891
-     - 701
+     - 0.872
+     - 675
      - none
    * - tt_1v80_27_cm_high
      - typical
      - 1.80
-     - 50.7
+     - 47.8
      - 0
-     - 0.895
-     - 703
+     - 0.876
+     - 677
      - none
    * - ss_1v60_125_cm_low
      - high
      - 1.45
-     - 81.3
+     - 76.1
      - 0
-     - 0.623
-     - 1093
+     - 0.601
+     - 1106
      - none
    * - ss_1v60_125_cm_high
      - high
      - 1.60
-     - 81.1
+     - 76.5
      - 0
-     - 0.627
-     - 1100
+     - 0.606
+     - 1087
      - none
    * - ss_1v60_n40_cm_low
      - high
      - 1.45
-     - 65.2
+     - 59.4
      - 0
-     - 0.599
-     - 1092
+     - 0.590
+     - 1047
      - none
    * - ss_1v60_n40_cm_high
      - high
      - 1.60
-     - 64.2
-     - **4**
-     - 0.604
-     - 1091
-     - overdrive (at most 0 decisions)
+     - 59.3
+     - 0
+     - 0.594
+     - 1048
+     - none
    * - ff_1v95_n40_cm_low
      - low
      - 1.80
-     - 37.5
+     - 35.2
      - 0
-     - 1.181
-     - 517
+     - 1.163
+     - 498
      - none
    * - ff_1v95_n40_cm_high
      - low
      - 1.95
-     - 37.1
+     - 35.0
      - 0
-     - 1.185
-     - 518
+     - 1.167
+     - 499
      - none
    * - ff_1v95_125_cm_low
      - low
      - 1.80
-     - 49.5
+     - 47.1
      - 0
-     - 1.138
-     - 586
+     - 1.111
+     - 572
      - none
    * - ff_1v95_125_cm_high
      - low
      - 1.95
-     - 49.1
+     - 46.8
      - 0
-     - 1.142
-     - 594
+     - 1.116
+     - 579
      - none
 
-The comparator misses the overdrive row at two crossings. At sf_1v60_n40 (weak pfet, 1.6 V,
--40 °C) it makes 8 wrong decisions: every -5 mV decision (9, 11, 13, 15, 17, 19, 21 and 23)
-resolves to q = 1. tcq_ps is not measured there, because the decisions it is timed on did not
-toggle. The offset bench, run once outside the table with a configuration of the crossing
-corners and the offset bench (``signoff sim`` with ``--samples 0``), gives a systematic offset of
--11.5 mV at sf_1v60_n40, against -1.2 mV at sf_1v60_27 and -0.5 mV at fs_1v60_n40. An operating
-point at the end of the tracking phase (regeneration deck, 0.95 ns) shows why. The slow pfet
-isolation switches drop 0.40 V from outp (1.30 V) to dp (0.91 V), against 0.17 V at sf_1v60_27,
-so the input pair is left with 0.35 V across it (sp at 0.56 V), and dp - dn reaches 58 mV while outp - outn
-holds only 6 mV for the 5 mV input. The latch then follows its own imbalance. On the core before
-the fix (commit 38f4971) the same crossing made the same 8 errors, with the +5 mV decisions
-wrong instead. At ss_1v60_n40_cm_high (inputs at vdd) the -5 mV decisions after -200 mV
-(17, 19, 21 and 23) go wrong, which is the small margin at ss_1v60_n40 described under Kickback
-fix.
+The comparator misses the overdrive row at one crossing. At sf_1v60_n40 (weak pfet, 1.6 V,
+-40 °C) it makes 8 wrong decisions, and tcq_ps is not measured there, because the decisions it
+is timed on did not toggle. The offset bench, run once outside the table with a configuration of
+the crossing corners and the offset bench (``signoff sim`` on a scratch configuration that
+includes ``signoff/crossings.toml`` and adds the offset bench), gives a systematic offset of
+-6.2 mV at sf_1v60_n40, against -0.6 mV at sf_1v60_27 and at fs_1v60_n40. Because the included
+limits ask for it, that run also made 40 mismatch samples at each of the three crossings, and at
+sf_1v60_n40 16 of them gave no figure. With clk held low, an operating point shows outp at
+1.31 V and dp at 0.94 V, so the slow pfet isolation switches drop 0.36 V even before any clock
+edge, and in the running comparator dp falls further. The input pair is then near triode and the
+latch follows its own imbalance. Wider isolation switches would mend it, but they add
+capacitance to outp and outn (tau_regen) and area that the layout does not have (798.11 of
+800 um2). The miss stays open in ``signoff/pending`` with its figures.
 
-Both misses stay open in ``signoff/pending`` with their figures. Wider isolation switches would
-mend the first, but they add capacitance to outp and outn (tau_regen) and area that the layout
-does not have (798.11 of 800 um2). Every other crossing meets tau_regen, the overdrive row and
-the supply current. The longest tau_regen is 81.3 ps (ss_1v60_125_cm_low), the largest supply
-current 1.185 mA (ff_1v95_n40_cm_high) and the longest clock-to-Q 1100 ps
-(ss_1v60_125_cm_high).
+The crossing ss_1v60_n40_cm_high (inputs at vdd), which missed four decisions on the core of
+commit 7ccba15 (the -5 mV decisions after -200 mV), now meets the row, as does every other
+crossing. On that core sf_1v60_n40 made the same 8 errors, with a systematic offset of -11.5 mV.
+The longest tau_regen is now 76.5 ps (ss_1v60_125_cm_high, against 81.3 ps before), the largest
+supply current 1.167 mA (ff_1v95_n40_cm_high) and the longest clock-to-Q 1106 ps
+(ss_1v60_125_cm_low).
 
-The study did not run the kickback or coherent benches at the crossings, or any mismatch
-samples, and the 1.4 V runs of the decisions_1v4 stretch row that signoff adds are left out of
-the table. The skewed corners were run with typical resistors and capacitors only.
+The study did not run the kickback or coherent benches at the crossings, and the skewed corners
+were run with typical resistors and capacitors only. The 1.4 V runs of the decisions_1v4 stretch
+row that signoff adds are left out of the table. They are printed in ``build/crossings.txt``:
+18 of the 26 crossings make no error at 1.4 V, five make 16, two make 4 and one makes 8.
 
 Sign-off results
 ----------------
 
-Every figure below is from ``make signoff`` on the files of commit 7ccba15, which ended in
-SIGNOFF PASS for the comparator's own checks. That run was made in a worktree without the lock
-folder, so its lock check was not applicable. It ran DRC, LVS and RC extraction, and it caught
-the shrink_cross_pair fault (cross-coupled pair cut to 6 x 1.0 um), which moves tau_regen to
-136.0 ps at ss_1v60_125. Every figure is from the extracted netlist. The CI run on a clean
-clone of commit d1de737 (``.ci/run`` with an empty HOME) gave the same ``spec/values.csv`` to the
-last digit.
+Every figure below is from ``signoff run signoff/comparator.toml -j 2`` on the files of commit
+9404257, which ended in SIGNOFF PASS for the comparator's own checks. That run was made in a
+worktree without the lock folder, so its lock check was not applicable. It ran DRC, LVS and RC
+extraction, and it caught the shrink_cross_pair fault (cross-coupled pair cut to 6 x 1.0 um),
+which moves tau_regen to 128.4 ps at ss_1v60_125. Every figure is from the extracted netlist.
+The core of commit 7ccba15 gave the figures listed under Tracking at the cold slow corner.
 
 .. list-table:: Bench figures on the extracted netlist
    :header-rows: 1
@@ -1874,48 +2051,48 @@ last digit.
      - errors at 1.4 V (stretch)
    * - tt_1v80_27
      - 0
-     - 0.892
-     - 51.0
-     - -0.850
-     - 8.80
-     - 0
-     - 702
+     - 0.873
+     - 47.9
+     - -0.967
+     - 8.61
+     - 1
+     - 676
      - 0
    * - ss_1v60_125
      - 0
-     - 0.625
-     - 81.2
-     - -0.498
-     - 8.67
+     - 0.603
+     - 76.3
+     - -0.674
+     - 7.79
      - 1
-     - 1095
-     - 0
+     - 1097
+     - 8
    * - ss_1v60_n40
      - 0
-     - 0.600
-     - 64.9
-     - 0.322
-     - 6.34
-     - 1
-     - 1092
+     - 0.592
+     - 59.4
+     - -0.088
+     - 5.25
+     - 0
+     - 1047
      - 16
    * - ff_1v95_n40
      - 0
-     - 1.183
-     - 37.4
-     - -0.967
-     - 11.16
+     - 1.165
+     - 35.1
+     - -1.143
+     - 10.80
      - 0
-     - 517
+     - 499
      - 0
    * - ff_1v95_125
      - 0
-     - 1.140
-     - 49.4
-     - -1.143
-     - 11.00
+     - 1.113
+     - 47.0
+     - -1.318
+     - 10.54
      - 0
-     - 589
+     - 574
      - 0
    * - limit
      - 0
@@ -1934,18 +2111,18 @@ last digit.
      - figure
      - limit
    * - offset_sigma, 40 fixed-seed samples at tt_1v80_27
-     - 6.98 mV
+     - 5.72 mV
      - 10 mV
    * - area, guard rings included
      - 798.11 um2
      - 800 um2
    * - figure_of_merit at tt_1v80_27 (stretch)
-     - 5.64e12 samples/J
+     - 6.12e12 samples/J
      - none
 
 Every binding row is met. The area row holds with 1.89 um2 to spare, and tau_regen misses its
-60 ps design target at ss_1v60_125 (81.2 ps against the 90 ps limit). Note that clock-to-Q
+60 ps design target at ss_1v60_125 (76.3 ps against the 90 ps limit). Note that clock-to-Q
 exceeds half the period at the slow corners, so q changes after clk has fallen. It is valid
-before the next rising edge, and the overdrive row counts it there. At 1.4 V and ss_1v60_n40 the
-comparator misses 16 of the 32 decisions. That row is a stretch row and gates nothing, and
-the cause was not looked into.
+before the next rising edge, and the overdrive row counts it there. At 1.4 V the comparator
+misses 8 of the 32 decisions at ss_1v60_125 and 16 at ss_1v60_n40. That row is a stretch row and
+gates nothing, and the cause was not looked into.

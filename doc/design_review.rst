@@ -230,9 +230,10 @@ at the five corners before any bench of the project existed. The limits were lef
      - Hold dp and dn while latching and reset outp and outn before the
        switches reconnect, then size the neutralising dummies.
      - kickback row at five corners, met in ``make signoff`` on the files of
-       commit 7ccba15 (6.3 to 11.2 mV). The switches reconnect after outp and
-       outn recover, from a second inverter, and the neutralising dummies were
-       not drawn, see Review of the kickback fix below and the comparator
+       commit 7ccba15 (6.3 to 11.2 mV), and in ``signoff run`` on those of
+       commit 9404257 after the M5 and M11 resizing (5.3 to 10.8 mV). The
+       switches reconnect after outp and outn recover, from a second inverter,
+       and the neutralising dummies were not drawn, see Review of the kickback fix below and the comparator
        guide, section Kickback fix
    * - K3
      - The output stage has almost no area left.
