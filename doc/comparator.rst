@@ -398,6 +398,10 @@ schematic. The StrongARM has no reset on its inner
 nodes xs and xr, which charge to about vdd - V_T through the latch nfets while sb and rb are
 reset.
 
+At ss_1v60_n40 the reset pfets do not bring sb and rb fully back to vdd before clkd rises again,
+because clkd falls only after the slow rise of clkb. Under mismatch the StrongARM latch can then
+decide against the core, as Offset record describes for one sample of the 500-sample record.
+
 You can repeat the sizing runs with::
 
     .venv/bin/python studies/output_stage/run.py
@@ -1203,9 +1207,15 @@ that imbalance, fires while the core's split is still about 10 mV, and drifts to
 sb and rb both pulled part-way down and q and qb not settled at the reading. The bisection of
 that sample therefore followed the output stage and not the core. The same memory can set q
 against the core in samples where it does settle, so not every one of the 481 figures at
-ss_1v60_n40 need be the core's threshold. Which of them are was not checked. The cure lies in the
+ss_1v60_n40 need be the core's threshold. Which of them are was not checked. A scratch run of
+sample 178's last split with ngspice on a copy of its extracted netlist, read at the same time
+but with a 10 ps step, shows both: as extracted, q settles high (1.64 V) although the core
+decided low, and with each reset pfet doubled in the copy (a second 0.84 um device in parallel)
+sb and rb are back at 1.64 V when clkd rises and q settles low, as the core decided. The cure lies in the
 output stage (a faster reset of sb and rb, or a later clkd at the slow corners) and was not
-drawn. The row stays open in ``signoff/pending`` for that corner, with these figures.
+drawn: the reset pfets share one finger shape with the NAND and latch pfets, so wider or extra
+reset fingers make the stage (15.195 x 4.965 um, nearly the core's full width) taller or wider,
+which costs more than the 1.89 um2 left under the area limit. The row stays open in ``signoff/pending`` for that corner, with these figures.
 
 The record of commit 556eec9 (the core of commit 7ccba15, ``make mc MC_CORES=3``, about 90
 minutes on three cores) gave, at tt_1v80_27, 500 samples with a mean of -0.436 mV, a sigma of
