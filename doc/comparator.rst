@@ -1203,19 +1203,23 @@ One of them, sample 178, was simulated again with its last split (-10.72 mV) and
 read. The core decides clearly: outp falls 0.6 V below outn. The output stage does not follow.
 At this corner its reset pfets (MS8 and MS9, 0.84 um) have not lifted sb back from the previous
 decision when clkd rises again (sb at 1.56 V, rb at 1.69 V), so the StrongARM latch starts with
-that imbalance, fires while the core's split is still about 10 mV, and drifts towards the previous decision, with
-sb and rb both pulled part-way down and q and qb not settled at the reading. The bisection of
-that sample therefore followed the output stage and not the core. The same memory can set q
-against the core in samples where it does settle, so not every one of the 481 figures at
-ss_1v60_n40 need be the core's threshold. Which of them are was not checked. A scratch run of
-sample 178's last split with ngspice on a copy of its extracted netlist, read at the same time
-but with a 10 ps step, shows both: as extracted, q settles high (1.64 V) although the core
-decided low, and with each reset pfet doubled in the copy (a second 0.84 um device in parallel)
-sb and rb are back at 1.64 V when clkd rises and q settles low, as the core decided. The cure lies in the
-output stage (a faster reset of sb and rb, or a later clkd at the slow corners) and was not
-drawn: the reset pfets share one finger shape with the NAND and latch pfets, so wider or extra
-reset fingers make the stage (15.195 x 4.965 um, nearly the core's full width) taller or wider,
-which costs more than the 1.89 um2 left under the area limit. The row stays open in ``signoff/pending`` for that corner, with these figures.
+that imbalance, fires while the core's split is still about 10 mV, and drifts towards the
+previous decision, with sb and rb both pulled part-way down and q and qb not settled at the
+reading. The bisection of that sample therefore followed the output stage and not the core. The
+same memory can set q against the core in samples where it does settle, so not every one of the
+481 figures at ss_1v60_n40 need be the core's threshold. Which of them are was not checked. A
+scratch run of sample 178's last split with ngspice on a copy of its run folder, read at the
+same time but with a 10 ps step, shows the second case: q settles high (1.64 V) although the
+core decided low. Copies with the clkd inverter resized in place (MD1 at 0.84 um, MD2 at 0.42
+um, or both, which fires the StrongARM up to 180 ps later) still set q high, with sb 16 to 91 mV
+below rb when clkd rises. Copies with devices added in parallel were not used to judge a cure,
+because the kit draws its mismatch instance by instance, so an added instance may change the
+draws of the others. The cure lies in the output stage (a faster reset of sb and rb, and a
+StrongARM latch with less offset of its own) and was not drawn: the reset pfets share one finger
+shape with the NAND and latch pfets, so wider or extra reset fingers make the stage (15.195 x
+4.965 um, nearly the core's full width) taller or wider, which costs more than the 1.89 um2 left
+under the area limit. The row stays open in ``signoff/pending`` for that corner, with these
+figures.
 
 The record of commit 556eec9 (the core of commit 7ccba15, ``make mc MC_CORES=3``, about 90
 minutes on three cores) gave, at tt_1v80_27, 500 samples with a mean of -0.436 mV, a sigma of
