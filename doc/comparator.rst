@@ -623,9 +623,10 @@ Rework on the extracted netlist
 -------------------------------
 
 Every figure in this section is the ``tau_ps`` of the regeneration bench at ss_1v60_125, from
-``signoff sim signoff/comparator.toml regen --corner ss_1v60_125`` on the RC-extracted netlist of
-the variant named. Only the variants that name a commit were committed. The first core (commit 82b0d5e, no
-output stage) gave 95.4 ps with this bench, and 92.4 ps with the deck of the layout review.
+``signoff sim signoff/comparator.toml regen --corner ss_1v60_125`` on the RC-extracted netlist
+of the variant named. Only the variants that name a commit were committed. The first core
+(commit 82b0d5e, no output stage) gave 95.4 ps with this bench, and 92.4 ps with the deck of the
+layout review.
 
 .. list-table:: Steps and attempts, tau_regen at ss_1v60_125
    :header-rows: 1
@@ -804,8 +805,8 @@ step onto the bitlines, which swing from +9 to -9 mV and return to +5 mV within 
 A hand calculation of that step (``studies/kickback_check/run.py``) takes C_gd of M1 from an
 operating-point run and the drain step from the bench's waveforms, and divides the charge by the
 bitline and the input capacitance. At ff_1v95_n40 on the core of commit 6ced2fc the drain step
-was 443 mV, and the hand figure -23.2 mV against -17.6 mV simulated (ratio 0.76). On the
-core of commit 7ccba15 (run by the test suite at that commit) the step after the falling edge is only
+was 443 mV, and the hand figure -23.2 mV against -17.6 mV simulated (ratio 0.76). On the core of
+commit 7ccba15 (run by the test suite at that commit) the step after the falling edge is only
 -95.6 mV, and the hand figure is 4.52 mV against 4.35 mV simulated (ratio 0.96). Its test holds
 the two within a factor of 2, and ``studies/kickback_check/summary.txt`` keeps the last summary.
 
@@ -892,11 +893,12 @@ The core of commit 7ccba15 met the 12 mV design aim at every corner, with 0.8 mV
 ff_1v95_n40, and the signed-off core meets it with 1.2 mV to spare there. The last column is from
 ``signoff run signoff/comparator.toml`` on the files of commit 9404257.
 
-With the driver's nfet at 2 x 1.0 um the overdrive row missed four decisions at ss_1v60_n40 (17, 19, 21 and 23, the -5 mV decisions after -200 mV). M5 turns on at clkb while
-dp and dn are still isolated, so the pair pulls them apart until the switches close. The wider
-nfet shortens that gap, and the row holds. The margin there is small. With small decisions of
-4 mV instead of 5 mV, both the core with the 2 x 1.25 um driver nfet (before the shields) and
-the core before the fix (12-finger pair) miss four decisions at ss_1v60_n40 in netlist studies.
+With the driver's nfet at 2 x 1.0 um the overdrive row missed four decisions at ss_1v60_n40 (17,
+19, 21 and 23, the -5 mV decisions after -200 mV). M5 turns on at clkb while dp and dn are still
+isolated, so the pair pulls them apart until the switches close. The wider nfet shortens that
+gap, and the row holds. The margin there is small. With small decisions of 4 mV instead of 5 mV,
+both the core with the 2 x 1.25 um driver nfet (before the shields) and the core before the fix
+(12-finger pair) miss four decisions at ss_1v60_n40 in netlist studies.
 
 The fix costs tau_regen at ss_1v60_125 (81.2 ps against 77.3 ps with the 12-finger pair on
 clk), up to 0.04 mA of supply (ff_1v95_125), and area (798.11 um2 against 784.03 um2).

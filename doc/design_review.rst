@@ -233,8 +233,8 @@ at the five corners before any bench of the project existed. The limits were lef
        commit 7ccba15 (6.3 to 11.2 mV), and in ``signoff run`` on those of
        commit 9404257 after the M5 and M11 resizing (5.3 to 10.8 mV). The
        switches reconnect after outp and outn recover, from a second inverter,
-       and the neutralising dummies were not drawn, see Review of the kickback fix below and the comparator
-       guide, section Kickback fix
+       and the neutralising dummies were not drawn, see Review of the kickback
+       fix below and the comparator guide, section Kickback fix
    * - K3
      - The output stage has almost no area left.
      - The core is 739 um2 against the 800 um2 limit, and the plan gave the
