@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from vinprim.layout import comparator, output_stage
+from vinprim.layout import comparator, output_stage, pairs
+from vinprim.primitives.params import SIZES
 
 
 def report(path: Path, cell) -> None:
@@ -29,6 +30,13 @@ def main(folder: str) -> None:
     report(path, cell)
     for port in ports.values():
         print(f"  {port.net:5s} {port.layer} at ({port.x:.3f}, {port.y:.3f})", flush=True)
+
+    # Pair primitives, each core inside its own ring
+    for name, params in SIZES.items():
+        layout, cell = pairs.build(name, params)
+        path = out / f"{name}.gds"
+        layout.write(str(path))
+        report(path, cell)
 
 
 if __name__ == "__main__":

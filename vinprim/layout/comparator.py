@@ -7,6 +7,7 @@ from vinprim.devices import Canvas, nm
 from vinprim.layout import output_stage
 from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Placed, Wiring,
                                    connect_columns, connect_gates, gate_tracks, place_row, sd_tracks)
+from vinprim.rows import alternating, mirrored, unit_sequence
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
 R = tech.rule
@@ -43,43 +44,6 @@ MIRRORED = {"outp": "outn", "outn": "outp", "dp": "dn", "dn": "dp", "inp": "inn"
 # coupled 1.1 fF more into one output than the other, and its edge kicked the
 # latch the wrong way on a 5 mV input.
 PAIRED = ("sl", "clk", "clkb", "iso")
-
-
-def unit_sequence(units: list[tuple[str, str, int]], outer: str) -> tuple[list[str], list[str]]:
-    """Diffusion and gate nets of a row of units on one diffusion.
-
-    Each unit is (gate net, inner net, fingers). Its fingers alternate
-    between the outer and the inner net, starting from the net the row has
-    reached, so a unit with an odd count hands the inner net on to the next.
-    A dummy finger at each end has every terminal on the net beside it.
-    """
-    diffusion = [outer, outer]
-    gates = [outer]
-    for gate, inner, fingers in units:
-        if fingers < 1:
-            raise ValueError(f"units: {fingers} fingers on {gate}")
-        start = diffusion[-1]
-        if start not in (outer, inner):
-            raise ValueError(f"units: the row reaches {start}, which the unit on {gate} does not share")
-        other = inner if start == outer else outer
-        for i in range(fingers):
-            gates.append(gate)
-            diffusion.append(other if i % 2 == 0 else start)
-    gates.append(diffusion[-1])
-    diffusion.append(diffusion[-1])
-    return diffusion, gates
-
-
-def alternating(outer: str, inner: str, gate: str, fingers: int) -> tuple[list[str], list[str]]:
-    """A plain transistor's row, outer net at the left end."""
-    diffusion = [outer if i % 2 == 0 else inner for i in range(fingers + 1)]
-    return diffusion, [gate] * fingers
-
-
-def mirrored(nets: tuple[list[str], list[str]], swap: dict[str, str]) -> tuple[list[str], list[str]]:
-    """The row that is the mirror image of another, with its nets swapped."""
-    diffusion, gates = nets
-    return [swap.get(n, n) for n in reversed(diffusion)], [swap.get(n, n) for n in reversed(gates)]
 
 
 class ComparatorLayout:

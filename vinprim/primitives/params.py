@@ -1,0 +1,168 @@
+"""Primitive parameters"""
+
+from dataclasses import dataclass
+
+from vinprim import tech
+from vinprim.rows import devices_of, unit_sequence
+
+KINDS = ("nfet_01v8",)
+
+# Port order of each kind, which the schematic and the benches share
+PAIR_PORTS = ("inp", "inn", "dp", "dn", "s", "vss")
+CROSS_PORTS = ("outp", "outn", "s", "vss")
+
+
+def _check_common(finger_width: float, length: float, fingers: int, groups: int, kit: str) -> None:
+    if kit != tech.KIT:
+        raise ValueError(f"kit: {kit!r} is not supported, only {tech.KIT!r}")
+    for name, value in (("finger_width", finger_width), ("length", length)):
+        if not isinstance(value, (int, float)) or not tech.on_grid(value):
+            raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
+    if finger_width < tech.rule("difftap.2") - 1e-9:
+        raise ValueError(f"finger_width: {finger_width} um is below {tech.rule('difftap.2')} um (difftap.2)")
+    if length < tech.rule("poly.1a") - 1e-9:
+        raise ValueError(f"length: {length} um is below {tech.rule('poly.1a')} um (poly.1a)")
+    for name, value in (("fingers", fingers), ("groups", groups)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise ValueError(f"{name}: {value!r} must be a whole number of at least 1")
+
+
+def _interleaved(first: tuple[str, str], second: tuple[str, str], fingers: int, groups: int) -> list:
+    """Units of two devices alternating, first, second, first and so on."""
+    size = fingers // groups
+    units = []
+    for _ in range(groups):
+        units.append((first[0], first[1], size))
+        units.append((second[0], second[1], size))
+    return units
+
+
+@dataclass(frozen=True)
+class InterdigitatedPair:
+    """A differential pair on one diffusion, its devices' finger groups alternating.
+
+    Device A has its gate on inp and its drain on dn, device B its gate on
+    inn and its drain on dp, and both share the source s.
+    """
+
+    finger_width: float
+    length: float
+    fingers: int
+    groups: int
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_common(self.finger_width, self.length, self.fingers, self.groups, self.kit)
+        if self.fingers % self.groups or (self.fingers // self.groups) % 2:
+            raise ValueError(f"groups: {self.fingers} fingers in {self.groups} groups must give an even count a group")
+
+    @property
+    def width(self) -> float:
+        return round(self.finger_width * self.fingers, 4)
+
+    def rows(self) -> list[tuple[list[str], list[str]]]:
+        units = _interleaved(("inp", "dn"), ("inn", "dp"), self.fingers, self.groups)
+        return [unit_sequence(units, "s")]
+
+
+@dataclass(frozen=True)
+class CommonCentroidPair:
+    """A differential pair in two rows, each row the other with A and B swapped.
+
+    With one group a row, the lower row is BA and the upper AB. With an even
+    count the lower row is its own mirror image (ABBA for two) and the upper
+    row swaps it (BAAB), so both devices share a centroid at the centre.
+    """
+
+    finger_width: float
+    length: float
+    fingers: int
+    groups: int
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_common(self.finger_width, self.length, self.fingers, self.groups, self.kit)
+        if self.groups != 1 and self.groups % 2:
+            raise ValueError(f"groups: {self.groups} must be 1 or even, so each row keeps the centroid")
+        per_row = self.fingers // 2
+        if self.fingers % 2 or per_row % self.groups or (per_row // self.groups) % 2:
+            raise ValueError(f"groups: {self.fingers} fingers over two rows of {self.groups} groups "
+                             "must give an even count a group")
+
+    @property
+    def width(self) -> float:
+        return round(self.finger_width * self.fingers, 4)
+
+    def pattern(self) -> str:
+        """The lower row's order of groups, A on inp and B on inn."""
+        if self.groups == 1:
+            return "BA"
+        half = "".join("AB"[i % 2] for i in range(self.groups))
+        return half + half[::-1]
+
+    def rows(self) -> list[tuple[list[str], list[str]]]:
+        size = self.fingers // 2 // self.groups
+        device = {"A": ("inp", "dn"), "B": ("inn", "dp")}
+        swap = {"A": "B", "B": "A"}
+        lower = [(*device[letter], size) for letter in self.pattern()]
+        upper = [(*device[swap[letter]], size) for letter in self.pattern()]
+        return [unit_sequence(lower, "s"), unit_sequence(upper, "s")]
+
+
+@dataclass(frozen=True)
+class CrossCoupledPair:
+    """Two devices on one diffusion, each gate on the other's drain.
+
+    Device A (M4 in the comparator) drains outn with its gate on outp, and
+    device B (M3) drains outp with its gate on outn. Their finger groups
+    alternate, A first.
+    """
+
+    finger_width: float
+    length: float
+    fingers: int
+    groups: int
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_common(self.finger_width, self.length, self.fingers, self.groups, self.kit)
+        if self.fingers % self.groups or (self.fingers // self.groups) % 2:
+            raise ValueError(f"groups: {self.fingers} fingers in {self.groups} groups must give an even count a group")
+
+    @property
+    def width(self) -> float:
+        return round(self.finger_width * self.fingers, 4)
+
+    def rows(self) -> list[tuple[list[str], list[str]]]:
+        units = _interleaved(("outp", "outn"), ("outn", "outp"), self.fingers, self.groups)
+        return [unit_sequence(units, "s")]
+
+
+def fingers_by_device(params) -> dict[tuple[str, str, str], int]:
+    """Fingers of each (drain, gate, source) over every row, sources and drains in sorted order."""
+    counts: dict[tuple[str, str, str], int] = {}
+    for row in params.rows():
+        for drain, gate, source in devices_of(row):
+            key = (min(drain, source), gate, max(drain, source))
+            counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+# The three sizes of each kind. The medium pairs and cross-coupled pair are
+# the comparator's own devices (vinprim.sizes.COMPARATOR); the large ones hold
+# four times their gate area.
+SIZES = {
+    "pair_interdigitated_small": InterdigitatedPair(finger_width=0.42, length=0.15, fingers=4, groups=2),
+    "pair_interdigitated_medium": InterdigitatedPair(finger_width=1.25, length=0.18, fingers=16, groups=8),
+    "pair_interdigitated_large": InterdigitatedPair(finger_width=2.5, length=0.36, fingers=16, groups=8),
+    "pair_common_centroid_small": CommonCentroidPair(finger_width=0.42, length=0.15, fingers=4, groups=1),
+    "pair_common_centroid_medium": CommonCentroidPair(finger_width=1.25, length=0.18, fingers=16, groups=1),
+    "pair_common_centroid_large": CommonCentroidPair(finger_width=2.5, length=0.36, fingers=16, groups=2),
+    "cross_coupled_small": CrossCoupledPair(finger_width=0.42, length=0.15, fingers=4, groups=2),
+    "cross_coupled_medium": CrossCoupledPair(finger_width=2.0, length=0.15, fingers=8, groups=1),
+    "cross_coupled_large": CrossCoupledPair(finger_width=2.0, length=0.3, fingers=16, groups=4),
+}
+
+
+def ports(params) -> tuple[str, ...]:
+    return CROSS_PORTS if isinstance(params, CrossCoupledPair) else PAIR_PORTS
