@@ -381,3 +381,101 @@ stage, Low-threshold latch and wider pfets, Offset budget and Sign-off results, 
 left one sample without a figure, as the reviewer expected, and commit 44cb8d9 then widened the
 NAND nfets and narrowed the clkd pfet to narrow the unresolved band further. That step changes
 sizes only, within the reviewed circuit and outline, and had no review of its own.
+
+Review of the primitives plan
+-----------------------------
+
+The primitives plan was reviewed before the primitives were filed, independently of the plan's
+authors. The review read the specification, the primitives, faults and budgets of the plan, the
+three issues written from it, the locked limits and the signoff manual. It looked for failing
+cases at the limits, at errors, at mode changes and against the budgets, checked points with
+``signoff validate`` and three short operating-point runs on the PDK's models, and stopped at five
+findings. P2 was then checked against the comparator's sizes and P5 against the extracted
+comparator. The plan and the issues were changed for every finding, and no requirement or limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 26 17
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The CI budget did not close with the fault builds.
+     - Every fault is planted in a copy and rebuilt with ``make views``
+       (about 2 min), which the budget left out. The open bitline of the
+       register file needs two entries, one for each row, and a pattern run
+       can take 5 min, so ten runs come to about 25 min on two cores
+       against 20. The comparator will hold three faults, not one. The
+       total comes to about 69 min against 60.
+     - high
+     - A fault is rebuilt with the narrowest target (``make gds`` when the
+       patch touches only the layout). A pattern run takes at most 3 min on
+       a trimmed array where the specification allows it. ``.ci/run`` is
+       timed on two cores after the first primitives, and the budget is
+       set again from that timing.
+     - the two-core timing of ``.ci/run`` with the fault builds counted,
+       given in the Primitives guide, section Sign-off run time. A fault in
+       the layout alone is rebuilt with ``make gds``
+   * - P2
+     - The comparator's loads and reference cannot be one array held to
+       resistor_ratio.
+     - The loads are 1.41 um wide and the reference is six segments of
+       0.69 um. The ratio is 11.975 at tt, 11.881 at ss_1v60_n40
+       (-0.79 percent) and 12.075 at ff_1v95_125 (+0.84 percent), against a
+       0.5 percent row. Equal widths would double the area of the reference,
+       and only 1.89 um2 is left.
+     - high
+     - The comparator's array holds the two loads at 1:1. The reference is
+       drawn by the same generator as a single resistor and has no ratio
+       figure.
+     - not covered yet. The resistor array and its resistor_ratio row on
+       the three array sizes come with the next primitives issue (mirror,
+       resistor array and rings). Until then the row stands on the pending
+       list
+   * - P3
+     - The ring-less mode that the comparator uses was never signed off.
+     - The comparator's bias mirror sits in the tail ring that it shares
+       with M5, M6 and the inverter. A ring of its own costs about 24 um2
+       (798.11 um2 becomes about 822 um2), and a ring-less cell on its own
+       fails Magic's LU.2 and LU.3.
+     - high
+     - Every pair, mirror and array is drawn as a ring-less core, and its
+       signed-off cell is that core inside a ring from the guard ring
+       generator. Sign-off then judges the core at three sizes. The mirror
+       and the array get the mode as well.
+     - every pair cell (pair_interdigitated_*, pair_common_centroid_* and
+       cross_coupled_*) is a ring-less core placed inside a p-tap ring from
+       the guard ring generator, and the drc and lvs rows of
+       ``signoff run signoff/primitives.toml`` judge it at three sizes. The
+       mirror and the array get the mode with the next primitives issue
+   * - P4
+     - The second calculation of the pair offset could fail on a correct
+       bench.
+     - A finger 2 percent wider moved the drain current by 1.5 to
+       3.6 percent at tt, depending on width and length (binning and width
+       bias), so 0.02 I_D / g_m missed by 14 to 81 percent.
+     - medium
+     - One finger of the same width is added (n to n + 1), and the offset is
+       compared with I_D / (n g_m) within 20 percent.
+     - ``tests/test_pair_second_calculation.py``, which adds one finger to
+       one device of a copy of the schematic of pair_interdigitated_medium
+       (16 to 17 fingers of 1.25 x 0.18 um) and compares the figure of the
+       offset deck with I_D / (n g_m)
+   * - P5
+     - The resistor size check would fail the signed-off comparator.
+     - ``build/extracted/`` is written only by ``signoff extract``, which CI
+       does not run. The extracted comparator has ten res_high_po against
+       eight in the schematic, two of them dummies with every terminal on
+       vss, and w appears only in the model name.
+     - medium
+     - The check reads the netlist that ``signoff run`` leaves under
+       ``build/signoff/NAME/netlists/``, drops every resistor with both ends
+       on one net, and reads w from the model name.
+     - not covered yet. The check and its tests come with the next
+       primitives issue, and until then the check stands on the pending
+       list

@@ -89,11 +89,12 @@ class CoreBuilder:
         self.pins[net] = Pin(net, "met3", x, tech.snap((bottom + top) / 2))
 
     def track_pin(self, net: str) -> None:
-        """The net's pin on its only track, at the axis."""
+        """The net's pin at the middle of its only track, which is the axis unless the track keeps to one side."""
         tracks = [t for t in self.wiring.tracks if t.net == net]
         if len(tracks) != 1:
             raise ValueError(f"pin {net}: {len(tracks)} tracks, expected one")
-        self.pins[net] = Pin(net, "met2", 0.0, tech.snap((tracks[0].bottom + tracks[0].top) / 2))
+        track = tracks[0]
+        self.pins[net] = Pin(net, "met2", tech.snap((track.left + track.right) / 2), tech.snap((track.bottom + track.top) / 2))
 
     def core(self) -> Core:
         return Core(self.canvas.cell, self.params, self.pins)

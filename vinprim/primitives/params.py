@@ -16,7 +16,7 @@ def _check_common(finger_width: float, length: float, fingers: int, groups: int,
     if kit != tech.KIT:
         raise ValueError(f"kit: {kit!r} is not supported, only {tech.KIT!r}")
     for name, value in (("finger_width", finger_width), ("length", length)):
-        if not isinstance(value, (int, float)) or not tech.on_grid(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not tech.on_grid(value):
             raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
     if finger_width < tech.rule("difftap.2") - 1e-9:
         raise ValueError(f"finger_width: {finger_width} um is below {tech.rule('difftap.2')} um (difftap.2)")
