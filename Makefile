@@ -39,7 +39,7 @@ study: $(VENV)/.done
 	$(PY) studies/fig8/run.py
 
 # Run every configuration and fail on a FAIL or ERROR verdict
-CONFIGS := signoff/comparator.toml
+CONFIGS := signoff/comparator.toml signoff/primitives.toml
 
 signoff: setup views
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \

@@ -462,8 +462,8 @@ was eased.
      - medium
      - One finger of the same width is added (n to n + 1), and the offset is
        compared with I_D / (n g_m) within 20 percent.
-     - ``tests/test_pair_second_calculation.py``, which adds one finger to
-       one device of a copy of the schematic of pair_interdigitated_medium
+     - ``tests/test_pair_bench.py``, which adds one finger to one device of a
+       copy of the schematic of pair_interdigitated_medium
        (16 to 17 fingers of 1.25 x 0.18 um) and compares the figure of the
        offset deck with I_D / (n g_m)
    * - P5
@@ -477,5 +477,4 @@ was eased.
        ``build/signoff/NAME/netlists/``, drops every resistor with both ends
        on one net, and reads w from the model name.
      - not covered yet. The check and its tests come with the next
-       primitives issue, and until then the check stands on the pending
-       list
+       primitives issue, together with the first resistor array cells
