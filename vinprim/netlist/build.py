@@ -10,7 +10,7 @@ from pathlib import Path
 import hdl21 as h
 
 from vinprim.netlist.comparator import comparator
-from vinprim.netlist import pairs
+from vinprim.netlist import pairs, rings
 from vinprim.netlist.output_stage import output_stage
 
 # Instance parameters kept on the kit's devices
@@ -31,6 +31,8 @@ CELLS = {
 }
 CELLS.update({name: (generator, "vinprim.netlist.pairs", "vinprim.primitives.params")
               for name, generator in pairs.CELLS.items()})
+CELLS.update({name: (generator, "vinprim.netlist.rings", "vinprim.primitives.params")
+              for name, generator in rings.CELLS.items()})
 
 
 def _header(name: str) -> str:

@@ -138,6 +138,37 @@ class CrossCoupledPair:
         return [unit_sequence(units, "s")]
 
 
+@dataclass(frozen=True)
+class GuardRing:
+    """A closed, contacted tap ring around an opening given by the caller.
+
+    A p-tap ring sits on vss. An n-tap ring sits in an n-well that also
+    covers the opening, and sits on vdd.
+    """
+
+    kind: str
+    inner_width: float
+    inner_height: float
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        if self.kit != tech.KIT:
+            raise ValueError(f"kit: {self.kit!r} is not supported, only {tech.KIT!r}")
+        if self.kind not in ("ptap", "ntap"):
+            raise ValueError(f"kind: unknown ring {self.kind!r}, expected 'ptap' or 'ntap'")
+        least = tech.rule("nwell.1") if self.kind == "ntap" else tech.rule("difftap.3")
+        for name in ("inner_width", "inner_height"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not tech.on_grid(value):
+                raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
+            if value < least - 1e-9:
+                raise ValueError(f"{name}: {value} um is below the {least} um opening of a {self.kind} ring")
+
+    @property
+    def net(self) -> str:
+        return "vss" if self.kind == "ptap" else "vdd"
+
+
 def fingers_by_device(params) -> dict[tuple[str, str, str], int]:
     """Fingers of each (drain, gate, source) over every row, sources and drains in sorted order."""
     counts: dict[tuple[str, str, str], int] = {}
@@ -164,5 +195,18 @@ SIZES = {
 }
 
 
+# Rings around the openings of a small, a medium and a large core
+RINGS = {
+    "ring_ptap_small": GuardRing("ptap", inner_width=2.0, inner_height=2.0),
+    "ring_ptap_medium": GuardRing("ptap", inner_width=10.0, inner_height=6.0),
+    "ring_ptap_large": GuardRing("ptap", inner_width=24.0, inner_height=14.0),
+    "ring_nwell_small": GuardRing("ntap", inner_width=2.0, inner_height=2.0),
+    "ring_nwell_medium": GuardRing("ntap", inner_width=10.0, inner_height=6.0),
+    "ring_nwell_large": GuardRing("ntap", inner_width=24.0, inner_height=14.0),
+}
+
+
 def ports(params) -> tuple[str, ...]:
+    if isinstance(params, GuardRing):
+        return (params.net,)
     return CROSS_PORTS if isinstance(params, CrossCoupledPair) else PAIR_PORTS
