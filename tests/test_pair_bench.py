@@ -40,7 +40,7 @@ def test_every_cell_in_millivolts_and_in_order():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("run_missing_cell.log", "no offset measured for cross_coupled_large"),
+    ("run_missing_cell.log", "no vos_CELL measure for cross_coupled_large"),
     ("run_twice.log", "printed twice"),
     ("run_garbled.log", "not a number"),
     ("run_failed.log", "not a number"),

@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from vinprim.layout import comparator, output_stage, pairs, rings
-from vinprim.primitives.params import RINGS, SIZES
+from vinprim.layout import comparator, output_stage, pairs, resistors, rings
+from vinprim.primitives.params import ARRAYS, RINGS, SIZES
 
 
 def report(path: Path, cell) -> None:
@@ -34,6 +34,13 @@ def main(folder: str) -> None:
     # Pair primitives, each core inside its own ring
     for name, params in SIZES.items():
         layout, cell = pairs.build(name, params)
+        path = out / f"{name}.gds"
+        layout.write(str(path))
+        report(path, cell)
+
+    # Resistor arrays, each core inside its own ring
+    for name, params in ARRAYS.items():
+        layout, cell = resistors.build(name, params)
         path = out / f"{name}.gds"
         layout.write(str(path))
         report(path, cell)

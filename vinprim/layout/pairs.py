@@ -1,12 +1,11 @@
 """Pair primitive layouts"""
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from vinprim import devices, tech
-from vinprim.devices import Canvas, nm
-from vinprim.layout.wiring import RISER_WIDTH, TRACK_PITCH, Wiring, connect_columns, connect_gates, gate_tracks, \
+from vinprim.devices import Canvas
+from vinprim.layout.cores import RING_MARGIN, Core, Pin, ringed
+from vinprim.layout.wiring import TRACK_PITCH, Wiring, connect_columns, connect_gates, gate_tracks, \
     place_row, sd_tracks
 from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, InterdigitatedPair, ports
 
@@ -16,31 +15,8 @@ TRACK_END = 0.3
 SD_FIRST = 0.45
 # Riser columns sit on multiples of this pitch from the axis
 RISER_PITCH = 0.8
-# Space from everything a core draws to the inside of its ring
-RING_MARGIN = 0.3
 # Nets whose tracks may be fitted to one side, because the mirror maps them onto each other
 MIRRORED = {"inp": "inn", "inn": "inp", "dp": "dn", "dn": "dp", "outp": "outn", "outn": "outp"}
-
-
-@dataclass
-class Pin:
-    net: str
-    layer: str
-    x: float
-    y: float
-
-
-@dataclass
-class Core:
-    """A primitive without its ring, with the points where a parent connects to it."""
-
-    cell: db.Cell
-    params: object
-    pins: dict[str, Pin]
-
-    @property
-    def box(self) -> db.DBox:
-        return self.cell.dbbox()
 
 
 class CoreBuilder:
@@ -178,30 +154,6 @@ def core(layout: db.Layout, name: str, params) -> Core:
     if type(params) not in CORES:
         raise ValueError(f"params: no pair generator for {type(params).__name__}")
     return CORES[type(params)](layout, name, params)
-
-
-def ringed(layout: db.Layout, name: str, inner: Core, margin: float = RING_MARGIN) -> db.Cell:
-    """Place a core inside a closed, contacted p-tap ring on vss and pin every port in the top cell."""
-    box = inner.box
-    width = tech.snap(box.width() + 2 * margin)
-    height = tech.snap(box.height() + 2 * margin)
-    top = Canvas(layout, name)
-    ring = devices.guard_ring(layout, f"{name}_ring", "ptap", width, height, inner.params.kit)
-    top.place(ring.cell, 0.0, 0.0)
-    dx, dy = tech.snap(margin - box.left), tech.snap(margin - box.bottom)
-    top.cell.insert(db.CellInstArray(inner.cell.cell_index(), db.Trans(nm(dx), nm(dy))))
-
-    # Pin each net where the core offers it
-    for pin in inner.pins.values():
-        x, y = tech.snap(pin.x + dx), tech.snap(pin.y + dy)
-        size = RISER_WIDTH if pin.layer == "met3" else 0.3
-        top.centered(pin.layer, x, y, size, size)
-        top.centered(f"{pin.layer}_pin", x, y, size, size)
-        top.label(f"{pin.layer}_label", pin.net, x, y)
-    tap = devices.RING_TAP
-    top.centered("met1_pin", width / 2, -tap / 2, tap, tap)
-    top.label("met1_label", "vss", width / 2, -tap / 2)
-    return top.cell
 
 
 def build(name: str, params, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:

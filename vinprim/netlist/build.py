@@ -10,7 +10,7 @@ from pathlib import Path
 import hdl21 as h
 
 from vinprim.netlist.comparator import comparator
-from vinprim.netlist import pairs, rings
+from vinprim.netlist import pairs, resistors, rings
 from vinprim.netlist.output_stage import output_stage
 
 # Instance parameters kept on the kit's devices
@@ -33,6 +33,8 @@ CELLS.update({name: (generator, "vinprim.netlist.pairs", "vinprim.primitives.par
               for name, generator in pairs.CELLS.items()})
 CELLS.update({name: (generator, "vinprim.netlist.rings", "vinprim.primitives.params")
               for name, generator in rings.CELLS.items()})
+CELLS.update({name: (generator, "vinprim.netlist.resistors", "vinprim.primitives.params")
+              for name, generator in resistors.CELLS.items()})
 
 
 def _header(name: str) -> str:

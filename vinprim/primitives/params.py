@@ -169,6 +169,50 @@ class GuardRing:
         return "vss" if self.kind == "ptap" else "vdd"
 
 
+@dataclass(frozen=True)
+class ResistorArray:
+    """Equal res_high_po segments in a row, a dummy at each end.
+
+    The pattern gives the order of the segments of resistor A and resistor B
+    between the dummies, so a mirror-symmetric pattern (ABBA) gives both a
+    centroid at the centre. Each resistor's segments are joined in series
+    in row order. A pattern of one letter is a single resistor.
+    """
+
+    width: float
+    segment_length: float
+    pattern: str
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        if self.kit != tech.KIT:
+            raise ValueError(f"kit: {self.kit!r} is not supported, only {tech.KIT!r}")
+        if not any(abs(self.width - w) < 1e-9 for w in tech.RES_HIGH_PO_WIDTHS):
+            raise ValueError(f"width: {self.width} um is not a res_high_po width "
+                             f"({', '.join(map(str, tech.RES_HIGH_PO_WIDTHS))})")
+        length = self.segment_length
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not tech.on_grid(length):
+            raise ValueError(f"segment_length: {length!r} um is off the {tech.GRID} um grid")
+        if length < RESISTOR_LEAST_LENGTH - 1e-9:
+            raise ValueError(f"segment_length: {length} um is below {RESISTOR_LEAST_LENGTH} um")
+        if not isinstance(self.pattern, str) or not self.pattern or set(self.pattern) - {"A", "B"} \
+                or "A" not in self.pattern:
+            raise ValueError(f"pattern: {self.pattern!r} must be a string of A and B segments with at least one A")
+
+    @property
+    def ratio(self) -> float:
+        """Resistance of B over that of A, as drawn."""
+        return self.pattern.count("B") / self.pattern.count("A")
+
+    @property
+    def resistors(self) -> tuple[str, ...]:
+        return ("a", "b") if "B" in self.pattern else ("a",)
+
+
+# Shortest segment the array draws, the kit's res_high_po model range
+RESISTOR_LEAST_LENGTH = 0.5
+
+
 def fingers_by_device(params) -> dict[tuple[str, str, str], int]:
     """Fingers of each (drain, gate, source) over every row, sources and drains in sorted order."""
     counts: dict[tuple[str, str, str], int] = {}
@@ -206,7 +250,20 @@ RINGS = {
 }
 
 
+# Arrays at 1:1, 1:2 and 1:4. The small one is the comparator's two loads.
+ARRAYS = {
+    "resistor_array_small": ResistorArray(width=1.41, segment_length=2.97, pattern="AB"),
+    "resistor_array_medium": ResistorArray(width=0.69, segment_length=2.96, pattern="BABBAB"),
+    "resistor_array_large": ResistorArray(width=1.41, segment_length=4.0, pattern="BBBBAABBBB"),
+}
+
+# The comparator's reference, drawn by the array generator as one resistor with no ratio figure
+REFERENCE = ResistorArray(width=0.69, segment_length=2.96, pattern="AAAAAA")
+
+
 def ports(params) -> tuple[str, ...]:
     if isinstance(params, GuardRing):
         return (params.net,)
+    if isinstance(params, ResistorArray):
+        return tuple(f"{r}{end}" for r in params.resistors for end in ("1", "2")) + ("vss",)
     return CROSS_PORTS if isinstance(params, CrossCoupledPair) else PAIR_PORTS

@@ -1,0 +1,132 @@
+"""Resistor array layouts"""
+
+import klayout.db as db
+
+from vinprim import devices, tech
+from vinprim.devices import Canvas
+from vinprim.layout.cores import Core, Pin, ringed
+from vinprim.layout.wiring import STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_PAD, VIA_REACH, Wiring
+from vinprim.primitives.params import ResistorArray, ports
+
+R = tech.rule
+
+# Space between neighbouring segments
+GAP = 0.6
+# Space from the array to the inside of its ring, which keeps the array's psdm 0.38 um (psd.2)
+# from the ring's
+ARRAY_RING_MARGIN = 0.45
+# Distance from the end of a head to the first join track, and a track's reach past its strips
+TRACK_FIRST = 0.45
+TRACK_END = 0.3
+# Height of a met1 bridge between neighbouring heads
+BRIDGE = 1.0
+
+
+def joins(pattern: str) -> dict[str, list[tuple[int, int, str]]]:
+    """For each resistor, (segment, segment, side) of every series join, in row order.
+
+    Position 0 is the left dummy. The first join of a chain is at the bottom,
+    and the sides alternate from there.
+    """
+    result = {}
+    for letter in sorted(set(pattern)):
+        positions = [index + 1 for index, each in enumerate(pattern) if each == letter]
+        result[letter] = [(first, second, "bottom" if index % 2 == 0 else "top")
+                          for index, (first, second) in enumerate(zip(positions, positions[1:]))]
+    return result
+
+
+def ends(pattern: str, letter: str) -> tuple[tuple[int, str], tuple[int, str]]:
+    """The free head at each end of a chain, as (segment, side)."""
+    positions = [index + 1 for index, each in enumerate(pattern) if each == letter]
+    links = len(positions) - 1
+    last_side = "top" if links % 2 else "bottom"
+    return (positions[0], "top"), (positions[-1], last_side)
+
+
+def levels(spans: list[tuple[float, float]]) -> list[int]:
+    """The lowest level for each span that clears every span already on it."""
+    ends_at: dict[int, float] = {}
+    result = [0] * len(spans)
+    for index in sorted(range(len(spans)), key=lambda i: spans[i][0]):
+        left, right = spans[index]
+        level = 0
+        while level in ends_at and ends_at[level] + R("m2.2") > left - 1e-9:
+            level += 1
+        result[index] = level
+        ends_at[level] = right
+    return result
+
+
+def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
+    """Segments side by side about x = 0, joined in series on met2 tracks above and below the heads."""
+    canvas = Canvas(layout, name)
+    wiring = Wiring(canvas)
+    segment = devices.res_high_po(layout, f"{name}_segment", params.width, params.segment_length, params.kit,
+                                  markers=False)
+    count = len(params.pattern) + 2
+    pitch = tech.snap(params.width + GAP)
+    xs = [tech.snap((index - (count - 1) / 2) * pitch) for index in range(count)]
+    for x in xs:
+        canvas.place(segment.cell, x, 0.0)
+    body = params.segment_length / 2
+    reach = body + segment.head
+    devices.resistor_markers(canvas, xs[0] - params.width / 2, -reach, xs[-1] + params.width / 2, reach)
+    head_y = {"top": tech.snap(body + segment.head / 2), "bottom": tech.snap(-body - segment.head / 2)}
+
+    # Join neighbouring segments of one resistor by a met1 bridge between their heads, because a
+    # track's two vias and strips add about 15 ohm a join, which moves the ratio of the two chains
+    links = [(letter, first, second, side) for letter, items in joins(params.pattern).items()
+             for first, second, side in items]
+    for _, first, second, side in links:
+        if second == first + 1:
+            canvas.box("met1", xs[first], head_y[side] - BRIDGE / 2, xs[second], head_y[side] + BRIDGE / 2)
+    links = [link for link in links if link[2] != link[1] + 1]
+
+    # Join the others on met2, each on its own level outside the heads on its side
+    for side in ("top", "bottom"):
+        on_side = [link for link in links if link[3] == side]
+        spans = [(xs[first] - TRACK_END, xs[second] + TRACK_END) for _, first, second, _ in on_side]
+        sign = 1 if side == "top" else -1
+        for (letter, first, second, _), level, (left, right) in zip(on_side, levels(spans), spans):
+            y = tech.snap(sign * (reach + TRACK_FIRST + level * TRACK_PITCH))
+            net = f"{letter.lower()}_{first}"
+            wiring.track(net, y, tech.snap(left), tech.snap(right))
+            for x in (xs[first], xs[second]):
+                canvas.box("met1", x - STRIP_WIDTH / 2, min(y - VIA_REACH, head_y[side]),
+                           x + STRIP_WIDTH / 2, max(y + VIA_REACH, head_y[side]))
+                wiring.via1(x, y)
+
+    # Pin the free heads of each chain on met2 above a via. A pin on the head's own met1 sat
+    # 0.8 ohm from the segment against about 11 ohm for each join, which moved a long chain's
+    # ratio to a short one by up to 0.5 percent.
+    pins = {}
+    for letter in sorted(set(params.pattern)):
+        for number, (position, side) in enumerate(ends(params.pattern, letter), start=1):
+            net = f"{letter.lower()}{number}"
+            x, y = xs[position], head_y[side]
+            wiring.via1(x, y)
+            canvas.centered("met2", x, y, TRACK_WIDTH, VIA_PAD)
+            pins[net] = Pin(net, "met2", x, y)
+
+    # Strap each dummy's heads on met2, so it has both ends on vss
+    ties = []
+    for x in (xs[0], xs[-1]):
+        for y in head_y.values():
+            wiring.via1(x, y)
+        canvas.box("met2", x - STRIP_WIDTH / 2, head_y["bottom"] - VIA_REACH, x + STRIP_WIDTH / 2,
+                   head_y["top"] + VIA_REACH)
+        ties.append((x, 0.0))
+    return Core(canvas.cell, params, pins, ties)
+
+
+def build(name: str, params: ResistorArray, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
+    """The signed-off cell: the array core inside its p-tap ring."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = devices.DBU
+    inner = array_core(layout, f"{name}_core", params)
+    missing = set(ports(params)) - set(inner.pins) - {"vss"}
+    if missing:
+        raise ValueError(f"{name}: no pin for {sorted(missing)}")
+    return layout, ringed(layout, name, inner, ARRAY_RING_MARGIN)

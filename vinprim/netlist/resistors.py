@@ -1,0 +1,33 @@
+"""Resistor array schematics"""
+
+import hdl21 as h
+
+from vinprim.netlist.comparator import resistor_segment
+from vinprim.primitives.params import ARRAYS, ResistorArray, ports
+from vinprim.sizes import Resistor
+
+
+def array(name: str, params: ResistorArray) -> h.Module:
+    """Each resistor as its segments in series, and the two dummies with both ends on vss."""
+    module = h.Module(name=name)
+    for port in ports(params):
+        module.add(h.Port(name=port))
+    vss = module.vss
+    segment = resistor_segment(Resistor(width=params.width, segment_length=params.segment_length))
+
+    for letter in params.resistors:
+        count = params.pattern.count(letter.upper())
+        nodes = [getattr(module, f"{letter}1")]
+        for index in range(1, count):
+            nodes.append(module.add(h.Signal(name=f"{letter}_{index}")))
+        nodes.append(getattr(module, f"{letter}2"))
+        for index in range(count):
+            module.add(segment(p=nodes[index], n=nodes[index + 1], b=vss), name=f"R{letter.upper()}_{index + 1}")
+
+    # Add the end dummies
+    for index in (1, 2):
+        module.add(segment(p=vss, n=vss, b=vss), name=f"RD{index}")
+    return module
+
+
+CELLS = {name: (lambda name=name: array(name, ARRAYS[name])) for name in ARRAYS}
