@@ -40,6 +40,8 @@ study: $(VENV)/.done
 
 # Run every configuration and fail on a FAIL or ERROR verdict
 CONFIGS := signoff/comparator.toml signoff/primitives.toml
+# Cells whose res_high_po sizes are checked after the runs, because signoff's lvs does not compare resistor bodies
+RESISTOR_CELLS := resistor_array_small resistor_array_medium resistor_array_large resistor_reference
 
 signoff: setup views
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
@@ -47,7 +49,11 @@ signoff: setup views
 	  log=build/signoff-$$(basename $$config .toml).txt; \
 	  signoff run $$config > $$log 2>&1 || status=1; cat $$log; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-	done; exit $$status
+	done; \
+	$(PY) -m vinprim.analysis.resistors comparator comparator || status=1; \
+	$(PY) -m vinprim.analysis.resistors primitives $(RESISTOR_CELLS) || status=1; \
+	$(PY) studies/resistor_value/second.py || status=1; \
+	exit $$status
 
 # Offset record outside CI, at tt and at ss_1v60_n40, the corner of the largest sigma in
 # the 40-sample runs at every corner.

@@ -10,7 +10,7 @@ import pytest
 
 from test_layout_counts import HDL_PYTHON, ROOT, layout_fingers, region, schematic_fingers
 from vinprim import tech
-from vinprim.layout import pairs
+from vinprim.layout import primitives
 from vinprim.primitives.params import SIZES, CommonCentroidPair, CrossCoupledPair, InterdigitatedPair, \
     fingers_by_device, ports
 
@@ -120,7 +120,7 @@ class Finger:
 @cache
 def built(name: str, params) -> tuple[db.Layout, db.Cell]:
     print(f"drawing {name}")
-    layout, top = pairs.build(name, params)
+    layout, top = primitives.build(name, params)
     # Sort the instance trees now, because a region query on a freshly built
     # layout trips an internal assertion in KLayout 0.30
     layout.update()

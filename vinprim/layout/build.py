@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from vinprim.layout import comparator, output_stage, pairs, resistors, rings
-from vinprim.primitives.params import ARRAYS, RINGS, SIZES
+from vinprim.layout import comparator, output_stage, primitives
+from vinprim.primitives.params import ARRAYS, MIRRORS, RINGS, SINGLE, SIZES
 
 
 def report(path: Path, cell) -> None:
@@ -31,23 +31,9 @@ def main(folder: str) -> None:
     for port in ports.values():
         print(f"  {port.net:5s} {port.layer} at ({port.x:.3f}, {port.y:.3f})", flush=True)
 
-    # Pair primitives, each core inside its own ring
-    for name, params in SIZES.items():
-        layout, cell = pairs.build(name, params)
-        path = out / f"{name}.gds"
-        layout.write(str(path))
-        report(path, cell)
-
-    # Resistor arrays, each core inside its own ring
-    for name, params in ARRAYS.items():
-        layout, cell = resistors.build(name, params)
-        path = out / f"{name}.gds"
-        layout.write(str(path))
-        report(path, cell)
-
-    # Guard rings on their own
-    for name, params in RINGS.items():
-        layout, cell = rings.build(name, params)
+    # Primitives, each in its signed-off form
+    for name, params in {**SIZES, **MIRRORS, **ARRAYS, **SINGLE, **RINGS}.items():
+        layout, cell = primitives.build(name, params)
         path = out / f"{name}.gds"
         layout.write(str(path))
         report(path, cell)

@@ -10,7 +10,7 @@ from pathlib import Path
 import hdl21 as h
 
 from vinprim.netlist.comparator import comparator
-from vinprim.netlist import pairs, resistors, rings
+from vinprim.netlist import mirrors, pairs, resistors, rings
 from vinprim.netlist.output_stage import output_stage
 
 # Instance parameters kept on the kit's devices
@@ -35,6 +35,8 @@ CELLS.update({name: (generator, "vinprim.netlist.rings", "vinprim.primitives.par
               for name, generator in rings.CELLS.items()})
 CELLS.update({name: (generator, "vinprim.netlist.resistors", "vinprim.primitives.params")
               for name, generator in resistors.CELLS.items()})
+CELLS.update({name: (generator, "vinprim.netlist.mirrors", "vinprim.primitives.params")
+              for name, generator in mirrors.CELLS.items()})
 
 
 def _header(name: str) -> str:

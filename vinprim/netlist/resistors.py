@@ -3,7 +3,7 @@
 import hdl21 as h
 
 from vinprim.netlist.comparator import resistor_segment
-from vinprim.primitives.params import ARRAYS, ResistorArray, ports
+from vinprim.primitives.params import ARRAYS, SINGLE, ResistorArray, ports
 from vinprim.sizes import Resistor
 
 
@@ -30,4 +30,4 @@ def array(name: str, params: ResistorArray) -> h.Module:
     return module
 
 
-CELLS = {name: (lambda name=name: array(name, ARRAYS[name])) for name in ARRAYS}
+CELLS = {name: (lambda name=name, params=params: array(name, params)) for name, params in {**ARRAYS, **SINGLE}.items()}

@@ -170,6 +170,45 @@ class GuardRing:
 
 
 @dataclass(frozen=True)
+class Mirror:
+    """An nfet current mirror of units on one diffusion, sources on vss.
+
+    The pattern gives the order of input (I) and output (O) units, each of
+    unit_fingers fingers. The input device is the diode on in, and the output
+    device drains out with its gate on in. A pattern that is its own mirror
+    image gives both devices one centroid.
+    """
+
+    finger_width: float
+    length: float
+    pattern: str
+    unit_fingers: int = 2
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_common(self.finger_width, self.length, self.unit_fingers, 1, self.kit)
+        if not isinstance(self.pattern, str) or set(self.pattern) != {"I", "O"}:
+            raise ValueError(f"pattern: {self.pattern!r} must hold input (I) and output (O) units only, both")
+        try:
+            self.rows()
+        except ValueError as error:
+            raise ValueError(f"pattern: {self.pattern!r} does not fit one diffusion ({error})") from None
+
+    @property
+    def ratio(self) -> float:
+        """Output over input current, as drawn."""
+        return self.pattern.count("O") / self.pattern.count("I")
+
+    @property
+    def centred(self) -> bool:
+        return self.pattern == self.pattern[::-1]
+
+    def rows(self) -> list[tuple[list[str], list[str]]]:
+        device = {"I": ("in", "in"), "O": ("in", "out")}
+        return [unit_sequence([(*device[letter], self.unit_fingers) for letter in self.pattern], "vss")]
+
+
+@dataclass(frozen=True)
 class ResistorArray:
     """Equal res_high_po segments in a row, a dummy at each end.
 
@@ -250,6 +289,14 @@ RINGS = {
 }
 
 
+# Mirrors at 1:1, 1:2 and the comparator's own 1:10 bias mirror (M8 and M7), whose
+# diode sits at the end of the row as in the comparator
+MIRRORS = {
+    "mirror_small": Mirror(finger_width=1.0, length=0.5, pattern="IOOI", unit_fingers=4),
+    "mirror_medium": Mirror(finger_width=2.0, length=1.0, pattern="OIOOIO"),
+    "mirror_large": Mirror(finger_width=4.0, length=0.5, pattern="OOOOOOOOOOI", unit_fingers=1),
+}
+
 # Arrays at 1:1, 1:2 and 1:4. The small one is the comparator's two loads.
 ARRAYS = {
     "resistor_array_small": ResistorArray(width=1.41, segment_length=2.97, pattern="AB"),
@@ -257,13 +304,17 @@ ARRAYS = {
     "resistor_array_large": ResistorArray(width=1.41, segment_length=4.0, pattern="BBBBAABBBB"),
 }
 
-# The comparator's reference, drawn by the array generator as one resistor with no ratio figure
+# The comparator's reference, drawn by the array generator as one resistor with no ratio figure,
+# because its 0.69 um segments against the 1.41 um loads make a ratio that moves with the corner
 REFERENCE = ResistorArray(width=0.69, segment_length=2.96, pattern="AAAAAA")
+SINGLE = {"resistor_reference": REFERENCE}
 
 
 def ports(params) -> tuple[str, ...]:
     if isinstance(params, GuardRing):
         return (params.net,)
+    if isinstance(params, Mirror):
+        return ("in", "out", "vss")
     if isinstance(params, ResistorArray):
         return tuple(f"{r}{end}" for r in params.resistors for end in ("1", "2")) + ("vss",)
     return CROSS_PORTS if isinstance(params, CrossCoupledPair) else PAIR_PORTS

@@ -1,0 +1,6 @@
+* load, extracted by Magic
+.subckt load vdd vss outp outn
+X0 vdd__label0xt1 outp__label2xt4 vss__label1xt7 sky130_fd_pr__res_high_po_1p41 l=2.97
+X1 vdd__label0xt2 outn__label3xt4 vss__label1xt8 sky130_fd_pr__res_high_po_1p41 l=2.97
+X2 outp__label2xt1 outn__label3xt2 vss__label1xt3 vss__label1xt4 sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
+.ends load

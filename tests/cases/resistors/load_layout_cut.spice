@@ -1,0 +1,3 @@
+* load, extracted by Magic, cut short before .ends
+.subckt load vdd vss outp outn
+X0 vdd__label0xt1 outp__label2xt4 vss__label1xt7 sky130_fd_pr__res_high_po_1p41 l=2.97
