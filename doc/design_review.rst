@@ -433,10 +433,11 @@ was eased.
      - The comparator's array holds the two loads at 1:1. The reference is
        drawn by the same generator as a single resistor and has no ratio
        figure.
-     - not covered yet. The resistor array and its resistor_ratio row on
-       the three array sizes come with the next primitives issue (mirror,
-       resistor array and rings). Until then the row stands on the pending
-       list
+     - the resistors testbench holds resistor_ratio on resistor_array_small
+       (the comparator's two loads at 1:1), resistor_array_medium and
+       resistor_array_large at the five corners. The reference is drawn by
+       the same generator as resistor_reference, a single resistor with no
+       ratio figure
    * - P3
      - The ring-less mode that the comparator uses was never signed off.
      - The comparator's bias mirror sits in the tail ring that it shares
@@ -452,7 +453,7 @@ was eased.
        cross_coupled_*) is a ring-less core placed inside a p-tap ring from
        the guard ring generator, and the drc and lvs rows of
        ``signoff run signoff/primitives.toml`` judge it at three sizes. The
-       mirror and the array get the mode with the next primitives issue
+       mirror and resistor array cells are drawn and judged the same way
    * - P4
      - The second calculation of the pair offset could fail on a correct
        bench.
@@ -476,5 +477,7 @@ was eased.
      - The check reads the netlist that ``signoff run`` leaves under
        ``build/signoff/NAME/netlists/``, drops every resistor with both ends
        on one net, and reads w from the model name.
-     - not covered yet. The check and its tests come with the next
-       primitives issue, together with the first resistor array cells
+     - ``python -m vinprim.analysis.resistors``, which ``make signoff`` runs
+       after the sign-off runs on the comparator's netlist with its two
+       shorted dummies and on the four array cells, and its tests in
+       ``tests/test_resistor_sizes.py``

@@ -1,0 +1,660 @@
+Primitives
+==========
+
+vinprim draws its blocks from layout primitives, each a pair of generators
+that take one parameter object: a layout generator in klayout.db and a
+schematic generator in Hdl21. This guide covers the interdigitated
+differential pair, the common-centroid differential pair, the cross-coupled
+pair, the current mirror, the resistor array and the p-tap and n-well guard
+rings. The bitcell tile is not built yet.
+
+Every pair, mirror and array is drawn as a ring-less core. The signed-off cell
+places that core inside a closed p-tap guard ring on vss, so sign-off judges
+the same core that a block places inside a ring it shares with a neighbour. The comparator needs
+that mode, because its 800 um2 area limit leaves no room for a ring around
+each device group.
+
+Design
+------
+
+All devices are nfet_01v8 fingers on one diffusion strip per row, with one
+dummy finger at each end of every row. A dummy has its gate, source and drain
+on the shared source net s, so LVS drops it as a shorted device. Each source
+and drain column rises on met1 to a met2 track below the row, and each gate
+pad rises to a met2 track above it. Where a net has tracks in two rows, or
+where a gate net must meet a drain net, a met3 riser joins them.
+
+The fingers of a device come in groups, each with an even finger count, so
+every group starts and ends on s. The groups of the two devices alternate
+along the row. Because every layout is its own mirror image with the two
+devices swapped, the two halves of every pair are routed on the same layers
+over the same lengths, and the s track is fed at the axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Kind
+     - Arrangement
+   * - interdigitated pair
+     - one row, groups of A (gate inp, drain dn) and B (gate inn, drain dp)
+       alternating, ABAB
+   * - common-centroid pair
+     - two rows, the upper row the lower one with A and B swapped. With one
+       group a row the rows are BA and AB, as in the comparator's input quad.
+       With an even count the lower row is its own mirror image (ABBA for
+       two) and the upper row is BAAB. Both devices then have their
+       centroid at the centre of the cell.
+   * - cross-coupled pair
+     - one row, groups of A (gate outp, drain outn) and B (gate outn, drain
+       outp) alternating. A is M4 and B is M3 in the comparator. The drain
+       tracks lie below the row, the gate tracks above, and a riser for each
+       output joins its drain track to its gate track.
+
+Calling the generators
+----------------------
+
+The parameter classes live in ``vinprim.primitives.params``, which imports
+neither KLayout nor Hdl21, so both environments read them. A parameter object
+checks itself when it is made and raises ``ValueError`` naming the argument.
+
+.. code-block:: python
+
+   from vinprim.primitives.params import InterdigitatedPair
+   from vinprim.layout import pairs
+
+   params = InterdigitatedPair(finger_width=1.25, length=0.18, fingers=16, groups=8)
+
+   # the signed-off cell, core inside its ring
+   layout, cell = pairs.build("my_pair", params)
+   layout.write("my_pair.gds")
+
+   # the core alone, for a block that shares a ring
+   core = pairs.core(layout, "my_pair_core", params)
+   print(core.box, core.pins["dn"])
+
+``vinprim.layout.primitives.build(name, params)`` draws the signed-off cell of
+any primitive from its parameter object, and the mirror, array and ring
+modules offer the same ``build`` as ``pairs``.
+
+The schematic generator runs in ``.venv-hdl21``:
+
+.. code-block:: python
+
+   import hdl21 as h
+   from vinprim.netlist.pairs import pair
+
+   module = pair("my_pair", params)
+   h.netlist(module, open("my_pair.spice", "w"), fmt="spice")
+
+``make views`` writes every cell of ``vinprim.primitives.params.SIZES`` to
+``build/gds`` and ``build/netlist``. The netlist build post-processes the Hdl21
+output as it does for the comparator, and writes the kit's w as the total
+width of a device's fingers.
+
+Parameters
+----------
+
+The three classes ``InterdigitatedPair``, ``CommonCentroidPair`` and
+``CrossCoupledPair`` take the same arguments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Parameter
+     - Meaning and range
+   * - finger_width
+     - width of one finger in um, at least 0.42 (difftap.2), on the 5 nm grid
+   * - length
+     - gate length in um, at least 0.15 (poly.1a), on the 5 nm grid
+   * - fingers
+     - fingers of each device, over both rows for the common-centroid pair
+   * - groups
+     - groups of each device along a row. Each group must hold an even
+       finger count. The common-centroid pair takes 1 or an even count.
+   * - kit
+     - ``sky130``, the only kit the generators know
+
+Pins
+----
+
+Every pin is labelled on metal in the top cell. vss is labelled on the met1 of
+the ring, which is also the substrate tie of every device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Kind
+     - Pins, in the schematic's port order
+     - Layers
+   * - pair_interdigitated_*
+     - inp, inn, dp, dn, s, vss
+     - met2 tracks, vss on met1
+   * - pair_common_centroid_*
+     - inp, inn, dp, dn, s, vss
+     - met3 risers, vss on met1
+   * - cross_coupled_*
+     - outp, outn, s, vss
+     - met3 risers for the outputs, met2 for s, vss on met1
+
+Sizes
+-----
+
+The medium common-centroid pair is the comparator's input pair and the medium
+cross-coupled pair its latch pair. The medium interdigitated pair has the
+input pair's devices in one row. The large cells hold four times the gate area
+of the comparator's devices. The areas come from the lvs check of the sign-off
+run named under Offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 12 10 18
+
+   * - Cell
+     - Fingers (W x L, um)
+     - Groups
+     - Area (um2)
+     - Worst offset (mV)
+   * - pair_interdigitated_small
+     - 4 x 0.42 x 0.15
+     - 2
+     - 34.65
+     - 0.182
+   * - pair_interdigitated_medium
+     - 16 x 1.25 x 0.18
+     - 8
+     - 107.56
+     - 0.047
+   * - pair_interdigitated_large
+     - 16 x 2.5 x 0.36
+     - 8
+     - 169.14
+     - 0.045
+   * - pair_common_centroid_small
+     - 4 x 0.42 x 0.15
+     - 1
+     - 61.61
+     - 0.000
+   * - pair_common_centroid_medium
+     - 16 x 1.25 x 0.18
+     - 1
+     - 113.62
+     - 0.000
+   * - pair_common_centroid_large
+     - 16 x 2.5 x 0.36
+     - 2
+     - 178.13
+     - 0.000
+   * - cross_coupled_small
+     - 4 x 0.42 x 0.15
+     - 2
+     - 36.59
+     - 0.249
+   * - cross_coupled_medium
+     - 8 x 2.0 x 0.15
+     - 1
+     - 73.88
+     - 0.072
+   * - cross_coupled_large
+     - 16 x 2.0 x 0.3
+     - 4
+     - 149.89
+     - 0.034
+
+Pictures
+--------
+
+The pictures are rendered from the GDS by ``doc/pictures.py`` with KLayout's
+own renderer (``python doc/pictures.py doc/pictures build/gds/CELL.gds``).
+
+.. image:: pictures/pair_interdigitated_small.png
+   :alt: pair_interdigitated_small, one row ABAB inside its p-tap ring
+
+.. image:: pictures/pair_common_centroid_large.png
+   :alt: pair_common_centroid_large, rows ABBA and BAAB inside its p-tap ring
+
+.. image:: pictures/cross_coupled_large.png
+   :alt: cross_coupled_large, one row of four groups a device inside its p-tap ring
+
+Offset
+------
+
+The pairs testbench (``benches/pairs.sp``, written by
+``benches/pairs_deck.py``) places all nine cells in one deck and sweeps one
+differential source from -30 to 30 mV in 0.05 mV steps. For a pair, the gates
+sit about vdd - 0.1 V, both drains are held at vdd - 0.45 V, and s is fed by a
+current source. For the cross-coupled pair, outp and outn are driven about
+vdd - 0.45 V, and the current into each output is its device's drain current.
+The offset is the differential input at which the two currents are equal,
+and ``benches/pairs.py`` prints it in mV once for each cell, naming the cell.
+The specification's pair_offset row holds every value to 1 mV in magnitude.
+
+The source current keeps the comparator's current density at tt, a 0.7 mA tail
+over the input pair's 2 x 20 um (17.5 uA/um) and over the cross-coupled pair's
+2 x 16 um (21.9 uA/um). The offset is a layout figure, so no mismatch is
+simulated.
+
+The figures below, and those of the mirror and the resistor array, come from
+``signoff run signoff/primitives.toml`` on the extracted RC netlists of commit
+c075fd2. Each value is V(inp) - V(inn), or
+V(outp) - V(outn), in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell
+     - tt_1v80_27
+     - ss_1v60_125
+     - ss_1v60_n40
+     - ff_1v95_n40
+     - ff_1v95_125
+   * - pair_interdigitated_small
+     - 0.177
+     - 0.182
+     - 0.181
+     - 0.175
+     - 0.176
+   * - pair_interdigitated_medium
+     - 0.046
+     - 0.047
+     - 0.047
+     - 0.046
+     - 0.046
+   * - pair_interdigitated_large
+     - 0.044
+     - 0.045
+     - 0.045
+     - 0.044
+     - 0.044
+   * - pair_common_centroid_small
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - pair_common_centroid_medium
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - pair_common_centroid_large
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - cross_coupled_small
+     - 0.240
+     - 0.249
+     - 0.247
+     - 0.236
+     - 0.238
+   * - cross_coupled_medium
+     - 0.070
+     - 0.071
+     - 0.072
+     - 0.069
+     - 0.068
+   * - cross_coupled_large
+     - 0.033
+     - 0.033
+     - 0.034
+     - 0.033
+     - 0.033
+
+The common-centroid cells give 1e-6 mV or less. Their layout maps onto itself
+under the mirror with A and B swapped, track for track and riser for riser, so
+the extracted network is symmetric too. The single-row cells are mirror images
+as well, but their dn and dp tracks lie at different distances from the row.
+The cause of the larger figure of the smallest cells was not traced.
+
+Second calculation
+------------------
+
+To check the testbench against a hand figure, a copy of the schematic of
+pair_interdigitated_medium is given one more finger of the same width on M1
+(16 to 17 fingers of 1.25 x 0.18 um), so the model bin does not move. The
+wider device needs less gate voltage for the same current, so the offset is
+close to -I_D / (n g_m), with I_D and g_m of one device at zero input. A
+finger 2 percent wider would not serve, because the kit's width dependence
+moves the current by 1.5 to 3.6 percent for it.
+
+``studies/pair_offset/second.py build/netlist`` runs both simulations at tt,
+and the test ``test_bench_matches_hand_figure_for_one_added_finger`` fails
+where the two differ by more than 20 percent or in sign. On commit c075fd2 it
+gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - I_D of M1 at zero input
+     - 350.00 uA
+   * - g_m of M1
+     - 4.0313 mS
+   * - hand figure, -I_D / (16 g_m)
+     - -5.426 mV
+   * - testbench on the copy
+     - -5.282 mV
+   * - difference
+     - 2.7 percent
+
+Faults
+------
+
+Three patches under ``tests/faults/`` are planted by sign-off in a copy of the
+project and rebuilt with ``make gds``, because each changes only the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Fault
+     - Change
+     - Must fail
+   * - vp_vn_short
+     - a met3 bar joins outp and outn in every cross-coupled cell
+     - lvs
+   * - spacing_cut
+     - the ring of pair_interdigitated_small comes 0.255 um from its
+       diffusion, under the 0.27 um of difftap.3
+     - drc
+   * - length_past_tolerance
+     - every finger of M1 in pair_interdigitated_small grows from 0.15 to
+       0.155 um (3.3 percent, past the 1 percent LVS tolerance)
+     - lvs
+
+Current mirror
+--------------
+
+``Mirror(finger_width, length, pattern, unit_fingers=2)`` draws an nfet mirror
+of units on one diffusion with its sources on vss. The pattern gives the order
+of input (I) and output (O) units, each of ``unit_fingers`` fingers, and the
+ratio is the count of O over the count of I. A pattern that is its own mirror
+image gives both devices one centroid. The input device is the diode (gate
+and drain on in), and the output device drains out with its gate on in. The
+gates rise to one in track above the row, a riser on the axis joins that track
+to the input's drain track below it, and the vss track reaches out at both ends
+to the ring. ``vinprim.layout.mirrors.build`` draws the signed-off cell, and
+its pins are in (met3), out (met2) and vss (met1, on the ring).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 12 12 24
+
+   * - Cell
+     - Fingers (W x L, um)
+     - Pattern
+     - Area (um2)
+     - Worst ratio error (%)
+   * - mirror_small
+     - 8 : 8 of 1.0 x 0.5
+     - IOOI
+     - 85.05
+     - -0.405
+   * - mirror_medium
+     - 4 : 8 of 2.0 x 1.0
+     - OIOOIO
+     - 125.51
+     - 0.273
+   * - mirror_large
+     - 1 : 10 of 4.0 x 0.5
+     - O x 10, I
+     - 101.35
+     - 0.007
+
+mirror_large is the comparator's own bias mirror, M8 and M7 with M8 at the end
+of the row. Its single input finger cannot sit between output fingers on one
+diffusion, because every column beside it is vss on one side and in on the
+other, so it is the one mirror whose devices do not share a centroid.
+
+The mirrors testbench (``benches/mirrors.sp``, written by
+``benches/mirrors_deck.py``) copies the comparator's reference branch, six
+res_high_po of 0.69 x 2.96 um into a 4.0 / 0.5 um diode, and feeds its current
+into each mirror's input, so each corner runs at the comparator's own reference
+current. The output is held at the input's voltage, and ``benches/mirrors.py``
+prints the output current over the input current against the drawn ratio. The
+specification's mirror_ratio row holds it to 1 percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell (ratio error, %)
+     - tt_1v80_27
+     - ss_1v60_125
+     - ss_1v60_n40
+     - ff_1v95_n40
+     - ff_1v95_125
+   * - mirror_small
+     - -0.288
+     - -0.196
+     - -0.274
+     - -0.405
+     - -0.283
+   * - mirror_medium
+     - 0.195
+     - 0.134
+     - 0.195
+     - 0.273
+     - 0.180
+   * - mirror_large
+     - 0.002
+     - 0.001
+     - 0.007
+     - 0.004
+     - -0.005
+
+Each end of a row has a source column that carries one finger's current, while
+an inner column carries two, and each column's contacts have some tens of ohm.
+The device that owns the row ends therefore sees a lower source voltage. With
+units of two fingers mirror_small gave -0.90 percent at ff_1v95_n40. Units of
+four fingers halve the share of the end columns, and the figure became -0.40
+percent.
+
+.. image:: pictures/mirror_medium.png
+   :alt: mirror_medium, units OIOOIO inside its p-tap ring
+
+Resistor array
+--------------
+
+``ResistorArray(width, segment_length, pattern)`` draws equal res_high_po
+segments side by side, with a dummy segment at each end. The pattern gives the
+order of the segments of resistor A and resistor B, and each resistor's
+segments are joined in series in row order, so the drawn ratio is the count of
+B over the count of A. A pattern of A alone is a single resistor. Neighbouring
+segments of one resistor are joined by a met1 bridge between their heads, and
+the others by met2 tracks above and below the heads. Each dummy has both heads
+strapped on met2 and tied to the ring, so it sits on vss at both ends and LVS
+drops it. ``vinprim.layout.resistors.build`` draws the signed-off cell, and its
+pins are a1, a2, b1 and b2 (met2, above a via on each free head) and vss
+(met1, on the ring). The body terminal of every segment is vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 16 10 24
+
+   * - Cell
+     - Segments (W x L, um)
+     - Pattern
+     - Area (um2)
+     - Worst ratio error (%)
+   * - resistor_array_small
+     - 1 : 1 of 1.41 x 2.97
+     - AB
+     - 90.51
+     - 0.000
+   * - resistor_array_medium
+     - 2 : 4 of 0.69 x 2.96
+     - BABBAB
+     - 122.13
+     - 0.139
+   * - resistor_array_large
+     - 2 : 8 of 1.41 x 4.0
+     - BBBBAABBBB
+     - 278.10
+     - 0.182
+   * - resistor_reference
+     - 6 of 0.69 x 2.96
+     - AAAAAA
+     - 111.73
+     - no ratio
+
+resistor_array_small holds the comparator's two loads at 1:1, and
+resistor_reference is the comparator's reference drawn by the same generator.
+The reference has no ratio figure, because its 0.69 um segments against the
+1.41 um loads make a ratio that moves by about 0.8 percent over the corners.
+
+The resistors testbench (``benches/resistors.sp``, written by
+``benches/resistors_deck.py``) hangs each resistor from vdd, as the comparator
+hangs its loads, and draws through it the comparator's load current scaled to
+the segment width (0.35 mA in 1.41 um). ``benches/resistors.py`` prints the
+measured R_B / R_A against the drawn ratio, and the specification's
+resistor_ratio row holds it to 0.5 percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell (ratio error, %)
+     - tt_1v80_27
+     - ss_1v60_125
+     - ss_1v60_n40
+     - ff_1v95_n40
+     - ff_1v95_125
+   * - resistor_array_small
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - resistor_array_medium
+     - 0.119
+     - 0.101
+     - 0.109
+     - 0.139
+     - 0.130
+   * - resistor_array_large
+     - 0.153
+     - 0.130
+     - 0.139
+     - 0.181
+     - 0.169
+
+Every join adds about 11.5 ohm of head and contact wiring to its chain, and a
+long chain has more joins a segment than a short one. In the first drawing
+the pins sat on the heads' own met1, 0.8 ohm from the segment, and the 1:4
+array with the pattern BBABBBBABB gave 0.51 percent at ff_1v95_n40. Bridges
+between neighbouring segments, the pattern BBBBAABBBB, and pins above a via
+on each free head, which give each chain end a share of the join wiring,
+brought it to 0.18 percent.
+
+.. image:: pictures/resistor_array_medium.png
+   :alt: resistor_array_medium, segments BABBAB between two dummies inside its p-tap ring
+
+Resistor sizes
+--------------
+
+signoff's lvs does not compare resistor bodies, so ``make signoff`` ends with
+``python -m vinprim.analysis.resistors``, which reads the extracted netlist that
+``signoff run`` leaves under ``build/signoff/NAME/netlists/`` and the schematic
+under ``build/netlist/``. It takes w from the model name (res_high_po_0p69 is
+0.69 um), drops every resistor with both ends on one net (a shorted dummy), and
+pairs the rest with the schematic's by size, each l within 1 percent. It runs
+on the comparator and on the four array cells, and fails on a missing or
+unreadable netlist, a cell without res_high_po, or any unpaired resistor. On
+commit c075fd2 every resistor of the five cells was paired, with the two
+shorted dummies of each cell dropped.
+
+The extracted value of one load is compared with a hand figure from its drawn
+squares by ``studies/resistor_value/second.py``, which ``make signoff`` also
+runs. The kit's res_high_po at tt has 325 ohm/sq on a body of the drawn length
+plus 0.247 um and the drawn width less 1 nm, and 345.8 ohm for the heads over a
+width of 0.156 um more. The check fails where the two differ by more than
+20 percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity (resistor A of resistor_array_small, tt)
+     - Value (commit c075fd2)
+   * - body, 325 x 3.217 / 1.409
+     - 742.0 ohm
+   * - heads, 345.8 / 1.565
+     - 221.0 ohm
+   * - hand figure
+     - 963.0 ohm
+   * - extracted, from the resistors testbench
+     - 982.3 ohm
+   * - difference
+     - 2.0 percent
+
+Guard rings
+-----------
+
+``GuardRing(kind, inner_width, inner_height)`` draws a closed, contacted tap
+ring around an opening whose lower left corner is the origin. A p-tap ring
+(kind ``ptap``) belongs on vss, and an n-tap ring (kind ``ntap``) sits in an
+n-well that also covers the opening and belongs on vdd. Each side carries
+tap, li and met1 with licon and mcon along its length. The pair, mirror and
+array cells take their ring from the same drawing (``vinprim.devices.guard_ring``
+through ``vinprim.layout.cores.ringed``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 18 18
+
+   * - Cell
+     - Opening (um)
+     - Pin
+     - Area (um2)
+   * - ring_ptap_small
+     - 2.0 x 2.0
+     - vss
+     - 8.58
+   * - ring_ptap_medium
+     - 10.0 x 6.0
+     - vss
+     - 75.74
+   * - ring_ptap_large
+     - 24.0 x 14.0
+     - vss
+     - 372.20
+   * - ring_nwell_small
+     - 2.0 x 2.0
+     - vdd
+     - 9.24
+   * - ring_nwell_medium
+     - 10.0 x 6.0
+     - vdd
+     - 77.72
+   * - ring_nwell_large
+     - 24.0 x 14.0
+     - vdd
+     - 376.60
+
+Sign-off passes drc and pex on the six rings. Its lvs cannot judge them,
+because it fails every cell whose schematic holds no device ("the schematic
+holds no device"), so a 'tool:' row in ``signoff/pending`` keeps that item open.
+``tests/test_rings.py`` stands in for it. It requires the tap, li and met1 of
+each ring to be one polygon with one hole, licon and mcon on every side, the
+tap inside its implant, the n-well around an n-tap ring, and one extracted net
+named by the ring's label. Its cases with a one-step gap, a side without
+contacts and a label on the other net fail.
+
+.. image:: pictures/ring_nwell_small.png
+   :alt: ring_nwell_small, an n-tap ring in its n-well
+
+Sign-off run time
+-----------------
+
+``signoff run signoff/primitives.toml`` runs drc, lvs and pex on the 22 cells,
+the pairs, mirrors and resistors testbenches at the five corners, and the three
+layout faults, each with its ``make gds`` build.
