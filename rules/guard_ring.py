@@ -61,6 +61,8 @@ def read(path: Path) -> tuple[db.Layout, db.Cell]:
             if shape.shape().is_text():
                 raise RuleError(f"{path}: unexpected label {shape.shape().text.string!r} "
                                 f"on layer {layout.get_info(index)}")
+    # Flatten the cell, so a child placed without wiring still lands in the one circuit at its place
+    tops[0].flatten(True)
     layout.update()
     return layout, tops[0]
 
@@ -136,7 +138,7 @@ def find_pairs(extracted: Extracted) -> list[Pair]:
         # Take the gate shapes under each finger's centre
         marks = db.Region([db.Box(db.Point(round(p.x / dbu), round(p.y / dbu)),
                                   db.Point(round(p.x / dbu) + 1, round(p.y / dbu) + 1)) for p in points])
-        gates = extracted.gate.interacting(marks).flatten()
+        gates = db.Region(list(extracted.gate.interacting(marks).each()))
         pairs.append(Pair(kind, gates))
     return pairs
 
@@ -160,7 +162,10 @@ def judge(extracted: Extracted, pair: Pair) -> Verdict:
             body = db.Region(ring)
             strips = []
             for edge in db.Polygon(list(ring.each_point_hole(index))).each_edge():
-                strip = (db.Region(edge.bbox().enlarged(side, side)) - opening) & body
+                # Take the band beside this edge alone, so a neighbouring side's cuts do not count for it
+                box = edge.bbox()
+                across = (0, side) if box.height() == 0 else (side, 0) if box.width() == 0 else (side, side)
+                strip = (db.Region(box.enlarged(*across)) - opening) & body
                 if strip.is_empty() or (licon & strip).is_empty() or (mcon & strip & met1).is_empty():
                     reasons.append(f"the ring side at {edge.to_dtype(dbu)} has no contact to met1")
                     break
@@ -183,7 +188,9 @@ NETS = {"input pair": PAIR_GATES, "cross-coupled pair": OUTPUTS}
 def subcircuits(text: str) -> dict[str, str]:
     """The body of each subcircuit of a netlist, in lower case, by name."""
     bodies = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text.lower(), re.M | re.S):
+    # Drop comments, so a net named only in a comment does not count
+    lines = [line.split("$")[0] for line in text.lower().splitlines() if not line.lstrip().startswith("*")]
+    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", "\n".join(lines), re.M | re.S):
         bodies[match.group(1)] = match.group(2)
     if not bodies:
         raise RuleError("the netlist defines no subcircuit")

@@ -71,7 +71,7 @@ def test_layout_holds_the_schematic_devices(netlist):
     drawn = layout_fingers(generator.layout, cell)
 
     # Take out the dummies, which the schematic leaves out
-    for row in generator.rows.values():
+    for row in generator.drawn_rows():
         for index in row.tied:
             drawn[(row.kind, round(row.finger_width, 3), round(row.length, 3))] -= 1
     for width, count in generator.dummy_resistors:

@@ -4,9 +4,11 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas, nm
-from vinprim.layout import output_stage
+from vinprim.layout import mirrors, output_stage, pairs
 from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Placed, Wiring,
                                    connect_columns, connect_gates, gate_tracks, place_row, sd_tracks)
+from vinprim.layout.wiring import Segment
+from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, Mirror
 from vinprim.rows import alternating, mirrored, unit_sequence
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
@@ -66,6 +68,7 @@ class ComparatorLayout:
         self.blocks: dict[str, tuple[float, float]] = {}
         self.placed: dict[str, Placed] = {}
         self.ptap_rings: list[tuple[float, float]] = []
+        self.core_rows: list[devices.Row] = []
 
     # Helpers
 
@@ -105,6 +108,27 @@ class ComparatorLayout:
         reached = (connect_gates if gates else connect_columns)(self.wiring, placed, tracks)
         for net, xs in reached.items():
             self.reached.setdefault((net, tracks[net]), []).extend(xs)
+
+    def place_core(self, core, y: float, names: dict[str, str]) -> None:
+        """Place a library core on the axis and take its tracks into the block's routing under the block's names."""
+        self.top.place(core.cell, 0.0, y)
+        self.core_rows.extend(core.rows)
+        for track in core.tracks:
+            net = names.get(track.net, track.net)
+            segment = Segment(net, track.layer, track.left, tech.snap(track.bottom + y), track.right,
+                              tech.snap(track.top + y))
+            self.wiring.tracks.append(segment)
+            self.tracks.setdefault(net, []).append(tech.snap((segment.bottom + segment.top) / 2))
+
+    def drawn_rows(self) -> list[devices.Row]:
+        """Every finger row in the layout, the cores' included."""
+        return list(self.rows.values()) + self.core_rows
+
+    def mirror_params(self) -> Mirror:
+        """The bias mirror, M7 and then M8 on one diffusion, as the library draws it."""
+        s = self.sizes
+        return Mirror(finger_width=s.tail.finger_width, length=s.tail.length,
+                      pattern="O" * (s.tail.fingers // s.bias.fingers) + "I", unit_fingers=s.bias.fingers)
 
     def riser_columns(self, net: str) -> list[float]:
         if net in PAIRED:
@@ -158,8 +182,7 @@ class ComparatorLayout:
             raise ValueError("sizes: the driver's nfet takes the clock inverter's place on the right of the switch row")
         self.rows = {
             # M8 sits at the end of the mirror row, on the tail's finger shape
-            "mirror": self.row("mirror", "nfet_01v8", s.tail, unit_sequence(
-                [("bias", "tail", s.tail.fingers), ("bias", "bias", s.bias.fingers)], "vss")),
+            "mirror": mirrors.device_row(self.layout, "mirror", self.mirror_params(), {"in": "bias", "out": "tail"}),
             "inverter_n": self.row("inverter_n", "nfet_01v8", s.inverter_n,
                                    alternating("vss", "clkb", "clk", s.inverter_n.fingers)),
             "driver_n": self.row("driver_n", "nfet_01v8", s.isolation_driver_n,
@@ -259,46 +282,29 @@ class ComparatorLayout:
         return self.blocks["tail"][1]
 
     def input_block(self, bottom: float) -> float:
-        lower, upper = self.rows["quad_lower"], self.rows["quad_upper"]
+        """The input quad, the library's common-centroid core, with its gate tracks one clearance inside the ring."""
+        size = self.sizes.input_pair
+        params = CommonCentroidPair(finger_width=size.finger_width, length=size.length, fingers=size.fingers,
+                                    groups=1)
         inner = bottom + devices.RING_TAP
-        reach = lower.pad_top - lower.finger_width
-        y = tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + GATE_FIRST + reach)
-        p_lower = place_row(self.top, lower, -lower.width / 2, y, flip=True)
-        low_gates = gate_tracks(p_lower, ["inn", "inp"])
-
-        # The rows cross dn and dp column by column, so each keeps its own tracks
-        low_sd = sd_tracks(p_lower, ["dp", "sp", "dn"])
-        y = tech.snap(low_sd["dn"] + 3 * TRACK_PITCH + SD_FIRST)
-        p_upper = place_row(self.top, upper, -upper.width / 2, y)
-        high_sd = sd_tracks(p_upper, ["dn", "sp", "dp"])
-        high_gates = gate_tracks(p_upper, ["inp", "inn"])
-        top = high_gates["inn"] + TRACK_CLEAR
+        core = pairs.common_centroid_core(self.layout, "input_quad", params)
+        self.place_core(core, tech.snap(inner + TRACK_CLEAR + GATE_FIRST), {"s": "sp"})
+        top = max(self.tracks["inn"]) + TRACK_CLEAR
         self.blocks["input"] = (bottom, self.ring("ring_input", "ptap", inner, top))
-
-        self.connect(p_lower, low_gates, gates=True)
-        self.connect(p_lower, low_sd)
-        self.connect(p_upper, high_sd)
-        self.connect(p_upper, high_gates, gates=True)
-        self.tracks_of([low_gates, low_sd, high_sd, high_gates])
         return self.blocks["input"][1]
 
     def cross_block(self, bottom: float) -> float:
-        """M4 left of the axis and M3 right of it, so outn and outp each stay on their own side."""
-        pair = self.rows["cross"]
+        """The library's cross-coupled core, M4 left of the axis and M3 right of it, so outn and outp each stay
+        on their own side."""
+        size = self.sizes.cross_pair
+        params = CrossCoupledPair(finger_width=size.finger_width, length=size.length, fingers=size.fingers, groups=1)
         inner = bottom + devices.RING_TAP
-        y = tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + SD_FIRST)
-        p_pair = place_row(self.top, pair, -pair.width / 2, y)
-
-        # Drains share one track height, split at the axis, with sl below them
-        drain_y = tech.snap(p_pair.sd_edge - SD_FIRST)
-        sd = {"outn": drain_y, "outp": drain_y, "sl": tech.snap(drain_y - TRACK_PITCH)}
-        gates = gate_tracks(p_pair, ["outp", "outn"])
-        top = gates["outn"] + TRACK_CLEAR
+        risers = {net: self.riser_columns(block_net) for net, block_net in
+                  (("outn", "outn"), ("outp", "outp"), ("s", "sl"))}
+        core = pairs.cross_coupled_core(self.layout, "cross_pair", params, risers)
+        self.place_core(core, tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + SD_FIRST), {"s": "sl"})
+        top = max(self.tracks["outn"]) + TRACK_CLEAR
         self.blocks["cross"] = (bottom, self.ring("ring_cross", "ptap", inner, top))
-
-        self.connect(p_pair, sd)
-        self.connect(p_pair, gates, gates=True)
-        self.tracks_of([sd, gates])
         return self.blocks["cross"][1]
 
     def pfet_block(self, bottom: float) -> float:
@@ -438,6 +444,10 @@ class ComparatorLayout:
     def build(self) -> db.Cell:
         self.make_rows()
         self.plan_width()
+        # Drop the quad and cross rows, which set the common width only, because the library's cores
+        # draw their own
+        for name in ("quad_lower", "quad_upper", "cross"):
+            self.layout.delete_cell(self.rows.pop(name).cell.cell_index())
         y = 0.0
         y = self.tail_block(y) + SHARED_SIDE
         y = self.input_block(y) + SHARED_SIDE

@@ -29,6 +29,10 @@ class Core:
     pins: dict[str, Pin]
     # Points on met2 that the ring joins to vss
     ties: list[tuple[float, float]] = field(default_factory=list)
+    # Tracks the core drew, in its own frame, for a block that routes past it
+    tracks: list = field(default_factory=list)
+    # Finger rows the core placed
+    rows: list = field(default_factory=list)
 
     @property
     def box(self) -> db.DBox:

@@ -29,13 +29,16 @@ class CoreBuilder:
         self.canvas = Canvas(layout, name)
         self.wiring = Wiring(self.canvas)
         self.reached: dict[tuple[str, float], list[float]] = {}
-        self.risers: dict[str, float] = {}
+        self.risers: dict[str, list[float]] = {}
         self.pins: dict[str, Pin] = {}
+        self.rows: list[devices.Row] = []
 
     def row(self, index: int, nets) -> devices.Row:
         p = self.params
-        return devices.finger_row(self.layout, f"{self.name}_row{index}", "nfet_01v8", p.finger_width, p.length,
-                                  nets[0], nets[1], p.kit)
+        row = devices.finger_row(self.layout, f"{self.name}_row{index}", "nfet_01v8", p.finger_width, p.length,
+                                 nets[0], nets[1], p.kit)
+        self.rows.append(row)
+        return row
 
     def connect(self, placed, tracks: dict[str, float], gates: bool = False) -> None:
         reached = (connect_gates if gates else connect_columns)(self.wiring, placed, tracks)
@@ -46,7 +49,7 @@ class CoreBuilder:
         """Draw each track over the strips it reaches and out to its net's riser."""
         for group in groups:
             for net, y in group.items():
-                xs = self.reached.get((net, y), []) + ([self.risers[net]] if net in self.risers else [])
+                xs = self.reached.get((net, y), []) + self.risers.get(net, [])
                 if not xs:
                     raise ValueError(f"track {net} at y={y} reaches nothing")
                 if net in MIRRORED:
@@ -57,12 +60,12 @@ class CoreBuilder:
                 self.wiring.track(net, y, tech.snap(left), tech.snap(right))
 
     def rise(self, net: str) -> None:
-        """A met3 riser over every track of the net, with the net's pin at its middle."""
-        x = self.risers[net]
+        """A met3 riser in each of the net's columns over all its tracks, with the net's pin on the first."""
         ys = [(t.bottom + t.top) / 2 for t in self.wiring.tracks if t.net == net]
         bottom, top = tech.snap(min(ys) - TRACK_END), tech.snap(max(ys) + TRACK_END)
-        self.wiring.riser(net, x, bottom, top)
-        self.pins[net] = Pin(net, "met3", x, tech.snap((bottom + top) / 2))
+        for x in self.risers[net]:
+            self.wiring.riser(net, x, bottom, top)
+        self.pins[net] = Pin(net, "met3", self.risers[net][0], tech.snap((bottom + top) / 2))
 
     def track_pin(self, net: str) -> None:
         """The net's pin at the middle of its only track, which is the axis unless the track keeps to one side."""
@@ -73,7 +76,7 @@ class CoreBuilder:
         self.pins[net] = Pin(net, "met2", tech.snap((track.left + track.right) / 2), tech.snap((track.bottom + track.top) / 2))
 
     def core(self) -> Core:
-        return Core(self.canvas.cell, self.params, self.pins)
+        return Core(self.canvas.cell, self.params, self.pins, tracks=list(self.wiring.tracks), rows=list(self.rows))
 
 
 def single_row(builder: CoreBuilder, drains: list[str], gates: list[str]):
@@ -96,19 +99,33 @@ def interdigitated_core(layout: db.Layout, name: str, params: InterdigitatedPair
     return builder.core()
 
 
-def cross_coupled_core(layout: db.Layout, name: str, params: CrossCoupledPair) -> Core:
+def cross_coupled_core(layout: db.Layout, name: str, params: CrossCoupledPair,
+                       risers: dict[str, list[float]] | None = None) -> Core:
     """The drains below the row and the gates above it, each output joined by a riser.
 
     Device A drains outn and sits first from the left, so outn rises left of
-    the axis and outp right of it.
+    the axis and outp right of it. With one group a device, A fills the left
+    half and B the right, so both drains share one track height, split at the
+    axis, with s below it. A block can give its own riser columns, and every
+    net named there rises in each of its columns.
     """
     builder = CoreBuilder(layout, name, params)
-    builder.risers = {"outn": -RISER_PITCH, "outp": RISER_PITCH}
-    sd, gate = single_row(builder, ["outn", "outp"], ["outp", "outn"])
+    builder.risers = risers if risers is not None else {"outn": [-RISER_PITCH], "outp": [RISER_PITCH]}
+    if params.groups == 1:
+        row = builder.row(0, params.rows()[0])
+        placed = place_row(builder.canvas, row, tech.snap(-row.width / 2), 0.0)
+        drain = tech.snap(placed.sd_edge - SD_FIRST)
+        sd = {"outn": drain, "outp": drain, "s": tech.snap(drain - TRACK_PITCH)}
+        gate = gate_tracks(placed, ["outp", "outn"])
+        builder.connect(placed, sd)
+        builder.connect(placed, gate, gates=True)
+    else:
+        sd, gate = single_row(builder, ["outn", "outp"], ["outp", "outn"])
     builder.draw_tracks([sd, gate])
-    builder.rise("outn")
-    builder.rise("outp")
-    builder.track_pin("s")
+    for net in builder.risers:
+        builder.rise(net)
+    if "s" not in builder.risers:
+        builder.track_pin("s")
     return builder.core()
 
 
@@ -120,7 +137,7 @@ def common_centroid_core(layout: db.Layout, name: str, params: CommonCentroidPai
     """
     builder = CoreBuilder(layout, name, params)
     p = RISER_PITCH
-    builder.risers = {"s": 0.0, "dn": -2 * p, "dp": 2 * p, "inp": -3 * p, "inn": 3 * p}
+    builder.risers = {"s": [0.0], "dn": [-2 * p], "dp": [2 * p], "inp": [-3 * p], "inn": [3 * p]}
     lower_nets, upper_nets = params.rows()
     lower, upper = builder.row(0, lower_nets), builder.row(1, upper_nets)
 
