@@ -2,9 +2,8 @@
 
 import hdl21 as h
 
-from vinprim.netlist.devices import nfet
-from vinprim.primitives.params import MIRRORS, Mirror, fingers_by_device, ports
-from vinprim.sizes import Mos
+from vinprim.netlist.devices import add_row_devices
+from vinprim.primitives.params import MIRRORS, Mirror, ports
 
 # Instance names by drain, as the comparator names its bias mirror
 NAMES = {"in": "M8", "out": "M7"}
@@ -15,20 +14,7 @@ def mirror(name: str, params: Mirror) -> h.Module:
     module = h.Module(name=name)
     for port in ports(params):
         module.add(h.Port(name=port))
-    signals = {port: getattr(module, port) for port in ports(params)}
-    vss = signals["vss"]
-    dummies = 0
-    for (low, gate, high), fingers in sorted(fingers_by_device(params).items()):
-        if low == gate == high:
-            for _ in range(fingers):
-                dummies += 1
-                size = Mos(finger_width=params.finger_width, length=params.length, fingers=1)
-                net = signals[low]
-                module.add(nfet(size)(d=net, g=net, s=net, b=vss), name=f"MD{dummies}")
-            continue
-        drain = low if low != "vss" else high
-        size = Mos(finger_width=params.finger_width, length=params.length, fingers=fingers)
-        module.add(nfet(size)(d=signals[drain], g=signals[gate], s=vss, b=vss), name=NAMES[drain])
+    add_row_devices(module, params, "vss", {("in", "in"): NAMES["in"], ("out", "in"): NAMES["out"]})
     return module
 
 

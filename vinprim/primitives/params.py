@@ -38,18 +38,17 @@ def _interleaved(first: tuple[str, str], second: tuple[str, str], fingers: int, 
 
 
 @dataclass(frozen=True)
-class InterdigitatedPair:
-    """A differential pair on one diffusion, its devices' finger groups alternating.
-
-    Device A has its gate on inp and its drain on dn, device B its gate on
-    inn and its drain on dp, and both share the source s.
-    """
+class _InterleavedPair:
+    """Two devices on one diffusion, their finger groups alternating, A first, on the source s."""
 
     finger_width: float
     length: float
     fingers: int
     groups: int
     kit: str = tech.KIT
+
+    # (gate, drain) of devices A and B
+    DEVICES = ((), ())
 
     def __post_init__(self):
         _check_common(self.finger_width, self.length, self.fingers, self.groups, self.kit)
@@ -61,8 +60,18 @@ class InterdigitatedPair:
         return round(self.finger_width * self.fingers, 4)
 
     def rows(self) -> list[tuple[list[str], list[str]]]:
-        units = _interleaved(("inp", "dn"), ("inn", "dp"), self.fingers, self.groups)
-        return [unit_sequence(units, "s")]
+        return [unit_sequence(_interleaved(*self.DEVICES, self.fingers, self.groups), "s")]
+
+
+@dataclass(frozen=True)
+class InterdigitatedPair(_InterleavedPair):
+    """A differential pair on one diffusion, its devices' finger groups alternating.
+
+    Device A has its gate on inp and its drain on dn, device B its gate on
+    inn and its drain on dp, and both share the source s.
+    """
+
+    DEVICES = (("inp", "dn"), ("inn", "dp"))
 
 
 @dataclass(frozen=True)
@@ -110,7 +119,7 @@ class CommonCentroidPair:
 
 
 @dataclass(frozen=True)
-class CrossCoupledPair:
+class CrossCoupledPair(_InterleavedPair):
     """Two devices on one diffusion, each gate on the other's drain.
 
     Device A (M4 in the comparator) drains outn with its gate on outp, and
@@ -118,24 +127,7 @@ class CrossCoupledPair:
     alternate, A first.
     """
 
-    finger_width: float
-    length: float
-    fingers: int
-    groups: int
-    kit: str = tech.KIT
-
-    def __post_init__(self):
-        _check_common(self.finger_width, self.length, self.fingers, self.groups, self.kit)
-        if self.fingers % self.groups or (self.fingers // self.groups) % 2:
-            raise ValueError(f"groups: {self.fingers} fingers in {self.groups} groups must give an even count a group")
-
-    @property
-    def width(self) -> float:
-        return round(self.finger_width * self.fingers, 4)
-
-    def rows(self) -> list[tuple[list[str], list[str]]]:
-        units = _interleaved(("outp", "outn"), ("outn", "outp"), self.fingers, self.groups)
-        return [unit_sequence(units, "s")]
+    DEVICES = (("outp", "outn"), ("outn", "outp"))
 
 
 @dataclass(frozen=True)
