@@ -84,8 +84,8 @@ First review
        bias is the better choice if a row is lost to the spread.
      - supply_current and tau_regen rows at five corners, met in
        ``make signoff`` on commit 6ced2fc (1.156 mA, 76.1 ps). The 60 ps aim
-       is missed, see the comparator guide, section Rework on the extracted
-       netlist
+       is missed, see the comparator guide, section Regeneration time
+       constant
    * - R6
      - The coherent-sampling test could not be built as planned.
      - On bin 31 the samples are 5.625 degrees apart, so 100 mV against a
@@ -167,9 +167,9 @@ each, and no limit was eased.
        on the pending list until the register file is built. The locked
        read_margin row stays as it is. The preamplifier time constant
        measured on the comparator is given in the comparator guide, section
-       Sizing. On the schematic it is 47.5 to 81 ps over the corners, two to
-       three times the estimate in this case, so the rule matters more than
-       the case shows.
+       Schematic sizing. On the schematic it is 47.5 to 81 ps over the
+       corners, two to three times the estimate in this case, so the rule
+       matters more than the case shows.
    * - S2
      - Write data was not defined as sampled.
      - A synchronous user changes dina 0.3 ns after the rising edge, and
@@ -218,8 +218,8 @@ at the five corners before any bench of the project existed. The limits were lef
        apart, and aim at 60 ps with the output stage in place.
      - tau_regen row at five corners and the shrink_cross_pair fault, met and
        caught in ``make signoff`` on commit 6ced2fc (76.1 ps). The 60 ps aim
-       is missed, see the comparator guide, section Rework on the extracted
-       netlist
+       is missed, see the comparator guide, section Regeneration time
+       constant
    * - K2
      - The isolation switches leave the input pair's drains floating, and
        kickback is 31 to 38 mV.
@@ -310,8 +310,8 @@ by the sign-off run named in the comparator guide, section Kickback fix.
 The first condition's other way was found later. Commit 081117d draws the centre pfet row as
 clkb, vdd, iso, vdd, clkb, with M12 at two fingers outside the driver's two, and narrows the gaps
 to M9 and M10 from 0.56 to 0.32 um, so the row fits within 800 um2 (798.11 um2, unchanged). It
-is a sizing and placement change of the reviewed circuit; the reruns of the third condition are
-in the comparator guide, section Second finger for M12.
+is a sizing and placement change of the reviewed circuit. The outcome of the reruns of the third
+condition is given in the comparator guide, section Tracking at the slow corners.
 
 Review of the output stage change
 ---------------------------------
@@ -319,9 +319,9 @@ Review of the output stage change
 The output stage change of commit afe23b2 changes device types, so one reviewer read it. The
 proposal was to make the six StrongARM nfets nfet_01v8_lvt under one LVTN shape, and to widen the
 stage's pfet row from 0.84 to 1.26 um within the same outline. It came with netlist studies on
-copies of the extracted stage of commit eb8e095 (see the comparator guide, section Low-threshold
-latch and wider pfets) and with the candidate's views, which passed DRC, LVS and extraction. The
-candidate was drawn before the review began, and it was committed while the review ran so that the
+copies of the extracted stage of commit eb8e095 (see the comparator guide, section Output stage
+changes) and with the candidate's views, which passed DRC, LVS and extraction. The candidate
+was drawn before the review began, and it was committed while the review ran so that the
 500-sample record and the crossings study could start. The reviewer worked on the candidate's own
 extraction in a worktree of its own.
 
@@ -376,11 +376,11 @@ The verdict was approval with conditions:
 4. Give the offset_sigma row on the new draw (6.68 mV at tt_1v80_27).
 
 The comparator guide follows the first, third and fourth conditions, in the sections Output
-stage, Low-threshold latch and wider pfets, Offset budget and Sign-off results, and the comment in
-``vinprim/sizes.py`` follows the third. The record of the second is in section Offset record. It
-left one sample without a figure, as the reviewer expected, and commit 44cb8d9 then widened the
-NAND nfets and narrowed the clkd pfet to narrow the unresolved band further. That step changes
-sizes only, within the reviewed circuit and outline, and had no review of its own.
+stage and Output stage changes, and the comment in ``vinprim/sizes.py`` follows the third. The
+record of the second is in section Output stage changes. It left one sample without a figure, as
+the reviewer expected, and commit 44cb8d9 then widened the NAND nfets and narrowed the clkd pfet
+to narrow the unresolved band further. That step changes sizes only, within the reviewed circuit
+and outline, and had no review of its own.
 
 Review of the primitives plan
 -----------------------------

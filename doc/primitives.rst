@@ -49,7 +49,9 @@ over the same lengths, and the s track is fed at the axis.
      - one row, groups of A (gate outp, drain outn) and B (gate outn, drain
        outp) alternating. A is M4 and B is M3 in the comparator. The drain
        tracks lie below the row, the gate tracks above, and a riser for each
-       output joins its drain track to its gate track.
+       output joins its drain track to its gate track. With one group a
+       device, A fills the left half and B the right, so both drains share
+       one track height, split at the axis, as in the comparator.
 
 Calling the generators
 ----------------------
@@ -143,7 +145,8 @@ Sizes
 -----
 
 The medium common-centroid pair is the comparator's input pair and the medium
-cross-coupled pair its latch pair. The medium interdigitated pair has the
+cross-coupled pair its latch pair, and the comparator places exactly these two
+cores in its own rings. The medium interdigitated pair has the
 input pair's devices in one row. The large cells hold four times the gate area
 of the comparator's devices. The areas come from the lvs check of the sign-off
 run named under Offset.
@@ -195,8 +198,8 @@ run named under Offset.
    * - cross_coupled_medium
      - 8 x 2.0 x 0.15
      - 1
-     - 73.88
-     - 0.072
+     - 67.42
+     - 0.075
    * - cross_coupled_large
      - 16 x 2.0 x 0.3
      - 4
@@ -238,7 +241,9 @@ simulated.
 
 The figures below, and those of the mirror and the resistor array, come from
 ``signoff run signoff/primitives.toml`` on the extracted RC netlists of commit
-c075fd2. Each value is V(inp) - V(inn), or
+c075fd2, except those of cross_coupled_medium, whose drains moved onto one
+track height in commit a9bab7a and which come from the same command on that
+commit. Each value is V(inp) - V(inn), or
 V(outp) - V(outn), in mV.
 
 .. list-table::
@@ -294,11 +299,11 @@ V(outp) - V(outn), in mV.
      - 0.236
      - 0.238
    * - cross_coupled_medium
-     - 0.070
-     - 0.071
-     - 0.072
-     - 0.069
-     - 0.068
+     - 0.073
+     - 0.074
+     - 0.075
+     - 0.073
+     - 0.073
    * - cross_coupled_large
      - 0.033
      - 0.033
