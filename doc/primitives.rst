@@ -661,5 +661,58 @@ Sign-off run time
 -----------------
 
 ``signoff run signoff/primitives.toml`` runs drc, lvs and pex on the 22 cells,
-the pairs, mirrors and resistors testbenches at the five corners, and the three
-layout faults, each with its ``make gds`` build.
+the pairs, mirrors and resistors testbenches at the five corners, the guard
+ring rule, and the four layout faults, each with its ``make gds`` build.
+
+``.ci/run`` was timed once on a clean clone of commit 25e04de with an empty
+HOME and every process pinned to two cores (``taskset -c 0,1``). That commit
+held the primitives without the guard ring rule, and the comparator with two
+faults. The times below are the step times that ``.ci/run`` printed and the
+check times of the two sign-off reports. Each fault's time includes its build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Step
+     - Time (s)
+     - Plan's budget
+   * - ``make setup``
+     - 45
+     - 4 min
+   * - ``make test``
+     - 210
+     - 6 min
+   * - ``make study``
+     - 2
+     -
+   * - comparator spec rows, 5 corners, 40 samples, stretch rows
+     - 1440
+     - 15 min with its faults
+   * - comparator faults (2, ``make views`` each)
+     - 315
+     -
+   * - primitives drc, lvs and pex (22 cells)
+     - 39
+     - 8 min with the rest
+   * - primitives spec rows (3 testbenches, 5 corners)
+     - 111
+     -
+   * - primitives faults (3, ``make gds`` each)
+     - 14
+     -
+   * - ``make signoff`` in all, resistor checks included
+     - 1882
+     -
+   * - ``.ci/run`` in all
+     - about 2140
+     - 60 min
+
+The whole run fits the 60 minute limit with about 24 minutes to spare, but the
+comparator alone takes about 29 minutes on two cores against the 15 minutes the
+plan gave it, most of it in the offset sigma row's 40 samples and the merit
+search. The primitives take under 3 minutes against their 8. The guard ring
+rule and the comparator's third fault (ring_deleted), added after this timing,
+were not in it. The comparator's three faults took 313 s on five cores while
+other runs shared the machine (commit 89cbfda), and its two faults 146 s on
+eight cores (commit 296fec6).
