@@ -7,6 +7,7 @@ import klayout.db as db
 from vinprim import devices, tech
 from vinprim.devices import Canvas, nm
 from vinprim.layout.wiring import RISER_WIDTH, VIA_REACH, Wiring
+from vinprim.primitives.params import ports
 
 # Space from everything a core draws to the inside of its ring
 RING_MARGIN = 0.3
@@ -70,3 +71,16 @@ def ringed(layout: db.Layout, name: str, inner: Core, margin: float = RING_MARGI
     top.centered("met1_pin", width / 2, -tap / 2, tap, tap)
     top.label("met1_label", "vss", width / 2, -tap / 2)
     return top.cell
+
+
+def build_cell(name: str, params, make_core, layout: db.Layout | None = None,
+               margin: float = RING_MARGIN) -> tuple[db.Layout, db.Cell]:
+    """The signed-off cell of a primitive: its core inside its p-tap ring, every port pinned."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = devices.DBU
+    inner = make_core(layout, f"{name}_core", params)
+    missing = set(ports(params)) - set(inner.pins) - {"vss"}
+    if missing:
+        raise ValueError(f"{name}: no pin for {sorted(missing)}")
+    return layout, ringed(layout, name, inner, margin)

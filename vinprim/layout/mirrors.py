@@ -3,10 +3,10 @@
 import klayout.db as db
 
 from vinprim import devices, tech
-from vinprim.layout.cores import RING_MARGIN, Core, ringed
+from vinprim.layout.cores import Core, build_cell
 from vinprim.layout.pairs import CoreBuilder
 from vinprim.layout.wiring import gate_tracks, place_row, sd_tracks
-from vinprim.primitives.params import Mirror, ports
+from vinprim.primitives.params import Mirror
 
 
 def mirror_core(layout: db.Layout, name: str, params: Mirror) -> Core:
@@ -41,11 +41,4 @@ def device_row(layout: db.Layout, name: str, params: Mirror, nets: dict[str, str
 
 def build(name: str, params: Mirror, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
     """The signed-off cell: the mirror core inside its p-tap ring."""
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = devices.DBU
-    inner = mirror_core(layout, f"{name}_core", params)
-    missing = set(ports(params)) - set(inner.pins) - {"vss"}
-    if missing:
-        raise ValueError(f"{name}: no pin for {sorted(missing)}")
-    return layout, ringed(layout, name, inner, RING_MARGIN)
+    return build_cell(name, params, mirror_core, layout)

@@ -4,10 +4,10 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas
-from vinprim.layout.cores import RING_MARGIN, Core, Pin, ringed
+from vinprim.layout.cores import Core, Pin, build_cell
 from vinprim.layout.wiring import TRACK_PITCH, Wiring, connect_columns, connect_gates, gate_tracks, \
     place_row, sd_tracks
-from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, InterdigitatedPair, ports
+from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, InterdigitatedPair
 
 # A track runs this far past its last strip or riser
 TRACK_END = 0.3
@@ -175,11 +175,4 @@ def core(layout: db.Layout, name: str, params) -> Core:
 
 def build(name: str, params, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
     """The signed-off cell: the core of the given parameters inside its ring."""
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = devices.DBU
-    inner = core(layout, f"{name}_core", params)
-    missing = set(ports(params)) - set(inner.pins) - {"vss"}
-    if missing:
-        raise ValueError(f"{name}: no pin for {sorted(missing)}")
-    return layout, ringed(layout, name, inner)
+    return build_cell(name, params, core, layout)

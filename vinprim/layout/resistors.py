@@ -4,9 +4,9 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas
-from vinprim.layout.cores import Core, Pin, ringed
+from vinprim.layout.cores import Core, Pin, build_cell
 from vinprim.layout.wiring import STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_PAD, VIA_REACH, Wiring
-from vinprim.primitives.params import ResistorArray, ports
+from vinprim.primitives.params import ResistorArray
 
 R = tech.rule
 
@@ -122,11 +122,4 @@ def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
 
 def build(name: str, params: ResistorArray, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
     """The signed-off cell: the array core inside its p-tap ring."""
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = devices.DBU
-    inner = array_core(layout, f"{name}_core", params)
-    missing = set(ports(params)) - set(inner.pins) - {"vss"}
-    if missing:
-        raise ValueError(f"{name}: no pin for {sorted(missing)}")
-    return layout, ringed(layout, name, inner, ARRAY_RING_MARGIN)
+    return build_cell(name, params, array_core, layout, margin=ARRAY_RING_MARGIN)

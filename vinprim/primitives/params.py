@@ -12,12 +12,16 @@ PAIR_PORTS = ("inp", "inn", "dp", "dn", "s", "vss")
 CROSS_PORTS = ("outp", "outn", "s", "vss")
 
 
+def _check_grid(name: str, value) -> None:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not tech.on_grid(value):
+        raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
+
+
 def _check_common(finger_width: float, length: float, fingers: int, groups: int, kit: str) -> None:
     if kit != tech.KIT:
         raise ValueError(f"kit: {kit!r} is not supported, only {tech.KIT!r}")
     for name, value in (("finger_width", finger_width), ("length", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not tech.on_grid(value):
-            raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
+        _check_grid(name, value)
     if finger_width < tech.rule("difftap.2") - 1e-9:
         raise ValueError(f"finger_width: {finger_width} um is below {tech.rule('difftap.2')} um (difftap.2)")
     if length < tech.rule("poly.1a") - 1e-9:
@@ -151,8 +155,7 @@ class GuardRing:
         least = tech.rule("nwell.1") if self.kind == "ntap" else tech.rule("difftap.3")
         for name in ("inner_width", "inner_height"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not tech.on_grid(value):
-                raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
+            _check_grid(name, value)
             if value < least - 1e-9:
                 raise ValueError(f"{name}: {value} um is below the {least} um opening of a {self.kind} ring")
 
@@ -222,8 +225,7 @@ class ResistorArray:
             raise ValueError(f"width: {self.width} um is not a res_high_po width "
                              f"({', '.join(map(str, tech.RES_HIGH_PO_WIDTHS))})")
         length = self.segment_length
-        if isinstance(length, bool) or not isinstance(length, (int, float)) or not tech.on_grid(length):
-            raise ValueError(f"segment_length: {length!r} um is off the {tech.GRID} um grid")
+        _check_grid("segment_length", length)
         if length < RESISTOR_LEAST_LENGTH - 1e-9:
             raise ValueError(f"segment_length: {length} um is below {RESISTOR_LEAST_LENGTH} um")
         if not isinstance(self.pattern, str) or not self.pattern or set(self.pattern) - {"A", "B"} \
