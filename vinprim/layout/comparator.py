@@ -5,9 +5,8 @@ import klayout.db as db
 from vinprim import devices, tech
 from vinprim.devices import Canvas, nm
 from vinprim.layout import mirrors, output_stage, pairs
-from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Placed, Wiring,
-                                   connect_columns, connect_gates, gate_tracks, place_row, sd_tracks)
-from vinprim.layout.wiring import Segment
+from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Placed, Segment,
+                                   Wiring, connect_columns, connect_gates, gate_tracks, place_row, sd_tracks)
 from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, Mirror
 from vinprim.rows import alternating, mirrored, unit_sequence
 from vinprim.sizes import COMPARATOR, ComparatorSizes
@@ -287,7 +286,8 @@ class ComparatorLayout:
         params = CommonCentroidPair(finger_width=size.finger_width, length=size.length, fingers=size.fingers,
                                     groups=1)
         inner = bottom + devices.RING_TAP
-        core = pairs.common_centroid_core(self.layout, "input_quad", params)
+        risers = {net: self.riser_columns("sp" if net == "s" else net) for net in ("s", "dn", "dp", "inp", "inn")}
+        core = pairs.common_centroid_core(self.layout, "input_quad", params, risers)
         self.place_core(core, tech.snap(inner + TRACK_CLEAR + GATE_FIRST), {"s": "sp"})
         top = max(self.tracks["inn"]) + TRACK_CLEAR
         self.blocks["input"] = (bottom, self.ring("ring_input", "ptap", inner, top))

@@ -129,15 +129,18 @@ def cross_coupled_core(layout: db.Layout, name: str, params: CrossCoupledPair,
     return builder.core()
 
 
-def common_centroid_core(layout: db.Layout, name: str, params: CommonCentroidPair) -> Core:
+def common_centroid_core(layout: db.Layout, name: str, params: CommonCentroidPair,
+                         risers: dict[str, list[float]] | None = None) -> Core:
     """The lower row faces down onto its gate tracks, the upper row up onto its own.
 
     The source and drain tracks of both rows lie between them, and a riser
-    for each net joins its tracks in the two rows.
+    for each net joins its tracks in the two rows. A block can give its own
+    riser columns, one or more for each of s, dn, dp, inp and inn.
     """
     builder = CoreBuilder(layout, name, params)
     p = RISER_PITCH
-    builder.risers = {"s": [0.0], "dn": [-2 * p], "dp": [2 * p], "inp": [-3 * p], "inn": [3 * p]}
+    builder.risers = risers if risers is not None else \
+        {"s": [0.0], "dn": [-2 * p], "dp": [2 * p], "inp": [-3 * p], "inn": [3 * p]}
     lower_nets, upper_nets = params.rows()
     lower, upper = builder.row(0, lower_nets), builder.row(1, upper_nets)
 
