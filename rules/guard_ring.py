@@ -108,13 +108,10 @@ class Extracted:
         self.circuit = next(self.netlist.each_circuit_top_down())
 
     def fingers(self):
-        """(source, gate, drain) net names and gate box of every nfet finger."""
+        """(source, gate, drain) net names and the gate's middle, in um, of every nfet finger."""
         for device in self.circuit.each_device():
             names = [(device.net_for_terminal(terminal).expanded_name() or "") for terminal in range(3)]
-            box = device.trans.disp
-            half_w = device.parameter("W") / 2
-            half_l = device.parameter("L") / 2
-            yield names, (box.x, box.y, half_w, half_l)
+            yield names, device.trans.disp
 
     def net_at(self, layer: str, point: db.DPoint) -> str:
         net = self.l2n.probe_net(self.layers[layer], point)
@@ -124,8 +121,7 @@ class Extracted:
 def find_pairs(extracted: Extracted) -> list[Pair]:
     """The input pair by its gates on inp and inn, the cross-coupled pair by its drains on outp and outn."""
     groups = {"input pair": [], "cross-coupled pair": []}
-    for (source, gate, drain), (x, y, _, _) in extracted.fingers():
-        point = db.DPoint(x, y)
+    for (source, gate, drain), point in extracted.fingers():
         if gate in PAIR_GATES:
             groups["input pair"].append(point)
         elif gate in OUTPUTS and ({source, drain} & OUTPUTS):
@@ -139,6 +135,9 @@ def find_pairs(extracted: Extracted) -> list[Pair]:
         marks = db.Region([db.Box(db.Point(round(p.x / dbu), round(p.y / dbu)),
                                   db.Point(round(p.x / dbu) + 1, round(p.y / dbu) + 1)) for p in points])
         gates = db.Region(list(extracted.gate.interacting(marks).each()))
+        # Refuse a pair whose gates were not found, which would otherwise lie inside any ring
+        if gates.count() != len(points):
+            raise RuleError(f"{gates.count()} gate shapes found for the {len(points)} fingers of the {kind}")
         pairs.append(Pair(kind, gates))
     return pairs
 
