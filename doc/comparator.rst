@@ -347,7 +347,9 @@ tau_regen is longest when hot and the pfets are weakest when cold. The PDK's sf 
 pfet and speeds the nfet up. ss_1v60_125_rclow and ff_1v95_n40_rchigh swap only the
 resistors and capacitors, and the _cm_low and _cm_high corners place the inputs at vdd - 0.15 V
 and at vdd. The table below was made on commit 44cb8d9 with ``make crossings`` in a clean
-worktree.
+worktree. ``make crossings`` on commit 1afb88d, where the input quad, the cross-coupled pair and
+the mirror row come from the library, gave the same table to the printed digits and the same
+counts at 1.4 V.
 
 ===================  ======  ======  ======  ===================  ======  ======  ======
 Crossing             tau     supply  tcq     Crossing             tau     supply  tcq
