@@ -1,7 +1,6 @@
 """Layout and schematic device counts"""
 
 import re
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -13,7 +12,6 @@ from vinprim import tech
 from vinprim.layout import comparator, output_stage
 
 ROOT = Path(__file__).resolve().parents[1]
-HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 def region(layout, cell, name):
@@ -55,13 +53,8 @@ def schematic_fingers(text: str) -> Counter:
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    if not HDL_PYTHON.exists():
-        pytest.fail(f"{HDL_PYTHON} is missing; run make setup")
-    folder = tmp_path_factory.mktemp("netlist")
-    print("writing the schematic netlist with Hdl21")
-    subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(folder)], check=True, cwd=ROOT)
-    return (folder / "comparator.spice").read_text()
+def netlist(schematics):
+    return (schematics / "comparator.spice").read_text()
 
 
 def test_layout_holds_the_schematic_devices(netlist):
@@ -85,10 +78,8 @@ def test_layout_holds_the_schematic_devices(netlist):
 
 
 @pytest.fixture(scope="module")
-def stage_netlist(netlist, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stage")
-    subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(folder)], check=True, cwd=ROOT)
-    return (folder / "output_stage.spice").read_text()
+def stage_netlist(schematics):
+    return (schematics / "output_stage.spice").read_text()
 
 
 def test_output_stage_layout_holds_its_devices(stage_netlist):

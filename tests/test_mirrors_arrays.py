@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from test_layout_counts import layout_fingers, region, schematic_fingers
-from test_pairs import PIN_METALS, built, centroid, extracted, schematics  # noqa: F401
+from test_pairs import PIN_METALS, built, centroid, extracted
 from vinprim import tech
 from vinprim.layout.resistors import ends, joins
 from vinprim.primitives.params import ARRAYS, MIRRORS, REFERENCE, Mirror, ResistorArray, fingers_by_device, ports
@@ -90,7 +90,7 @@ def test_cell_labels_every_port_once(name):
 
 
 @pytest.mark.parametrize("name", list(MIRRORS) + list(ARRAYS))
-def test_layout_holds_the_schematic_devices(name, schematics):  # noqa: F811
+def test_layout_holds_the_schematic_devices(name, schematics):
     layout, top = built(name, CELLS[name])
     drawn = layout_fingers(layout, top)
     wanted = schematic_fingers((schematics / f"{name}.spice").read_text())

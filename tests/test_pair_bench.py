@@ -1,7 +1,6 @@
 """Pair offset bench"""
 
 import importlib.util
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from vinprim.primitives.params import SIZES
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pairs"
-HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 def load(path: Path, name: str):
@@ -96,18 +94,9 @@ def test_add_finger_fails_without_the_device():
         second.add_finger("XM2 dp inn s vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=16 m=1\n")
 
 
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    if not HDL_PYTHON.exists():
-        pytest.fail(f"{HDL_PYTHON} is missing; run make setup")
-    folder = tmp_path_factory.mktemp("netlist")
-    subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(folder)], check=True, cwd=ROOT)
-    return folder
-
-
-def test_bench_matches_hand_figure_for_one_added_finger(netlists, tmp_path):
+def test_bench_matches_hand_figure_for_one_added_finger(schematics, tmp_path):
     print("simulating the offset deck with 17 against 16 fingers, and the operating point at tt")
-    result = second.calculate(tmp_path, netlists)
+    result = second.calculate(tmp_path, schematics)
     print(f"hand {result['hand_mv']:.4f} mV, bench {result['bench_mv']:.4f} mV")
     assert result["bench_mv"] < 0
     agree("pair offset", result["hand_mv"], result["bench_mv"], second.TOLERANCE)

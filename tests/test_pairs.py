@@ -1,6 +1,5 @@
 """Pair primitive checks"""
 
-import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from functools import cache
@@ -8,7 +7,7 @@ from functools import cache
 import klayout.db as db
 import pytest
 
-from test_layout_counts import HDL_PYTHON, ROOT, layout_fingers, region, schematic_fingers
+from test_layout_counts import layout_fingers, region, schematic_fingers
 from vinprim import tech
 from vinprim.layout import primitives
 from vinprim.primitives.params import SIZES, CommonCentroidPair, CrossCoupledPair, InterdigitatedPair, \
@@ -179,17 +178,6 @@ def centroid(fingers: list[Finger]) -> tuple[float, float]:
     total = sum(finger.area for finger in fingers)
     return (sum(finger.x * finger.area for finger in fingers) / total,
             sum(finger.y * finger.area for finger in fingers) / total)
-
-
-@pytest.fixture(scope="module")
-def schematics(tmp_path_factory):
-    if not HDL_PYTHON.exists():
-        pytest.fail(f"{HDL_PYTHON} is missing; run make setup")
-    folder = tmp_path_factory.mktemp("netlist")
-    print("writing the schematic netlists with Hdl21")
-    subprocess.run([str(HDL_PYTHON), "-m", "vinprim.netlist.build", str(folder)], check=True, cwd=ROOT,
-                   capture_output=True)
-    return folder
 
 
 # Ports and devices

@@ -12,14 +12,18 @@ PAIR_PORTS = ("inp", "inn", "dp", "dn", "s", "vss")
 CROSS_PORTS = ("outp", "outn", "s", "vss")
 
 
+def _check_kit(kit: str) -> None:
+    if kit != tech.KIT:
+        raise ValueError(f"kit: {kit!r} is not supported, only {tech.KIT!r}")
+
+
 def _check_grid(name: str, value) -> None:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not tech.on_grid(value):
         raise ValueError(f"{name}: {value!r} um is off the {tech.GRID} um grid")
 
 
 def _check_common(finger_width: float, length: float, fingers: int, groups: int, kit: str) -> None:
-    if kit != tech.KIT:
-        raise ValueError(f"kit: {kit!r} is not supported, only {tech.KIT!r}")
+    _check_kit(kit)
     for name, value in (("finger_width", finger_width), ("length", length)):
         _check_grid(name, value)
     if finger_width < tech.rule("difftap.2") - 1e-9:
@@ -148,8 +152,7 @@ class GuardRing:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        if self.kit != tech.KIT:
-            raise ValueError(f"kit: {self.kit!r} is not supported, only {tech.KIT!r}")
+        _check_kit(self.kit)
         if self.kind not in ("ptap", "ntap"):
             raise ValueError(f"kind: unknown ring {self.kind!r}, expected 'ptap' or 'ntap'")
         least = tech.rule("nwell.1") if self.kind == "ntap" else tech.rule("difftap.3")
@@ -219,8 +222,7 @@ class ResistorArray:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        if self.kit != tech.KIT:
-            raise ValueError(f"kit: {self.kit!r} is not supported, only {tech.KIT!r}")
+        _check_kit(self.kit)
         if not any(abs(self.width - w) < 1e-9 for w in tech.RES_HIGH_PO_WIDTHS):
             raise ValueError(f"width: {self.width} um is not a res_high_po width "
                              f"({', '.join(map(str, tech.RES_HIGH_PO_WIDTHS))})")
