@@ -41,7 +41,8 @@ study: $(VENV)/.done
 # Run every configuration and fail on a FAIL or ERROR verdict
 CONFIGS := signoff/comparator.toml signoff/primitives.toml
 # Cells whose res_high_po sizes are checked after the runs, because signoff's lvs does not compare resistor bodies
-RESISTOR_CELLS := resistor_array_small resistor_array_medium resistor_array_large resistor_reference
+RESISTOR_CELLS := resistor_array_small resistor_array_medium resistor_array_large resistor_reference \
+	resistor_array_comparator
 
 signoff: setup views
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \

@@ -24,7 +24,11 @@ xdut vdd vss clk inp inn q qb comparator
 cq q 0 5f
 cqb qb 0 5f
 
-.option klu
+* Use KLU, and take 100 pA as the current tolerance instead of 1 pA. With KLU and 1 pA,
+* the run at tt stopped at its first steps (timestep too small) on the extracted netlist
+* of the comparator drawn with the library's resistor array; with 100 pA it gave the
+* same F_c, 5.14e12 samples/J, as the earlier drawing did with 1 pA
+.option klu abstol=1e-10
 
 .control
 * Start from a bracket of 0.4 to 2 ns with neither end confirmed

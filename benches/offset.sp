@@ -22,7 +22,12 @@ vsteps steps 0 pwl(0 0 2.18n 0 2.20n 0 2.22n 0 2.24n 0 2.26n 0 2.28n 0 2.30n 0 2
 + 3.04n 0 3.06n 0 3.08n 0 3.10n 0 3.12n 0 3.14n 0 3.16n 0 3.18n 0 3.20n 0)
 
 * Use KLU, which runs the extracted netlist about 2.5 times faster than Sparse 1.3
-.option klu
+* Take 100 pA as the current tolerance instead of 1 pA. With KLU and 1 pA, every
+* transient stopped at its first steps (timestep too small) at ff_1v95_125 on the
+* extracted netlist of the comparator drawn with the library's resistor array; the
+* offsets at the other four corners and of the 40 samples at tt came out the same
+* to the printed digit with either tolerance
+.option klu abstol=1e-10
 
 .control
 * Start from the bracket with neither end confirmed

@@ -20,20 +20,28 @@ vss vss 0 0
 vpoint point 0 0
 """
 
-ARRAY = """
-* {name}, {current:.4g} A through each resistor
-i{name}_a {name}_a2 0 {current:.6g}
-i{name}_b {name}_b2 0 {current:.6g}
-x{name} vdd {name}_a2 vdd {name}_b2 vss {name}
-.meas dc ra_{name} find par('(v(vdd) - v({name}_a2)) / {current:.6g}') at=0.5
-.meas dc rb_{name} find par('(v(vdd) - v({name}_b2)) / {current:.6g}') at=0.5
-"""
+def array(name: str, params) -> str:
+    """Sources and measures for one cell, each resistor hanging from vdd with its own width's current."""
+    currents = {letter: DENSITY * params.shape(letter.upper())[0] for letter in params.resistors}
+    if len(set(currents.values())) == 1:
+        title = f"* {name}, {currents['a']:.4g} A through each resistor"
+    else:
+        title = f"* {name}, " + ", ".join(f"{value:.4g} A through {letter}" for letter, value in currents.items())
+    lines = ["", title]
+    for letter, current in currents.items():
+        lines.append(f"i{name}_{letter} {name}_{letter}2 0 {current:.6g}")
+    ports = " ".join(f"vdd {name}_{letter}2" for letter in currents)
+    lines.append(f"x{name} {ports} vss {name}")
+    for letter in ("a", "b"):
+        current = currents[letter]
+        lines.append(f".meas dc r{letter}_{name} find par('(v(vdd) - v({name}_{letter}2)) / {current:.6g}') at=0.5")
+    return "\n".join(lines) + "\n"
 
 
 def deck() -> str:
     parts = [HEADER]
     for name, params in ARRAYS.items():
-        parts.append(ARRAY.format(name=name, current=DENSITY * params.width))
+        parts.append(array(name, params))
     parts.append("\n.dc vpoint 0 1 1\n.end\n")
     return "".join(parts)
 

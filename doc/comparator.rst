@@ -137,15 +137,31 @@ area is 798.11 um2, guard rings included. The blocks are stacked from the bottom
 The input quad is the library's common-centroid core (``vinprim.layout.pairs``, one group a row,
 the cell pair_common_centroid_medium without its ring) and the cross-coupled pair is the
 library's cross-coupled core (cross_coupled_medium without its ring), each placed in the
-comparator's own ring and routed on through its tracks and risers. The bias mirror's row comes
-from the mirror generator (``vinprim.layout.mirrors.device_row``, the cell mirror_large's row)
-and is routed on the tail block's shared tracks, because its own core's tracks would not fit the
-area. The rings are drawn by the guard ring generator with shared sides. The resistor array,
-the pfet block and the output stage are still drawn by the comparator's own code. The loads and
-the reference share one array here, and two arrays of the library, each with its own dummies,
-would not fit in the 1.89 um2 that the area limit leaves. A layout XOR of this drawing against
-the one of commit c075fd2, which drew every block in ``vinprim.layout.comparator``, finds no
-difference on any layer, and the labels sit at the same places.
+comparator's own ring and routed on through its tracks and risers.
+
+The bias mirror is the mirror generator's ring-less core (``vinprim.layout.mirrors.mirror_core``,
+the pattern of mirror_large), flipped so that its gates face its gate track below. Its source and
+drain tracks sit at the heights of the tail block's shared tracks, with the slot nearest the row
+left free for the switch row's clkb, and the block draws those tracks across the ring.
+
+The loads and the reference are one array from the resistor array generator, the cell
+resistor_array_comparator without its ring: RL1 is resistor A, RL2 resistor B, and the
+reference resistor C, three 0.69 um segments on each side of the loads. The block takes vdd to
+the top heads, bias from the reference's last segment and the outputs from the loads' bottom
+heads. Two arrays of the library, each with its own dummies, would not fit in the 1.89 um2 that
+the area limit leaves, so the array draws the three resistors in one row.
+
+The rings come from the guard ring generator (``vinprim.layout.rings.ring_cell``), and the
+p-tap rings of the tail, input and cross blocks share their sides. The switch row, the clock
+inverter and isolation driver rows, the pfet block and the output stage are finger rows that
+``vinprim.layout.comparator`` and ``vinprim.layout.output_stage`` name and place with the
+library's finger row generator (``vinprim.devices.finger_row``). No primitive of the library
+covers them.
+
+A layout XOR against the drawing of commit 1eda46d finds differences in the resistor block
+only. The reference segments sit 0.005 um higher, centred on the loads' line instead of sharing
+their bottom edge. The reference's crossing track sits 0.15 um nearer the heads. Each free head
+carries the array's met2 pin pad, and each dummy a met2 strap between its heads.
 
 .. table:: Floorplan, bottom to top
 
@@ -158,8 +174,8 @@ difference on any layer, and the labels sit at the same places.
    cross-coupled pair  one row, M4 left of the axis and M3 right of it, in a p-tap ring
    pfets               M9, a centre row (clkb, vdd, iso, vdd, clkb) with M12 and M14, and
                        M10, in one n-well with an n-tap ring
-   resistors           one res_high_po array, RL1 and RL2 in the middle, reference segments
-                       either side
+   resistors           resistor_array_comparator, RL1 and RL2 in the middle, reference
+                       segments either side
    routing band        three met2 tracks that carry outn, outp and clkb to the output stage
    output stage        the ``output_stage`` cell, turned half a turn to face the core
    ==================  ======================================================================

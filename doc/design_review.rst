@@ -432,12 +432,15 @@ was eased.
      - high
      - The comparator's array holds the two loads at 1:1. The reference is
        drawn by the same generator as a single resistor and has no ratio
-       figure.
+       figure. The comparator draws both in one row: the generator takes a
+       segment shape for each further resistor, so the reference (C) shares
+       the loads' dummies.
      - the resistors testbench holds resistor_ratio on resistor_array_small
-       (the comparator's two loads at 1:1), resistor_array_medium and
-       resistor_array_large at the five corners. The reference is drawn by
-       the same generator as resistor_reference, a single resistor with no
-       ratio figure
+       (the comparator's two loads at 1:1), resistor_array_medium,
+       resistor_array_large and resistor_array_comparator (the comparator's
+       loads with its reference in one row, ratio of the loads) at the five
+       corners. The reference alone is drawn by the same generator as
+       resistor_reference, a single resistor with no ratio figure
    * - P3
      - The ring-less mode that the comparator uses was never signed off.
      - The comparator's bias mirror sits in the tail ring that it shares

@@ -481,6 +481,21 @@ drops it. ``vinprim.layout.resistors.build`` draws the signed-off cell, and its
 pins are a1, a2, b1 and b2 (met2, above a via on each free head) and vss
 (met1, on the ring). The body terminal of every segment is vss.
 
+A and B share the array's segment shape. A third resistor, C or a later
+letter, takes a shape of its own from ``shapes``, given as
+``(letter, width, segment_length)``, so that a block can draw a resistor of
+another shape in the same row and share the two dummies. Each dummy takes the
+shape of the segment beside it, every body is centred on one line, and the
+segments keep 0.6 um between their edges. For example::
+
+    ResistorArray(width=1.41, segment_length=2.97, pattern="CCCBACCC",
+                  shapes=(("C", 0.69, 2.96),))
+
+is the comparator's own array, resistor_array_comparator: its loads RL1 (A)
+and RL2 (B) in the middle and the six 0.69 um segments of its reference (C),
+three on each side. Its pins are a1, a2, b1, b2, c1, c2 and vss, and its ratio
+figure is that of the two loads.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 26 16 10 24
@@ -510,6 +525,11 @@ pins are a1, a2, b1 and b2 (met2, above a via on each free head) and vss
      - AAAAAA
      - 111.73
      - no ratio
+   * - resistor_array_comparator
+     - 1 : 1 of 1.41 x 2.97, and 6 of 0.69 x 2.96
+     - CCCBACCC
+     - 156.03
+     - 0.000
 
 resistor_array_small holds the comparator's two loads at 1:1, and
 resistor_reference is the comparator's reference drawn by the same generator.
@@ -551,6 +571,12 @@ resistor_ratio row holds it to 0.5 percent.
      - 0.139
      - 0.181
      - 0.169
+   * - resistor_array_comparator
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
 
 Every join adds about 11.5 ohm of head and contact wiring to its chain, and a
 long chain has more joins a segment than a short one. In the first drawing
@@ -562,6 +588,9 @@ brought it to 0.18 percent.
 
 .. image:: pictures/resistor_array_medium.png
    :alt: resistor_array_medium, segments BABBAB between two dummies inside its p-tap ring
+
+.. image:: pictures/resistor_array_comparator.png
+   :alt: resistor_array_comparator, the reference's six narrow segments either side of the two loads
 
 Resistor sizes
 --------------

@@ -133,10 +133,12 @@ def test_symmetric_array_shares_one_centroid(name):
 def test_array_draws_every_segment_and_two_dummies(name):
     params = CELLS[name]
     layout, top = built(name, params)
-    bodies = list(region(layout, top, "poly_res").merged().each())
+    bodies = sorted(region(layout, top, "poly_res").merged().each(), key=lambda polygon: polygon.bbox().center().x)
     print(f"{name}: {len(bodies)} bodies for pattern {params.pattern}")
     assert len(bodies) == len(params.pattern) + 2
-    for polygon in bodies:
+    # Each dummy takes the shape of its neighbour
+    for polygon, letter in zip(bodies, params.pattern[0] + params.pattern + params.pattern[-1]):
         box = polygon.bbox()
-        assert box.width() * layout.dbu == pytest.approx(params.width)
-        assert box.height() * layout.dbu == pytest.approx(params.segment_length)
+        width, length = params.shape(letter)
+        assert box.width() * layout.dbu == pytest.approx(width)
+        assert box.height() * layout.dbu == pytest.approx(length)

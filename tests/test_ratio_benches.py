@@ -47,11 +47,12 @@ def test_bad_mirror_log_fails(case, message):
 
 
 def test_resistor_errors_against_drawn_ratio():
-    print("reading array resistances at 1:1, 1:2 and 1:4")
+    print("reading array resistances at 1:1, 1:2 and 1:4, and the comparator's loads at 1:1")
     errors = resistors.ratio_errors((CASES / "resistors.log").read_text(), ARRAYS)
     assert errors["resistor_array_small"] == pytest.approx(0.51)
     assert errors["resistor_array_medium"] == pytest.approx(-0.49)
     assert errors["resistor_array_large"] == pytest.approx(0.0)
+    assert errors["resistor_array_comparator"] == pytest.approx(-0.2)
 
 
 def test_garbled_resistor_log_fails():
@@ -73,7 +74,8 @@ def test_post_prints_one_line_a_cell(capsys, tmp_path):
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("ratio_error_pct = ")]
     assert lines == ["ratio_error_pct = 0.5100 (resistor_array_small)",
                      "ratio_error_pct = -0.4900 (resistor_array_medium)",
-                     "ratio_error_pct = 0.0000 (resistor_array_large)"]
+                     "ratio_error_pct = 0.0000 (resistor_array_large)",
+                     "ratio_error_pct = -0.2000 (resistor_array_comparator)"]
 
 
 # Decks

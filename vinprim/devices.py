@@ -337,6 +337,11 @@ def check_resistor(width: float, length: float, kit: str = tech.KIT) -> None:
     _check_min("length", length, 0.5, "res_high_po model range")
 
 
+def resistor_head() -> float:
+    """Length of a res_high_po head past the body: its contact slot and the poly around it."""
+    return R("licon.1c") + R("licon.8a")
+
+
 def res_high_po(layout: db.Layout, name: str, width: float, length: float, kit: str = tech.KIT,
                 markers: bool = True) -> ResistorSegment:
     """One res_high_po segment, body centred on the origin and running along y.
@@ -350,7 +355,7 @@ def res_high_po(layout: db.Layout, name: str, width: float, length: float, kit: 
     body = length / 2
     slot_width = R("licon.1b")
     slot_length = R("licon.1c")
-    head = slot_length + R("licon.8a")
+    head = resistor_head()
     canvas.box("poly", -half, -body - head, half, body + head)
     canvas.box("poly_res", -half, -body, half, body)
 

@@ -4,10 +4,10 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas, nm
-from vinprim.layout import mirrors, output_stage, pairs
+from vinprim.layout import mirrors, output_stage, pairs, resistors, rings
 from vinprim.layout.wiring import (RISER_WIDTH, STRIP_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA_REACH, Placed, Segment,
                                    Wiring, connect_columns, connect_gates, gate_tracks, place_row, sd_tracks)
-from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, Mirror
+from vinprim.primitives.params import CommonCentroidPair, CrossCoupledPair, GuardRing, Mirror, ResistorArray
 from vinprim.rows import alternating, mirrored, unit_sequence
 from vinprim.sizes import COMPARATOR, ComparatorSizes
 
@@ -25,8 +25,6 @@ GATE_FIRST = 0.35
 TRACK_CLEAR = 0.4
 # Riser columns sit on multiples of this pitch from the axis
 RISER_PITCH = 0.8
-# Space between resistor segments
-RESISTOR_GAP = 0.6
 # Share of the outputs' difference in run that outp's pad riser makes up, set on the extracted C
 OUTP_BALANCE = 1.0
 # Run of the band's clkb track past outp's riser, set on the extracted coupling to outp and outn
@@ -45,6 +43,11 @@ MIRRORED = {"outp": "outn", "outn": "outp", "dp": "dn", "dn": "dp", "inp": "inn"
 # coupled 1.1 fF more into one output than the other, and its edge kicked the
 # latch the wrong way on a 5 mV input.
 PAIRED = ("sl", "clk", "clkb", "iso")
+# Riser columns, in riser pitches from the axis; vss rises over the rings' sides instead
+RISER_COLUMNS = {"sp": 0, "sl": 1, "dn": -2, "dp": 2, "inp": -3, "inn": 3, "outn": -3, "outp": 3, "clk": 4,
+                 "clkb": 5, "bias": -6, "vdd": 6, "iso": 7}
+# The bias mirror's nets under the block's names
+MIRROR_NETS = {"in": "bias", "out": "tail"}
 
 
 class ComparatorLayout:
@@ -68,6 +71,8 @@ class ComparatorLayout:
         self.placed: dict[str, Placed] = {}
         self.ptap_rings: list[tuple[float, float]] = []
         self.core_rows: list[devices.Row] = []
+        self.cores: dict = {}
+        self.riser_x = {net: column * RISER_PITCH for net, column in RISER_COLUMNS.items()}
 
     # Helpers
 
@@ -78,8 +83,8 @@ class ComparatorLayout:
         """Ring of the common width from bottom to top, both inside edges; returns its outer top."""
         half = self.half
         bottom, top = tech.snap(bottom), tech.snap(top)
-        ring = devices.guard_ring(self.layout, name, kind, tech.snap(2 * half), tech.snap(top - bottom))
-        self.top.place(ring.cell, -half, bottom)
+        params = GuardRing(kind, tech.snap(2 * half), tech.snap(top - bottom))
+        self.top.place(rings.ring_cell(self.layout, name, params), -half, bottom)
         outer_top = top + devices.RING_TAP
         if kind == "ptap":
             self.ptap_rings.append((bottom - devices.RING_TAP, outer_top))
@@ -109,9 +114,13 @@ class ComparatorLayout:
             self.reached.setdefault((net, tracks[net]), []).extend(xs)
 
     def place_core(self, core, y: float, names: dict[str, str]) -> None:
-        """Place a library core on the axis and take its tracks into the block's routing under the block's names."""
+        """Place a library core on the axis and take its tracks, and where its strips meet them, into the
+        block's routing under the block's names."""
         self.top.place(core.cell, 0.0, y)
         self.core_rows.extend(core.rows)
+        for (net, level), xs in core.reached.items():
+            self.reached.setdefault((names.get(net, net), tech.snap(level + y)), []).extend(xs)
+        self.wiring.cuts.extend((x, tech.snap(cut_y + y)) for x, cut_y in core.cuts)
         for track in core.tracks:
             net = names.get(track.net, track.net)
             segment = Segment(net, track.layer, track.left, tech.snap(track.bottom + y), track.right,
@@ -179,9 +188,8 @@ class ComparatorLayout:
         driver, inverter = s.isolation_driver_n, s.inverter_n
         if (driver.fingers, driver.length) != (inverter.fingers, inverter.length) or driver.finger_width > s.track.finger_width:
             raise ValueError("sizes: the driver's nfet takes the clock inverter's place on the right of the switch row")
+        self.make_cores()
         self.rows = {
-            # M8 sits at the end of the mirror row, on the tail's finger shape
-            "mirror": mirrors.device_row(self.layout, "mirror", self.mirror_params(), {"in": "bias", "out": "tail"}),
             "inverter_n": self.row("inverter_n", "nfet_01v8", s.inverter_n,
                                    alternating("vss", "clkb", "clk", s.inverter_n.fingers)),
             "driver_n": self.row("driver_n", "nfet_01v8", s.isolation_driver_n,
@@ -189,13 +197,6 @@ class ComparatorLayout:
             "switches": self.row("switches", "nfet_01v8", s.track, unit_sequence(
                 [("clkb", "sp", s.track.fingers // 2), ("clk", "sl", s.latch.fingers),
                  ("clkb", "sp", s.track.fingers // 2)], "tail")),
-            "quad_lower": self.row("quad_lower", "nfet_01v8", s.input_pair, unit_sequence(
-                [("inn", "dp", s.input_pair.fingers // 2), ("inp", "dn", s.input_pair.fingers // 2)], "sp")),
-            "quad_upper": self.row("quad_upper", "nfet_01v8", s.input_pair, unit_sequence(
-                [("inp", "dn", s.input_pair.fingers // 2), ("inn", "dp", s.input_pair.fingers // 2)], "sp")),
-            # M4 drains outn and M3 drains outp, each gate on the other's drain, as AB about the axis
-            "cross": self.row("cross", "nfet_01v8", s.cross_pair, unit_sequence(
-                [("outp", "outn", s.cross_pair.fingers), ("outn", "outp", s.cross_pair.fingers)], "sl")),
             "isolation_n": self.row("isolation_n", "pfet_01v8", s.isolation,
                                     alternating("dn", "outn", "iso", s.isolation.fingers)),
             "isolation_p": self.row("isolation_p", "pfet_01v8", s.isolation,
@@ -207,32 +208,51 @@ class ComparatorLayout:
                                    (["clkb", "vdd", "iso", "vdd", "clkb"], ["clk", "clkb", "clkb", "clk"])),
         }
 
+    def make_cores(self) -> None:
+        """The library's cores for the bias mirror, the input quad and the cross-coupled pair, on the block's
+        riser columns."""
+        s = self.sizes
+        # M8 sits at the end of the mirror row, on the tail's finger shape. The mirror's tracks lie
+        # above it, the first slot left for the switch row's clkb
+        self.cores["mirror"] = mirrors.mirror_core(self.layout, "mirror", self.mirror_params(),
+                                                   slots=(None, "vss", "in", "out"), flip=True,
+                                                   risers={"in": self.riser_columns("bias")})
+        quad = CommonCentroidPair(finger_width=s.input_pair.finger_width, length=s.input_pair.length,
+                                  fingers=s.input_pair.fingers, groups=1)
+        risers = {net: self.riser_columns("sp" if net == "s" else net) for net in ("s", "dn", "dp", "inp", "inn")}
+        self.cores["input"] = pairs.common_centroid_core(self.layout, "input_quad", quad, risers)
+        cross = CrossCoupledPair(finger_width=s.cross_pair.finger_width, length=s.cross_pair.length,
+                                 fingers=s.cross_pair.fingers, groups=1)
+        risers = {net: self.riser_columns(block_net) for net, block_net in
+                  (("outn", "outn"), ("outp", "outp"), ("s", "sl"))}
+        self.cores["cross"] = pairs.cross_coupled_core(self.layout, "cross_pair", cross, risers)
+
     def plan_width(self) -> None:
-        """Pick the common ring opening and the riser columns."""
+        """Pick the common ring opening and the vss riser columns over its sides."""
         rows = self.rows
         switch_tier = rows["switches"].width + 2 * (INVERTER_GAP + rows["inverter_n"].width)
         pfet_tier = rows["inverter_p"].width + 2 * (PFET_GAP + rows["isolation_n"].width)
-        widest = max(rows["mirror"].width, switch_tier, pfet_tier, rows["quad_upper"].width, rows["cross"].width)
+        widest = max([switch_tier, pfet_tier] + [row.width for core in self.cores.values() for row in core.rows])
         slots = 7
         # The outer slot must clear the vss riser over the ring's side
         least = slots * RISER_PITCH + RISER_WIDTH / 2 + R("m3.2") + RISER_WIDTH / 2 - devices.RING_TAP / 2
         self.half = tech.snap(max(widest / 2 + RING_MARGIN, least))
-        p = RISER_PITCH
-        self.riser_x = {"sp": 0.0, "sl": p, "dn": -2 * p, "dp": 2 * p, "inp": -3 * p, "inn": 3 * p,
-                        "outn": -3 * p, "outp": 3 * p, "clk": 4 * p, "clkb": 5 * p, "bias": -6 * p,
-                        "vdd": 6 * p, "iso": 7 * p, "vss": self.half + devices.RING_TAP / 2}
+        self.riser_x["vss"] = self.half + devices.RING_TAP / 2
 
     # Blocks
 
     def tail_block(self, bottom: float) -> float:
         rows = self.rows
-        mirror, inverter, switches = rows["mirror"], rows["inverter_n"], rows["switches"]
+        inverter, switches = rows["inverter_n"], rows["switches"]
+        core = self.cores["mirror"]
+        mirror = core.rows[0]
         inner = bottom + devices.RING_TAP
 
-        # Mirror faces down onto its gate track
+        # The mirror core faces down onto its gate track
         reach = mirror.pad_top - mirror.finger_width
         y = tech.snap(inner + TRACK_CLEAR + GATE_FIRST + reach)
-        p_mirror = place_row(self.top, mirror, -mirror.width / 2, y, flip=True)
+        self.place_core(core, y, MIRROR_NETS)
+        p_mirror = Placed(mirror, tech.snap(-mirror.width / 2), y, True)
         gates = gate_tracks(p_mirror, ["bias"])
 
         # Sources and drains of both tiers meet on shared tracks
@@ -254,8 +274,11 @@ class ComparatorLayout:
         top = switch_gates["clk"] + TRACK_CLEAR
         self.blocks["tail"] = (bottom, self.ring("ring_tail", "ptap", inner, top))
 
-        self.connect(p_mirror, gates, gates=True)
-        for placed in (p_mirror, p_switch, p_inverter):
+        # The mirror core drew its strips to the shared tracks' heights
+        for net in ("tail", "bias", "vss"):
+            if (net, shared[net]) not in self.reached:
+                raise ValueError(f"tail block: the mirror core's {net} track is not at the shared height")
+        for placed in (p_switch, p_inverter):
             self.connect(placed, shared)
         for placed in (p_switch, p_inverter, p_driver):
             self.connect(placed, switch_gates, gates=True)
@@ -274,7 +297,8 @@ class ComparatorLayout:
             self.top.box("met1", left, shared["vss"] - VIA_REACH, right, p_inverter.y)
 
         # Strap the tail pads, which both tiers bring to one track from opposite sides
-        tail_x = [p.column(i) for p in (p_mirror, p_switch) for i, n in enumerate(p.row.diffusion_nets) if n == "tail"]
+        tail_x = [p.column(i) for p in (p_mirror, p_switch) for i, n in enumerate(p.row.diffusion_nets)
+                  if MIRROR_NETS.get(n, n) == "tail"]
         self.top.box("met1", min(tail_x) - STRIP_WIDTH / 2, shared["tail"] - VIA_REACH,
                      max(tail_x) + STRIP_WIDTH / 2, shared["tail"] + VIA_REACH)
         self.tracks_of([gates, shared, switch_gates])
@@ -282,13 +306,8 @@ class ComparatorLayout:
 
     def input_block(self, bottom: float) -> float:
         """The input quad, the library's common-centroid core, with its gate tracks one clearance inside the ring."""
-        size = self.sizes.input_pair
-        params = CommonCentroidPair(finger_width=size.finger_width, length=size.length, fingers=size.fingers,
-                                    groups=1)
         inner = bottom + devices.RING_TAP
-        risers = {net: self.riser_columns("sp" if net == "s" else net) for net in ("s", "dn", "dp", "inp", "inn")}
-        core = pairs.common_centroid_core(self.layout, "input_quad", params, risers)
-        self.place_core(core, tech.snap(inner + TRACK_CLEAR + GATE_FIRST), {"s": "sp"})
+        self.place_core(self.cores["input"], tech.snap(inner + TRACK_CLEAR + GATE_FIRST), {"s": "sp"})
         top = max(self.tracks["inn"]) + TRACK_CLEAR
         self.blocks["input"] = (bottom, self.ring("ring_input", "ptap", inner, top))
         return self.blocks["input"][1]
@@ -296,13 +315,8 @@ class ComparatorLayout:
     def cross_block(self, bottom: float) -> float:
         """The library's cross-coupled core, M4 left of the axis and M3 right of it, so outn and outp each stay
         on their own side."""
-        size = self.sizes.cross_pair
-        params = CrossCoupledPair(finger_width=size.finger_width, length=size.length, fingers=size.fingers, groups=1)
         inner = bottom + devices.RING_TAP
-        risers = {net: self.riser_columns(block_net) for net, block_net in
-                  (("outn", "outn"), ("outp", "outp"), ("s", "sl"))}
-        core = pairs.cross_coupled_core(self.layout, "cross_pair", params, risers)
-        self.place_core(core, tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + SD_FIRST), {"s": "sl"})
+        self.place_core(self.cores["cross"], tech.snap(inner + TRACK_CLEAR + TRACK_PITCH + SD_FIRST), {"s": "sl"})
         top = max(self.tracks["outn"]) + TRACK_CLEAR
         self.blocks["cross"] = (bottom, self.ring("ring_cross", "ptap", inner, top))
         return self.blocks["cross"][1]
@@ -343,100 +357,70 @@ class ComparatorLayout:
         self.wiring.riser("iso", 0.0, sd["diff"] - TRACK_END, gates["iso"] + TRACK_END)
         return self.blocks["pfet"][1]
 
-    def resistor_block(self, bottom: float) -> float:
-        """One res_high_po array: dummy, half the reference, RL2, RL1, the other half, dummy.
+    def resistor_params(self) -> ResistorArray:
+        """The loads and the reference in one array: half the reference, RL2, RL1, the other half.
 
-        The loads may be shorter than the reference segments. Every segment
-        has its bottom head on one line, so the outputs leave at the bottom.
+        RL1 is resistor A and RL2 resistor B, on the loads' shape, and the
+        reference is resistor C on a shape of its own, so the three share the
+        two dummies.
         """
         s = self.sizes
         if s.load.segments != 1:
             raise ValueError("sizes: each load is drawn as one segment")
-        if s.reference.segments % 2:
-            raise ValueError("sizes: the reference splits evenly about the axis, so it needs an even segment count")
-        load = devices.res_high_po(self.layout, "res_load", s.load.width, s.load.segment_length, markers=False)
-        reference = devices.res_high_po(self.layout, "res_reference", s.reference.width, s.reference.segment_length,
-                                        markers=False)
-        half_count = s.reference.segments // 2
+        if s.reference.segments % 4 != 2:
+            raise ValueError("sizes: the reference splits evenly about the axis with an odd count a half, "
+                             "so its chain crosses under the loads")
+        half = "C" * (s.reference.segments // 2)
+        return ResistorArray(width=s.load.width, segment_length=s.load.segment_length, pattern=half + "BA" + half,
+                             shapes=(("C", s.reference.width, s.reference.segment_length),))
 
-        # Left to right, with the reference numbered along its chain
-        chain = [f"rb{i}" for i in range(s.reference.segments)]
-        names = ["dummy_left"] + chain[:half_count] + ["rl2", "rl1"] + chain[half_count:] + ["dummy_right"]
-        shapes = {name: load if name.startswith("rl") else reference for name in names}
-        # Step from the axis outwards, so both halves are mirror images
-        xs, edge = [], 0.0
-        for name in names[len(names) // 2:]:
-            xs.append(tech.snap(edge + RESISTOR_GAP / 2 + shapes[name].width / 2))
-            edge += RESISTOR_GAP + shapes[name].width
-        xs = [-x for x in reversed(xs)] + xs
-        position = dict(zip(names, xs))
+    def resistor_block(self, bottom: float) -> float:
+        """The library's resistor array, its segments' poly from base up, routed above and below it.
+
+        The loads take vdd at their top heads and give the outputs at their
+        bottom heads. The reference runs from vdd at its first segment's top
+        to bias at its last segment's top.
+        """
+        params = self.resistor_params()
+        core = resistors.array_core(self.layout, "resistors", params)
+        reach = resistors.half_height(params)
         base = tech.snap(bottom + 1.2)
-        heads = {}
-        for name, x in position.items():
-            shape = shapes[name]
-            centre = tech.snap(base + shape.pitch_height / 2)
-            self.top.place(shape.cell, x, centre)
-            heads[name] = {"bottom": centre - shape.length / 2 - shape.head / 2,
-                           "top": centre + shape.length / 2 + shape.head / 2}
-        high = base + max(shape.pitch_height for shape in shapes.values())
-        outer_width = shapes[names[-1]].width
-        self.dummy_resistors = [(shapes[name].width, 1) for name in ("dummy_left", "dummy_right")]
-        devices.resistor_markers(self.top, xs[0] - outer_width / 2, base, xs[-1] + outer_width / 2, high)
+        centre = tech.snap(base + reach)
+        self.top.place(core.cell, 0.0, centre)
+        pins = {net: (pin.x, tech.snap(pin.y + centre)) for net, pin in core.pins.items()}
+        high = base + 2 * reach
+        self.dummy_resistors = [(width, 1) for width, _ in params.dummy_shapes()]
 
-        # An even chain ends at the top, and it crosses the axis at the bottom when each half is odd,
-        # so the level above vdd is taken only where the crossing needs it
         vdd_y = tech.snap(high + 0.6)
-        levels = iter(tech.snap(vdd_y + i * TRACK_PITCH) for i in range(1, 3))
-        below = tech.snap(base - 0.6)
-        cross_high = below if half_count % 2 else next(levels)
-        bias_high = next(levels)
-        self.blocks["resistor"] = (bottom, max(vdd_y, cross_high, bias_high) + 0.6)
-        reach = max(self.half + devices.RING_TAP + 0.2, xs[-1] + outer_width / 2)
+        bias_y = tech.snap(vdd_y + TRACK_PITCH)
+        self.blocks["resistor"] = (bottom, bias_y + 0.6)
+        right = core.ties[-1][0] + params.dummy_shapes()[1][0] / 2
+        reach_x = max(self.half + devices.RING_TAP + 0.2, right)
 
-        def drop(name, end, y):
-            # Run the head's met1 out to a track and via up to it
-            x, y_head = position[name], heads[name][end]
-            self.top.box("met1", x - STRIP_WIDTH / 2, min(y_head, y - VIA_REACH), x + STRIP_WIDTH / 2,
-                         max(y_head, y + VIA_REACH))
+        def drop(net, y):
+            # Run a pin's head up on met1 to a track and via up to it
+            x, y_head = pins[net]
+            self.top.box("met1", x - STRIP_WIDTH / 2, y_head - VIA_REACH, x + STRIP_WIDTH / 2, y + VIA_REACH)
             self.wiring.via1(x, y)
 
-        def bridge(first, second, end):
-            y_head = heads[first][end]
-            self.top.box("met1", position[first], y_head - 0.5, position[second], y_head + 0.5)
+        # Loads and reference take vdd at their top heads, and the reference gives bias at its last
+        for net in ("a1", "b1", "c1"):
+            drop(net, vdd_y)
+        drop("c2", bias_y)
+        x = pins["c2"][0]
+        self.track("bias", bias_y, min(x, self.riser_x["bias"]) - 0.3, max(x, self.riser_x["bias"]) + 0.3)
 
-        # Loads, vdd at the top and the outputs at the bottom
-        drop("rl1", "top", vdd_y)
-        drop("rl2", "top", vdd_y)
-        for name, net in (("rl1", "outp"), ("rl2", "outn")):
-            x, y = position[name], heads[name]["bottom"]
-            self.wiring.via1(x, y)
+        # Outputs from the loads' bottom heads, where the array put its pins
+        for pin, net in (("a2", "outp"), ("b2", "outn")):
+            x, y = pins[pin]
             self.track(net, y, min(x, self.riser_x[net]) - 0.3, max(x, self.riser_x[net]) + 0.3)
 
-        # Reference chain from vdd at rb0 to bias at the last segment
-        drop(chain[0], "top", vdd_y)
-        end = "bottom"
-        for first, second in zip(chain, chain[1:]):
-            if second == chain[half_count]:
-                y = below if end == "bottom" else cross_high
-                drop(first, end, y)
-                drop(second, end, y)
-                self.track("rb_cross", y, position[first] - 0.3, position[second] + 0.3)
-            else:
-                bridge(first, second, end)
-            end = "top" if end == "bottom" else "bottom"
-        y = bias_high if end == "top" else below
-        drop(chain[-1], end, y)
-        self.track("bias", y, min(position[chain[-1]], self.riser_x["bias"]) - 0.3,
-                   max(position[chain[-1]], self.riser_x["bias"]) + 0.3)
-
-        # Dummies on vss at both heads
-        for name, side in (("dummy_left", -1), ("dummy_right", 1)):
-            x = position[name]
-            for y in heads[name].values():
-                self.wiring.via1(x, y)
+        # Dummies on vss at both heads, which the array strapped
+        for (x, _), (_, length), side in zip(core.ties, params.dummy_shapes(), (-1, 1)):
+            for y in resistors.head_heights(length).values():
                 riser_x = self.riser_x["vss"] * side
-                self.track("vss", y, min(x, riser_x) - 0.3, max(x, riser_x) + 0.3)
-        self.track("vdd", vdd_y, -reach, reach)
+                self.track("vss", tech.snap(y + centre), min(x, riser_x) - 0.3, max(x, riser_x) + 0.3)
+        self.track("vdd", vdd_y, -reach_x, reach_x)
         return self.blocks["resistor"][1]
 
     # Whole cell
@@ -444,10 +428,6 @@ class ComparatorLayout:
     def build(self) -> db.Cell:
         self.make_rows()
         self.plan_width()
-        # Drop the quad and cross rows, which set the common width only, because the library's cores
-        # draw their own
-        for name in ("quad_lower", "quad_upper", "cross"):
-            self.layout.delete_cell(self.rows.pop(name).cell.cell_index())
         y = 0.0
         y = self.tail_block(y) + SHARED_SIDE
         y = self.input_block(y) + SHARED_SIDE

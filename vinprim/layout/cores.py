@@ -7,7 +7,8 @@ import klayout.db as db
 from vinprim import devices, tech
 from vinprim.devices import Canvas, nm
 from vinprim.layout.wiring import RISER_WIDTH, VIA_REACH, Wiring
-from vinprim.primitives.params import ports
+from vinprim.layout import rings
+from vinprim.primitives.params import GuardRing, ports
 
 # Space from everything a core draws to the inside of its ring
 RING_MARGIN = 0.3
@@ -34,6 +35,10 @@ class Core:
     tracks: list = field(default_factory=list)
     # Finger rows the core placed
     rows: list = field(default_factory=list)
+    # The x of every strip or gate pad that meets a track, by (net, track height)
+    reached: dict = field(default_factory=dict)
+    # Centres of the via1 cuts on the core's tracks, which a block's own cuts keep clear of
+    cuts: list = field(default_factory=list)
 
     @property
     def box(self) -> db.DBox:
@@ -46,8 +51,7 @@ def ringed(layout: db.Layout, name: str, inner: Core, margin: float = RING_MARGI
     width = tech.snap(box.width() + 2 * margin)
     height = tech.snap(box.height() + 2 * margin)
     top = Canvas(layout, name)
-    ring = devices.guard_ring(layout, f"{name}_ring", "ptap", width, height, inner.params.kit)
-    top.place(ring.cell, 0.0, 0.0)
+    top.place(rings.ring_cell(layout, f"{name}_ring", GuardRing("ptap", width, height, inner.params.kit)), 0.0, 0.0)
     dx, dy = tech.snap(margin - box.left), tech.snap(margin - box.bottom)
     top.cell.insert(db.CellInstArray(inner.cell.cell_index(), db.Trans(nm(dx), nm(dy))))
 

@@ -2,24 +2,32 @@
 
 import klayout.db as db
 
-from vinprim import devices, tech
+from vinprim import tech
 from vinprim.layout.cores import Core, build_cell
 from vinprim.layout.pairs import CoreBuilder
 from vinprim.layout.wiring import gate_tracks, place_row, sd_tracks
 from vinprim.primitives.params import Mirror
 
 
-def mirror_core(layout: db.Layout, name: str, params: Mirror) -> Core:
-    """One row with its gates up on one in track, drains and sources below.
+def mirror_core(layout: db.Layout, name: str, params: Mirror, slots: tuple = ("in", "vss", "out"),
+                flip: bool = False, risers: dict[str, list[float]] | None = None) -> Core:
+    """One row with its gates on one in track and its drains and sources on tracks on the far side.
 
-    A riser on the axis joins the gate track to the input's drain track, and
-    the vss track reaches out at both ends, where the ring picks it up.
+    Unflipped, the gates point up and the source and drain tracks lie below,
+    in the order of slots outward from the row; flipped, the gates point down
+    and the tracks lie above. A block that shares the tracks with a row of
+    its own leaves a slot free as None. A riser joins the gate track to the
+    input's drain track, on the axis unless the block gives its columns, and
+    the vss track reaches out at both ends, where a ring picks it up.
     """
+    if sorted(slot for slot in slots if slot is not None) != ["in", "out", "vss"]:
+        raise ValueError(f"slots: {slots!r} must name in, vss and out once each")
     builder = CoreBuilder(layout, name, params)
-    builder.risers = {"in": [0.0]}
+    builder.risers = risers if risers is not None else {"in": [0.0]}
     row = builder.row(0, params.rows()[0])
-    placed = place_row(builder.canvas, row, tech.snap(-row.width / 2), 0.0)
-    sd = sd_tracks(placed, ["in", "vss", "out"])
+    placed = place_row(builder.canvas, row, tech.snap(-row.width / 2), 0.0, flip)
+    levels = sd_tracks(placed, [slot if slot is not None else f"free{index}" for index, slot in enumerate(slots)])
+    sd = {net: levels[net] for net in ("in", "vss", "out")}
     gate = gate_tracks(placed, ["in"])
     builder.connect(placed, sd)
     builder.connect(placed, gate, gates=True)
@@ -28,15 +36,8 @@ def mirror_core(layout: db.Layout, name: str, params: Mirror) -> Core:
     builder.track_pin("out")
     track = next(t for t in builder.wiring.tracks if t.net == "vss")
     ties = [(track.left, sd["vss"]), (track.right, sd["vss"])]
-    return Core(builder.canvas.cell, params, builder.pins, ties, list(builder.wiring.tracks), list(builder.rows))
-
-
-def device_row(layout: db.Layout, name: str, params: Mirror, nets: dict[str, str]) -> devices.Row:
-    """The mirror's finger row alone, its nets renamed, for a block that routes it on tracks it shares."""
-    diffusion, gates = params.rows()[0]
-    return devices.finger_row(layout, name, "nfet_01v8", params.finger_width, params.length,
-                              [nets.get(net, net) for net in diffusion], [nets.get(net, net) for net in gates],
-                              params.kit)
+    return Core(builder.canvas.cell, params, builder.pins, ties, list(builder.wiring.tracks), list(builder.rows),
+                dict(builder.reached), list(builder.wiring.cuts))
 
 
 def build(name: str, params: Mirror, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:

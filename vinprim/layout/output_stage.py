@@ -6,7 +6,9 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas
-from vinprim.layout.wiring import STRIP_WIDTH, TRACK_WIDTH, VIA_REACH, Wiring, place_row
+from vinprim.layout import rings
+from vinprim.layout.wiring import STRIP_WIDTH, VIA_REACH, Wiring, place_row
+from vinprim.primitives.params import GuardRing
 from vinprim.sizes import OUTPUT_STAGE, OutputStageSizes
 
 R = tech.rule
@@ -273,8 +275,8 @@ class OutputStageLayout:
         height = tech.snap(self.inner_top - self.inner_bottom)
 
         for name, kind, (left, right) in (("ring_n", "ptap", self.n_opening), ("ring_p", "ntap", self.p_opening)):
-            ring = devices.guard_ring(self.layout, name, kind, tech.snap(right - left), height)
-            self.top.place(ring.cell, left, self.inner_bottom)
+            ring = rings.ring_cell(self.layout, name, GuardRing(kind, tech.snap(right - left), height))
+            self.top.place(ring, left, self.inner_bottom)
 
         # Every supply column runs straight down onto its ring
         for placed in self.placed:

@@ -76,7 +76,8 @@ class CoreBuilder:
         self.pins[net] = Pin(net, "met2", tech.snap((track.left + track.right) / 2), tech.snap((track.bottom + track.top) / 2))
 
     def core(self) -> Core:
-        return Core(self.canvas.cell, self.params, self.pins, tracks=list(self.wiring.tracks), rows=list(self.rows))
+        return Core(self.canvas.cell, self.params, self.pins, tracks=list(self.wiring.tracks), rows=list(self.rows),
+                    reached=dict(self.reached), cuts=list(self.wiring.cuts))
 
 
 def single_row(builder: CoreBuilder, drains: list[str], gates: list[str]):

@@ -58,21 +58,53 @@ def levels(spans: list[tuple[float, float]]) -> list[int]:
     return result
 
 
+def positions(widths: list[float]) -> list[float]:
+    """Centres of segments of the given widths, GAP apart edge to edge, the row centred on x = 0."""
+    total = sum(widths) + GAP * (len(widths) - 1)
+    xs, edge = [], -total / 2
+    for width in widths:
+        xs.append(tech.snap(edge + width / 2))
+        edge += width + GAP
+    return xs
+
+
+def head_heights(length: float) -> dict[str, float]:
+    """Heights of the middles of a segment's two heads, its body centred on y = 0."""
+    head = devices.resistor_head()
+    return {"top": tech.snap(length / 2 + head / 2), "bottom": tech.snap(-length / 2 - head / 2)}
+
+
+def half_height(params: ResistorArray) -> float:
+    """Half the poly height of the array's tallest segment, from its centre line."""
+    return max(params.shape(letter)[1] for letter in set(params.pattern)) / 2 + devices.resistor_head()
+
+
 def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
-    """Segments side by side about x = 0, joined in series on met2 tracks above and below the heads."""
+    """Segments side by side about x = 0, joined in series on met2 tracks above and below the heads.
+
+    Each segment's body is centred on y = 0, and the pins sit on the free
+    heads of each chain.
+    """
     canvas = Canvas(layout, name)
     wiring = Wiring(canvas)
-    segment = devices.res_high_po(layout, f"{name}_segment", params.width, params.segment_length, params.kit,
-                                  markers=False)
-    count = len(params.pattern) + 2
-    pitch = tech.snap(params.width + GAP)
-    xs = [tech.snap((index - (count - 1) / 2) * pitch) for index in range(count)]
-    for x in xs:
+    # Draw one segment cell a shape, with A and B's under the array's own name
+    letters = [params.pattern[0]] + list(params.pattern) + [params.pattern[-1]]
+    segments = {}
+    for letter in letters:
+        shape = params.shape(letter)
+        if shape not in segments:
+            suffix = "" if not segments else f"_{letter.lower()}"
+            segments[shape] = devices.res_high_po(layout, f"{name}_segment{suffix}", *shape, params.kit,
+                                                  markers=False)
+    segment_of = [segments[params.shape(letter)] for letter in letters]
+    count = len(letters)
+    xs = positions([segment.width for segment in segment_of])
+    for x, segment in zip(xs, segment_of):
         canvas.place(segment.cell, x, 0.0)
-    body = params.segment_length / 2
-    reach = body + segment.head
-    devices.resistor_markers(canvas, xs[0] - params.width / 2, -reach, xs[-1] + params.width / 2, reach)
-    head_y = {"top": tech.snap(body + segment.head / 2), "bottom": tech.snap(-body - segment.head / 2)}
+    reach = half_height(params)
+    devices.resistor_markers(canvas, xs[0] - segment_of[0].width / 2, -reach, xs[-1] + segment_of[-1].width / 2,
+                             reach)
+    heads = [head_heights(segment.length) for segment in segment_of]
 
     # Join neighbouring segments of one resistor by a met1 bridge between their heads, because a
     # track's two vias and strips add about 15 ohm a join, which moves the ratio of the two chains
@@ -80,7 +112,8 @@ def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
              for first, second, side in items]
     for _, first, second, side in links:
         if second == first + 1:
-            canvas.box("met1", xs[first], head_y[side] - BRIDGE / 2, xs[second], head_y[side] + BRIDGE / 2)
+            y = heads[first][side]
+            canvas.box("met1", xs[first], y - BRIDGE / 2, xs[second], y + BRIDGE / 2)
     links = [link for link in links if link[2] != link[1] + 1]
 
     # Join the others on met2, each on its own level outside the heads on its side
@@ -92,9 +125,10 @@ def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
             y = tech.snap(sign * (reach + TRACK_FIRST + level * TRACK_PITCH))
             net = f"{letter.lower()}_{first}"
             wiring.track(net, y, tech.snap(left), tech.snap(right))
-            for x in (xs[first], xs[second]):
-                canvas.box("met1", x - STRIP_WIDTH / 2, min(y - VIA_REACH, head_y[side]),
-                           x + STRIP_WIDTH / 2, max(y + VIA_REACH, head_y[side]))
+            for position in (first, second):
+                x, head = xs[position], heads[position][side]
+                canvas.box("met1", x - STRIP_WIDTH / 2, min(y - VIA_REACH, head),
+                           x + STRIP_WIDTH / 2, max(y + VIA_REACH, head))
                 wiring.via1(x, y)
 
     # Pin the free heads of each chain on met2 above a via. A pin on the head's own met1 sat
@@ -104,18 +138,19 @@ def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
     for letter in sorted(set(params.pattern)):
         for number, (position, side) in enumerate(ends(params.pattern, letter), start=1):
             net = f"{letter.lower()}{number}"
-            x, y = xs[position], head_y[side]
+            x, y = xs[position], heads[position][side]
             wiring.via1(x, y)
             canvas.centered("met2", x, y, TRACK_WIDTH, VIA_PAD)
             pins[net] = Pin(net, "met2", x, y)
 
     # Strap each dummy's heads on met2, so it has both ends on vss
     ties = []
-    for x in (xs[0], xs[-1]):
-        for y in head_y.values():
+    for position in (0, count - 1):
+        x, head = xs[position], heads[position]
+        for y in head.values():
             wiring.via1(x, y)
-        canvas.box("met2", x - STRIP_WIDTH / 2, head_y["bottom"] - VIA_REACH, x + STRIP_WIDTH / 2,
-                   head_y["top"] + VIA_REACH)
+        canvas.box("met2", x - STRIP_WIDTH / 2, head["bottom"] - VIA_REACH, x + STRIP_WIDTH / 2,
+                   head["top"] + VIA_REACH)
         ties.append((x, 0.0))
     return Core(canvas.cell, params, pins, ties)
 

@@ -13,7 +13,10 @@ def array(name: str, params: ResistorArray) -> h.Module:
     for port in ports(params):
         module.add(h.Port(name=port))
     vss = module.vss
-    segment = resistor_segment(Resistor(width=params.width, segment_length=params.segment_length))
+
+    def segment(letter):
+        width, length = params.shape(letter)
+        return resistor_segment(Resistor(width=width, segment_length=length))
 
     for letter in params.resistors:
         count = params.pattern.count(letter.upper())
@@ -22,11 +25,12 @@ def array(name: str, params: ResistorArray) -> h.Module:
             nodes.append(module.add(h.Signal(name=f"{letter}_{index}")))
         nodes.append(getattr(module, f"{letter}2"))
         for index in range(count):
-            module.add(segment(p=nodes[index], n=nodes[index + 1], b=vss), name=f"R{letter.upper()}_{index + 1}")
+            module.add(segment(letter.upper())(p=nodes[index], n=nodes[index + 1], b=vss),
+                       name=f"R{letter.upper()}_{index + 1}")
 
-    # Add the end dummies
-    for index in (1, 2):
-        module.add(segment(p=vss, n=vss, b=vss), name=f"RD{index}")
+    # Add the end dummies, each of its neighbour's shape
+    for index, letter in ((1, params.pattern[0]), (2, params.pattern[-1])):
+        module.add(segment(letter)(p=vss, n=vss, b=vss), name=f"RD{index}")
     return module
 
 

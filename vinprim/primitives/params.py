@@ -208,31 +208,48 @@ class Mirror:
 
 @dataclass(frozen=True)
 class ResistorArray:
-    """Equal res_high_po segments in a row, a dummy at each end.
+    """res_high_po segments in a row, a dummy at each end.
 
     The pattern gives the order of the segments of resistor A and resistor B
     between the dummies, so a mirror-symmetric pattern (ABBA) gives both a
     centroid at the centre. Each resistor's segments are joined in series
     in row order. A pattern of one letter is a single resistor.
+
+    A and B share one segment shape. A further resistor, C or a later
+    letter, takes a shape of its own from shapes, as (letter, width,
+    segment_length), so a block can draw a resistor of another shape in the
+    same row and share the two dummies. Each dummy takes the shape of the
+    segment beside it.
     """
 
     width: float
     segment_length: float
     pattern: str
     kit: str = tech.KIT
+    shapes: tuple = ()
 
     def __post_init__(self):
         _check_kit(self.kit)
-        if not any(abs(self.width - w) < 1e-9 for w in tech.RES_HIGH_PO_WIDTHS):
-            raise ValueError(f"width: {self.width} um is not a res_high_po width "
-                             f"({', '.join(map(str, tech.RES_HIGH_PO_WIDTHS))})")
-        length = self.segment_length
-        _check_grid("segment_length", length)
-        if length < RESISTOR_LEAST_LENGTH - 1e-9:
-            raise ValueError(f"segment_length: {length} um is below {RESISTOR_LEAST_LENGTH} um")
-        if not isinstance(self.pattern, str) or not self.pattern or set(self.pattern) - {"A", "B"} \
+        _check_resistor_shape("width", "segment_length", self.width, self.segment_length)
+        if not isinstance(self.shapes, tuple):
+            raise ValueError(f"shapes: {self.shapes!r} must be a tuple of (letter, width, segment_length)")
+        others = []
+        for shape in self.shapes:
+            if not isinstance(shape, tuple) or len(shape) != 3:
+                raise ValueError(f"shapes: {shape!r} is not (letter, width, segment_length)")
+            letter, width, length = shape
+            if not isinstance(letter, str) or len(letter) != 1 or not "C" <= letter <= "Z" or letter in others:
+                raise ValueError(f"shapes: {letter!r} must be one capital letter from C on, given once")
+            _check_resistor_shape("shapes", "shapes", width, length)
+            others.append(letter)
+        letters = {"A", "B", *others}
+        if not isinstance(self.pattern, str) or not self.pattern or set(self.pattern) - letters \
                 or "A" not in self.pattern:
-            raise ValueError(f"pattern: {self.pattern!r} must be a string of A and B segments with at least one A")
+            raise ValueError(f"pattern: {self.pattern!r} must be a string of {', '.join(sorted(letters))} "
+                             "segments with at least one A")
+        unused = [letter for letter in others if letter not in self.pattern]
+        if unused:
+            raise ValueError(f"shapes: {', '.join(unused)} has a shape but no segment in the pattern")
 
     @property
     def ratio(self) -> float:
@@ -241,7 +258,30 @@ class ResistorArray:
 
     @property
     def resistors(self) -> tuple[str, ...]:
-        return ("a", "b") if "B" in self.pattern else ("a",)
+        return tuple(letter.lower() for letter in sorted(set(self.pattern)))
+
+    def shape(self, letter: str) -> tuple[float, float]:
+        """The (width, segment_length) of a resistor's segments."""
+        for other, width, length in self.shapes:
+            if other == letter:
+                return width, length
+        if letter not in "AB":
+            raise ValueError(f"shape: no resistor {letter!r}")
+        return self.width, self.segment_length
+
+    def dummy_shapes(self) -> tuple[tuple[float, float], tuple[float, float]]:
+        """The shapes of the left and right dummies, each that of its neighbour."""
+        return self.shape(self.pattern[0]), self.shape(self.pattern[-1])
+
+
+def _check_resistor_shape(width_name: str, length_name: str, width, length) -> None:
+    if isinstance(width, bool) or not isinstance(width, (int, float)) \
+            or not any(abs(width - w) < 1e-9 for w in tech.RES_HIGH_PO_WIDTHS):
+        raise ValueError(f"{width_name}: {width} um is not a res_high_po width "
+                         f"({', '.join(map(str, tech.RES_HIGH_PO_WIDTHS))})")
+    _check_grid(length_name, length)
+    if length < RESISTOR_LEAST_LENGTH - 1e-9:
+        raise ValueError(f"{length_name}: {length} um is below {RESISTOR_LEAST_LENGTH} um")
 
 
 # Shortest segment the array draws, the kit's res_high_po model range
@@ -293,11 +333,16 @@ MIRRORS = {
     "mirror_large": Mirror(finger_width=4.0, length=0.5, pattern="OOOOOOOOOOI", unit_fingers=1),
 }
 
-# Arrays at 1:1, 1:2 and 1:4. The small one is the comparator's two loads.
+# Arrays at 1:1, 1:2 and 1:4. The small one is the comparator's two loads. The
+# comparator's own array holds its loads (A is RL1, B is RL2) and its reference
+# (C, on the reference's 0.69 um segments) in one row, so the three share two
+# dummies; its ratio figure is that of the two loads.
 ARRAYS = {
     "resistor_array_small": ResistorArray(width=1.41, segment_length=2.97, pattern="AB"),
     "resistor_array_medium": ResistorArray(width=0.69, segment_length=2.96, pattern="BABBAB"),
     "resistor_array_large": ResistorArray(width=1.41, segment_length=4.0, pattern="BBBBAABBBB"),
+    "resistor_array_comparator": ResistorArray(width=1.41, segment_length=2.97, pattern="CCCBACCC",
+                                               shapes=(("C", 0.69, 2.96),)),
 }
 
 # The comparator's reference, drawn by the array generator as one resistor with no ratio figure,
