@@ -134,34 +134,21 @@ The cell ``comparator`` is drawn by ``vinprim.layout.comparator`` and is mirror-
 its vertical axis, with outp and outn, dp and dn, and inp and inn exchanged by the mirror. Its
 area is 798.11 um2, guard rings included. The blocks are stacked from the bottom as follows.
 
-The input quad is the library's common-centroid core (``vinprim.layout.pairs``, one group a row,
-the cell pair_common_centroid_medium without its ring) and the cross-coupled pair is the
-library's cross-coupled core (cross_coupled_medium without its ring), each placed in the
-comparator's own ring and routed on through its tracks and risers.
-
-The bias mirror is the mirror generator's ring-less core (``vinprim.layout.mirrors.mirror_core``,
-the pattern of mirror_large), flipped so that its gates face its gate track below. Its source and
-drain tracks sit at the heights of the tail block's shared tracks, with the slot nearest the row
-left free for the switch row's clkb, and the block draws those tracks across the ring.
-
-The loads and the reference are one array from the resistor array generator, the cell
-resistor_array_comparator without its ring: RL1 is resistor A, RL2 resistor B, and the
-reference resistor C, three 0.69 um segments on each side of the loads. The block takes vdd to
-the top heads, bias from the reference's last segment and the outputs from the loads' bottom
-heads. Two arrays of the library, each with its own dummies, would not fit in the 1.89 um2 that
-the area limit leaves, so the array draws the three resistors in one row.
-
-The rings come from the guard ring generator (``vinprim.layout.rings.ring_cell``), and the
-p-tap rings of the tail, input and cross blocks share their sides. The switch row, the clock
-inverter and isolation driver rows, the pfet block and the output stage are finger rows that
-``vinprim.layout.comparator`` and ``vinprim.layout.output_stage`` name and place with the
-library's finger row generator (``vinprim.devices.finger_row``). No primitive of the library
-covers them.
-
-A layout XOR against the drawing of commit 1eda46d finds differences in the resistor block
-only. The reference segments sit 0.005 um higher, centred on the loads' line instead of sharing
-their bottom edge. The reference's crossing track sits 0.15 um nearer the heads. Each free head
-carries the array's met2 pin pad, and each dummy a met2 strap between its heads.
+Every device group comes from the library. The input quad is the common-centroid core of
+pair_common_centroid_medium and the cross-coupled pair the core of cross_coupled_medium
+(``vinprim.layout.pairs``), each routed on through its own tracks and risers. The bias mirror is
+the mirror core of mirror_large's pattern (``vinprim.layout.mirrors.mirror_core``), flipped onto
+its gate track, with its source and drain tracks at the heights of the tail block's shared tracks
+and the slot nearest the row left for the switch row's clkb. The loads and the reference are one
+row from the resistor array generator, the core of resistor_array_comparator: RL1 is resistor A,
+RL2 resistor B and the reference resistor C, three 0.69 um segments either side; two arrays with
+dummies of their own would not fit the 1.89 um2 that the area limit leaves. The rings come from
+the guard ring generator (``vinprim.layout.rings.ring_cell``), and the p-tap rings share sides.
+The switch row, the inverter and driver rows, the pfet block and the output stage are finger rows
+of the library's row generator (``vinprim.devices.finger_row``) that the comparator names and
+places; no primitive covers them. Against commit 1eda46d, a layout XOR differs in the resistor
+block only: the reference sits 0.005 um higher, centred on the loads' line, its crossing track
+0.15 um nearer the heads, and the array adds met2 pads on the free heads and dummy straps.
 
 .. table:: Floorplan, bottom to top
 
@@ -191,7 +178,7 @@ images, and clkd couples 1.61 fF into rb against 0.82 fF into sb.
 The output stage cell is 15.195 x 4.965 um (75.4 um2) with its nfets in a p-tap ring and its
 pfets in an n-tap ring. The six low-threshold nfets share one row under one LVTN shape, and the
 generator checks the LVTN clearance to the rows on either side. The picture was rendered from the
-GDS of commit f7e859a, which equals the current one by a layout XOR, with ``python doc/pictures.py doc/pictures build/gds/comparator.gds``.
+GDS of commit bbb5ef4 with ``.venv/bin/python doc/pictures.py doc/pictures build/gds/comparator.gds``.
 
 .. image:: pictures/comparator.png
    :alt: comparator layout, tail block at the bottom and the output stage at the top
@@ -310,13 +297,11 @@ project, and the copy must fail the row named.
 Sign-off results
 ----------------
 
-The figures below come from ``signoff run signoff/comparator.toml`` on the files of commit
-44cb8d9, which ended in ``SIGNOFF PASS`` with the lock check passed, met the kickback goal and
-caught the shrink_cross_pair and isolation_on_clk faults. The same command on commit 296fec6,
-after the row helpers moved into the library, on commit 89cbfda, which added the guard_ring row
-and the ring_deleted fault, and on commit a9bab7a, which draws the input quad, the
-cross-coupled pair and the mirror row from the library, gave the same figures to the printed
-digits and ended in ``SIGNOFF PASS``. Every figure is from the extracted netlist.
+The figures below come from ``signoff run signoff/comparator.toml``, run by ``make signoff`` on
+the files of commit bbb5ef4, which draws the loads and the reference with the array generator,
+the bias mirror with the mirror core and the rings with the ring generator. The run ended in
+``SIGNOFF PASS`` with the lock check passed, met the kickback goal, found 0 unguarded pairs of 2
+in the guard_ring row, and caught all three faults. Every figure is from the extracted netlist.
 
 ============================  ==========  ===========  ===========  ===========  ===========
 Figure                        tt_1v80_27  ss_1v60_125  ss_1v60_n40  ff_1v95_n40  ff_1v95_125
@@ -324,23 +309,33 @@ Figure                        tt_1v80_27  ss_1v60_125  ss_1v60_n40  ff_1v95_n40 
 overdrive errors              0           0            0            0            0
 supply (mA)                   0.917       0.645        0.647        1.209        1.156
 tau_regen (ps)                47.1        75.2         59.0         34.9         46.2
-systematic offset (mV)        -0.146      -0.088       0.088        -0.322       -0.029
+systematic offset (mV)        -0.264      -0.088       0.088        -0.322       0.088
 kickback (mV)                 8.26        6.74         4.83         10.40        9.90
 coherent count error          0           1            0            0            0
-clock-to-Q (ps)               593         899          916          441          506
+clock-to-Q (ps)               592         899          916          441          506
 errors at 1.4 V               0           0            0            0            0
-offset sigma (mV)             6.70
+offset sigma (mV)             5.83
 F_c (samples/J)               5.14e12
 ============================  ==========  ===========  ===========  ===========  ===========
 
-The offset sigma is over the 40 fixed-seed samples, and F_c was found at a shortest passing
-period of 690.63 ps and 1.99 mW. The area is 798.11 um2. Every binding row is met, and so is the
-1.4 V row at every corner. Clock-to-Q stays below half the clock period at every corner. The
-coherent bench found aperture delays of -22.5 to -53.7 ps, so the comparator samples its input
-before the clock edge, because the preamplifier lags the input.
+The offset sigma is over the 40 fixed-seed samples at tt_1v80_27, and F_c was found at a
+shortest passing period of 690.62 ps and 1.99 mW. The area is 798.11 um2. Every binding row is
+met, and so is the 1.4 V row at every corner. Clock-to-Q stays below half the clock period at
+every corner. The coherent bench found aperture delays of -22.5 to -53.7 ps, so the comparator
+samples its input before the clock edge, because the preamplifier lags the input.
 
-On commits 89cbfda and a9bab7a the guard_ring row found 0 unguarded pairs of 2 at every corner,
-and all three faults were caught.
+The drawing before, in which the comparator's own code drew the resistor block (commit 44cb8d9,
+and the same figures on commits 296fec6, 89cbfda, a9bab7a and 1eda46d), differed only in these:
+a systematic offset of -0.146 mV at tt_1v80_27 and -0.029 mV at ff_1v95_125, clock-to-Q printed
+as 593 ps at tt_1v80_27, and an offset sigma of 6.70 mV. The offsets differ by steps of the
+bench's 0.059 mV bisection; a copy of the deck with 20 halvings, run with ngspice outside
+signoff at tt_1v80_27, gives -0.219 mV on the netlist of commit 1eda46d and -0.182 mV on the new
+one. The new netlist lists its resistors in another order, which reorders the mismatch draw so
+that each seed draws another sample; judge the sigma by the 500-sample record (section Offset
+record). With KLU and ngspice's default 1 pA current tolerance, every transient of the offset
+bench at ff_1v95_125 stopped at its first steps on the new netlist (timestep too small), so the
+offset and merit benches set 100 pA (``.option abstol=1e-10``); the other four corners and the
+40 samples at tt_1v80_27 gave the same offsets with either tolerance.
 
 Corner crossings
 ----------------
@@ -362,10 +357,9 @@ sf and fs at 1.6 and 1.95 V with typical resistors and capacitors, at -40, 27 an
 tau_regen is longest when hot and the pfets are weakest when cold. The PDK's sf corner slows the
 pfet and speeds the nfet up. ss_1v60_125_rclow and ff_1v95_n40_rchigh swap only the
 resistors and capacitors, and the _cm_low and _cm_high corners place the inputs at vdd - 0.15 V
-and at vdd. The table below was made on commit 44cb8d9 with ``make crossings`` in a clean
-worktree. ``make crossings`` on commit 1afb88d, where the input quad, the cross-coupled pair and
-the mirror row come from the library, gave the same table to the printed digits and the same
-counts at 1.4 V.
+and at vdd. The table below was made with ``make crossings`` in a clean clone of commit
+bbb5ef4, where every device group of the core comes from the library. The runs on commits
+44cb8d9 and 1afb88d gave the same table to the printed digits and the same counts at 1.4 V.
 
 ===================  ======  ======  ======  ===================  ======  ======  ======
 Crossing             tau     supply  tcq     Crossing             tau     supply  tcq
@@ -511,44 +505,27 @@ Review of the kickback fix).
 Tracking at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 500-sample offset record of the core of commit 7ccba15 gave a sigma of 24.9 mV at
-ss_1v60_n40, and 161 samples had no figure. After clk fell, M5 waited for clkb, which the single
-M12 finger lifted slowly, while M7 drained the tail node. When M5 turned on it dragged sp, dp and
-dn down, and 50 ps before the sampling edge dp sat at only 0.47 V with the input pair in triode.
-Commit 9404257 cut M5 to four fingers, which load clkb less and close gently, and widened M11 to
-2 x 1.25 um, which made clkb fall and iso rise sooner and kept the kickback below that of commit
-7ccba15. All of 60 samples at ss_1v60_n40 then gave a figure, with a sigma of 7.50 mV.
-
-The crossing sf_1v60_n40 (weak pfet) still made 8 wrong decisions. Commit 081117d gives M12 two
-fingers in a centre row of clkb, vdd, iso, vdd, clkb, which is its own mirror image, and narrows
-the gaps to M9 and M10 from 0.56 to 0.32 um, so the area stays 798.11 um2. The crossing then
-makes no error, and ``signoff run signoff/comparator.toml`` on commit 081117d met every binding
-row, with tau_regen at 75.4 ps, kickback of 4.83 to 10.42 mV and the worst systematic offset down
-from -1.318 mV to -0.322 mV. The margin is thin, because one isolation finger less on each side
-brings the errors back.
+The 500-sample record of commit 7ccba15 gave a sigma of 24.9 mV at ss_1v60_n40, with 161 samples
+without a figure. After clk fell, M5 waited for clkb, which the single M12 finger lifted slowly,
+and then dragged sp, dp and dn down, so dp sat at 0.47 V with the input pair in triode 50 ps
+before the edge. Commit 9404257 cut M5 to four fingers and widened M11 to 2 x 1.25 um: all of 60
+samples at ss_1v60_n40 then gave a figure, with a sigma of 7.50 mV. The crossing sf_1v60_n40 still
+made 8 errors until commit 081117d gave M12 two fingers in a centre row of clkb, vdd, iso, vdd,
+clkb within the same area. ``signoff run`` on that commit met every binding row (tau_regen
+75.4 ps, kickback 4.83 to 10.42 mV, worst systematic offset -0.322 mV against -1.318 mV). One
+isolation finger less on each side brings the errors back.
 
 Output stage changes
 ~~~~~~~~~~~~~~~~~~~~
 
-The first output stage (commit 081117d) had standard nfets, 0.84 um pfets, 0.42 um NAND nfets and
-a 0.84 um clkd pfet. Its 500-sample record left 5 samples at ss_1v60_n40 without a figure, because
-the StrongARM stalled with sb and rb near 0.8 V, and the overdrive bench at 1.4 V made 7 errors
-there. At ss_1v60_125, sb and rb kept a memory of the previous decision, and with the unequal
-clkd couplings the stage set q against the core on a split of -0.117 mV.
-
-Commit afe23b2 makes the six StrongARM nfets low-threshold and widens every pfet of the stage to
-1.26 um within the same outline. On netlist copies of the first stage this cleared the 7 errors at
-1.4 V and shortened clock-to-Q at ss_1v60_n40 from 1056 to 874 ps, and on the drawn stage the wider
-reset ended the memory. The
-low-threshold devices change the order of the mismatch draw, so every seed names another sample,
-and the samples that had no figure before cannot show the cure. The record of commit afe23b2 gave
-500 samples at tt_1v80_27 (sigma 6.284 mV) and 499 at ss_1v60_n40 (sigma 6.098 mV), and the
-40-sample sigma on the new draw was 6.68 mV. The change was read by one reviewer, who approved it
-with conditions (see the design review, section Review of the output stage change).
-
-Commit 44cb8d9 widens the NAND nfets to 0.84 um and narrows the clkd pfet to 0.63 um, so the
-StrongARM fires later on a wider split and q falls sooner. It changes sizes only and had no review
-of its own. With 24 halvings and no mismatch at ss_1v60_n40, the farthest unresolved split from
-the threshold fell from 0.047 uV to 0.011 uV, and the 500-sample record became complete.
-Clock-to-Q fell from 639, 1028, 954, 471 and 545 ps to the signed-off figures, and the shortest
-passing period of the merit bench from 825 ps to 690.63 ps.
+The first output stage (commit 081117d) had standard nfets and narrower pfets. Its record left 5
+samples at ss_1v60_n40 without a figure, because the StrongARM stalled with sb and rb near 0.8 V,
+the overdrive bench made 7 errors at 1.4 V there, and at ss_1v60_125 sb and rb kept a memory of
+the previous decision. Commit afe23b2 made the six StrongARM nfets low-threshold and widened every
+pfet to 1.26 um in the same outline, which cleared the errors at 1.4 V, cut clock-to-Q at
+ss_1v60_n40 from 1056 to 874 ps and ended the memory; its record gave sigmas of 6.284 mV (500
+samples, tt_1v80_27) and 6.098 mV (499, ss_1v60_n40). It was read by one reviewer, who approved it
+with conditions (design review, section Review of the output stage change). Commit 44cb8d9
+widened the NAND nfets to 0.84 um and narrowed the clkd pfet to 0.63 um, a size change without a
+review of its own: the record became complete, clock-to-Q fell from 639, 1028, 954, 471 and
+545 ps to the signed-off figures, and the merit bench's shortest period from 825 to 690.63 ps.

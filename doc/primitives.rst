@@ -243,7 +243,8 @@ The figures below, and those of the mirror and the resistor array, come from
 ``signoff run signoff/primitives.toml`` on the extracted RC netlists of commit
 c075fd2, except those of cross_coupled_medium, whose drains moved onto one
 track height in commit a9bab7a and which come from the same command on that
-commit. Each value is V(inp) - V(inn), or
+commit. The figures of resistor_array_comparator come from the same command
+on commit bbb5ef4, which added the cell. Each value is V(inp) - V(inn), or
 V(outp) - V(outn), in mV.
 
 .. list-table::
@@ -601,10 +602,12 @@ signoff's lvs does not compare resistor bodies, so ``make signoff`` ends with
 under ``build/netlist/``. It takes w from the model name (res_high_po_0p69 is
 0.69 um), drops every resistor with both ends on one net (a shorted dummy), and
 pairs the rest with the schematic's by size, each l within 1 percent. It runs
-on the comparator and on the four array cells, and fails on a missing or
+on the comparator and on the five array cells, and fails on a missing or
 unreadable netlist, a cell without res_high_po, or any unpaired resistor. On
-commit c075fd2 every resistor of the five cells was paired, with the two
-shorted dummies of each cell dropped.
+commit c075fd2 every resistor of the comparator and the four arrays of then
+was paired, with the two shorted dummies of each cell dropped, and on commit
+bbb5ef4 so was every resistor of the comparator drawn with
+resistor_array_comparator and of that cell (8 resistors and 2 dummies each).
 
 The extracted value of one load is compared with a hand figure from its drawn
 squares by ``studies/resistor_value/second.py``, which ``make signoff`` also
@@ -689,7 +692,7 @@ contacts and a label on the other net fail.
 Sign-off run time
 -----------------
 
-``signoff run signoff/primitives.toml`` runs drc, lvs and pex on the 22 cells,
+``signoff run signoff/primitives.toml`` runs drc, lvs and pex on the 23 cells,
 the pairs, mirrors and resistors testbenches at the five corners, the guard
 ring rule, and the four layout faults, each with its ``make gds`` build.
 
