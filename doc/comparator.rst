@@ -40,11 +40,10 @@ the core's split stands well above the StrongARM's own offset. outp above outn p
 sets q. While clkd is low, MS8 and MS9 reset sb and rb to vdd and the NAND latch holds q and qb.
 The inner nodes xs and xr have no reset and charge to about vdd - V_T through the latch nfets.
 
-The six StrongARM nfets are low-threshold devices (nfet_01v8_lvt). At ss_1v60_n40 an nfet and a
-pfet threshold together come close to vdd, and with standard nfets sb and rb could both stall
-near 0.8 V with neither cross-coupled pair on. The 1.26 um pfets reset sb and rb from the low rail
-to within a few millivolts of each other by the next edge at 1.6 V. At 1.4 V and ss_1v60_n40
-about 0.55 V is still left between them, yet the overdrive bench at 1.4 V makes no error there.
+The six StrongARM nfets are low-threshold devices (nfet_01v8_lvt), because at ss_1v60_n40 an nfet
+and a pfet threshold together come close to vdd, and with standard nfets sb and rb could both
+stall near 0.8 V. The 1.26 um pfets reset sb and rb to within a few millivolts of each other by
+the next edge at 1.6 V.
 
 Sizes
 -----
@@ -132,9 +131,9 @@ Layout
 
 The cell ``comparator`` is drawn by ``vinprim.layout.comparator`` and is mirror-symmetric about
 its vertical axis, with outp and outn, dp and dn, and inp and inn exchanged by the mirror. Its
-area is 798.11 um2, guard rings included. The blocks are stacked from the bottom as follows.
+area is 798.11 um2, guard rings included, with the blocks stacked as the table below gives.
 
-Every device group comes from the library. The input quad is the common-centroid core of
+Every device group is drawn by a library generator. The input quad is the common-centroid core of
 pair_common_centroid_medium and the cross-coupled pair the core of cross_coupled_medium
 (``vinprim.layout.pairs``), each routed on through its own tracks and risers. The bias mirror is
 the mirror core of mirror_large's pattern (``vinprim.layout.mirrors.mirror_core``), flipped onto
@@ -144,9 +143,9 @@ row from the resistor array generator, the core of resistor_array_comparator: RL
 RL2 resistor B and the reference resistor C, three 0.69 um segments either side; two arrays with
 dummies of their own would not fit the 1.89 um2 that the area limit leaves. The rings come from
 the guard ring generator (``vinprim.layout.rings.ring_cell``), and the p-tap rings share sides.
-The switch row, the inverter and driver rows, the pfet block and the output stage are finger rows
-of the library's row generator (``vinprim.devices.finger_row``) that the comparator names and
-places; no primitive covers them. Against commit 1eda46d, a layout XOR differs in the resistor
+The switch row, the inverter and driver rows, the pfet block and the output stage are rows of
+the library's finger row generator (``vinprim.devices.finger_row``), which no primitive cell of
+its own covers. Against commit 1eda46d, a layout XOR differs in the resistor
 block only: the reference sits 0.005 um higher, centred on the loads' line, its crossing track
 0.15 um nearer the heads, and the array adds met2 pads on the free heads and dummy straps.
 
@@ -167,18 +166,14 @@ block only: the reference sits 0.005 um higher, centred on the loads' line, its 
    output stage        the ``output_stage`` cell, turned half a turn to face the core
    ==================  ======================================================================
 
-Every track of a net that the mirror maps onto itself (sp, sl, tail, bias and the clocks) is
-symmetric about the axis, and clk, clkb and iso rise on both sides. The end dummies of the pair
-rows have every terminal on the net of the row's outer diffusion, so LVS drops them, and those of
-the resistor array have both heads on vss. The bias riser runs up the left side and vdd up the
-right. The output stage's inputs sit right of the axis, so outn runs further than outp, and outp's
-pad riser reaches down by the difference. In the stage, the sb and rb tracks are not mirror
-images, and clkd couples 1.61 fF into rb against 0.82 fF into sb.
+Tracks of nets that the mirror maps onto themselves are symmetric about the axis, and clk, clkb
+and iso rise on both sides. End dummies sit on one net each, so LVS drops them. The output
+stage's inputs sit right of the axis, so outp's pad riser reaches down by outn's longer run. In
+the stage, clkd couples 1.61 fF into rb against 0.82 fF into sb.
 
-The output stage cell is 15.195 x 4.965 um (75.4 um2) with its nfets in a p-tap ring and its
-pfets in an n-tap ring. The six low-threshold nfets share one row under one LVTN shape, and the
-generator checks the LVTN clearance to the rows on either side. The picture was rendered from the
-GDS of commit bbb5ef4 with ``.venv/bin/python doc/pictures.py doc/pictures build/gds/comparator.gds``.
+The output stage cell is 15.195 x 4.965 um (75.4 um2), its six low-threshold nfets in one row
+under one LVTN shape. The picture was rendered from the GDS of commit bbb5ef4 with
+``.venv/bin/python doc/pictures.py doc/pictures build/gds/comparator.gds``.
 
 .. image:: pictures/comparator.png
    :alt: comparator layout, tail block at the bottom and the output stage at the top
@@ -233,13 +228,11 @@ form of Razavi's Design of Analog CMOS Integrated Circuits, which the paper's fo
     P_m = V_swing / (A_v * V_range) * exp(-T_c / tau_regen)
 
 Here f_ms is the inverse of the shortest passing period, P the vdd power there, V_range is
-200 mV and T_c half the clock period. Because T_c is half the period, F_c follows
-1 / (2 tau_regen P) far more than the period.
-
-The coherent count hardly reacts to a shift of the sampling instant, so a comparator that samples
-at the wrong edge can still meet its row. ``wrong_decisions`` shows such a fault. Behavioural
-stand-ins under ``tests/cases`` let you run the overdrive, coherent and merit decks without
-signoff, for example with ``.venv/bin/python tests/cases/overdrive/run.py``.
+200 mV and T_c half the clock period, so F_c follows 1 / (2 tau_regen P) far more than the
+period. The coherent count hardly reacts to a shift of the sampling instant, so read
+``wrong_decisions`` for a comparator that samples at the wrong edge. Behavioural stand-ins under
+``tests/cases`` run the overdrive, coherent and merit decks without signoff, for example
+``.venv/bin/python tests/cases/overdrive/run.py``.
 
 Sign-off
 --------
@@ -249,12 +242,11 @@ Run the sign-off job with::
     make signoff
 
 It builds the views, runs ``signoff run signoff/comparator.toml`` and ``signoff run
-signoff/primitives.toml``, and then checks the res_high_po sizes and values, which signoff's LVS
-does not cover. The comparator is signed off only when the last line of its run is ``SIGNOFF
-PASS``. ``make signoff`` also accepts ``SIGNOFF OPEN``, where every failure is on the pending list,
-but that is not a sign-off. The run checks the comparator and the ``output_stage`` cell with the
-PDK's KLayout deck, Magic's DRC and LVS in Netgen, extracts the comparator, and runs the benches on
-the extracted netlist at the five corners against the specification's limits.
+signoff/primitives.toml``, and checks the res_high_po sizes and values, which signoff's LVS does
+not cover. The comparator is signed off only when the last line of its run is ``SIGNOFF PASS``;
+``make signoff`` also accepts ``SIGNOFF OPEN`` (every failure on the pending list), which is not
+a sign-off. The run checks DRC and LVS, extracts the comparator, and runs the benches on the
+extracted netlist at the five corners against the specification's limits.
 
 .. table:: Rows
 
@@ -394,24 +386,27 @@ Offset record
 ``make mc`` runs the offset bench on 500 fixed-seed mismatch samples at tt_1v80_27 and at
 ss_1v60_n40, where the 40-sample runs gave the largest sigma. It is not part of CI, and
 ``MC_SAMPLES`` and ``MC_CORES`` set the count and the parallel runs. The record below was made with
-``make mc MC_CORES=5`` in a clean worktree of commit 44cb8d9, which ran::
+``make mc MC_CORES=5`` in a clean clone of commit bbb5ef4, which ran::
 
     signoff sim signoff/comparator.toml offset --corner tt_1v80_27,ss_1v60_n40 --samples 500 -j 5 --out build/mc
 
 and then ``studies/offset_mc/record.py``, which wrote ``studies/offset_mc/record.txt``.
 
-.. table:: Offset over 500 fixed-seed samples, commit 44cb8d9
+.. table:: Offset over 500 fixed-seed samples, commit bbb5ef4
 
    ===========  =======  =========  ==========  ====================  ================
    Corner       Samples  Mean (mV)  Sigma (mV)  Worst sample (mV)     No mismatch (mV)
    ===========  =======  =========  ==========  ====================  ================
-   tt_1v80_27   500      -0.269     6.300       +21.357 (sample 317)  -0.146
-   ss_1v60_n40  500      -0.029     6.093       +20.537 (sample 317)  0.088
+   tt_1v80_27   500      -0.125     6.336       -23.174 (sample 470)  -0.264
+   ss_1v60_n40  499      +0.124     6.116       -23.057 (sample 470)  0.088
    ===========  =======  =========  ==========  ====================  ================
 
-The record is complete at both corners, and every sample left q and qb on opposite rails at every
-read. Judge the offset on the extracted netlist only, because it holds every finger as a device of
-its own and so takes the narrow-width terms of the PDK's mismatch model in full.
+The record is incomplete by one sample: at ss_1v60_n40, seed 460 read q at 0.096 V and qb at
+1.32 V on a split of 8.496 mV, the eleventh halving, so the bench gave no figure (the weakness
+listed under Missed design targets). The record of commit 44cb8d9, before the resistor block was
+drawn by the library, gave 6.300 mV at tt_1v80_27 and 6.093 mV at ss_1v60_n40 on 500 samples
+each. Judge the offset on the extracted netlist only, because it holds every finger as a device
+of its own and so takes the narrow-width terms of the PDK's mismatch model in full.
 
 Missed design targets
 ---------------------
@@ -421,13 +416,13 @@ Every binding row is met, but these design targets and checks are not.
 - tau_regen at ss_1v60_125 is 75.2 ps against the 60 ps design target and the specification's
   90 ps limit (see Regeneration time constant).
 - The coherent count error is at its limit of 1 at ss_1v60_125, where decision 36, about 4 mV
-  below the threshold, goes the wrong way. The core's outputs settle 601 mV apart on it with q
-  following them, so the cause lies in the core. It was not looked into further.
+  below the threshold, goes the wrong way in the core itself. It was not looked into further.
 - The area is 798.11 um2 against the 600 um2 design target, so any change that adds area has
   1.89 um2 left.
 - The supply at ff_1v95_n40 is 1.209 mA, just above the 1.2 mA that the sizing aimed at.
 - The offset bench can still read q off its rails for a split very near the threshold. About one
-  sample without a figure is expected in five records of 500.
+  sample without a figure is expected in five records of 500; the record of commit bbb5ef4 lost
+  one (ss_1v60_n40, seed 460).
 - At 1.4 V the crossings sf_1v60_n40 and sf_1v95_n40 make 4 errors, which were not looked into.
 - The clkd coupling into rb, twice that into sb, acts as an offset of the StrongARM that the
   core's gain must exceed. Mirror-image sb and rb tracks need room that the stage lacks.
@@ -443,11 +438,9 @@ Schematic sizing
 ~~~~~~~~~~~~~~~~
 
 The first core (commit 82b0d5e) was sized by hand on the schematic. The pair mismatch study
-(``.venv/bin/python studies/pair_mismatch/run.py``, 400 samples a shape on the PDK's ``tt_mm``
-models) gave an A_VT of 6.75 mV um, above the 5.8 mV um that the architecture assumed, because the
-PDK scales its threshold mismatch up at short length. The sanity runs
-(``.venv/bin/python studies/sizing/run.py``) gave tau_regen of 14.5 to 32.4 ps, a tracking gain of
-2.07 to 2.59 and a 63 % tracking time of 47.5 to 81 ps over the corners.
+(``studies/pair_mismatch/run.py``, 400 samples a shape) gave an A_VT of 6.75 mV um against the
+5.8 mV um assumed, and the sanity runs (``studies/sizing/run.py``) gave tau_regen of 14.5 to
+32.4 ps and a tracking gain of 2.07 to 2.59 over the corners.
 
 Regeneration time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -469,38 +462,31 @@ reference by 1.2 with 20 um isolation switches.
    9404257  M5 at four fingers, M11 at 2 x 1.25 um           76.3
    081117d  M12 at two fingers                               75.4
    44cb8d9  low-threshold output stage, NAND and clkd sizes  75.2
+   bbb5ef4  resistors, mirror and rings from the library     75.2
    =======  ===============================================  ========
 
 Three findings set the figure. The isolation switches see a V_SG of only vdd - I_tail R_L / 2
-while tracking, which limits the tail current (16 um of switch dropped 0.85 V at ss_1v60_n40 and
-put the input pair in triode), and wider switches take back the gain with their capacitance. The
-fit window lies in the large-signal region, so equation (5) of the comparator paper with the
-small-signal C' and g gives 52.5 ps on commit 6ced2fc against the 76.1 ps of the bench
-(``.venv/bin/python studies/eq5/run.py --corner ss_1v60_125``). The output stage and its route
-add about 10 ps, and wiring on outp and outn 24 ps. Cross-coupled pairs of 12, 20 and 24 um gave
-80.4, 76.9 and 80.2 ps, and 4 x 4.0 um gave 71.9 ps at 814.7 um2, over the area limit. A
-constant-g_m bias, or a preamplifier that stays biased and drives a separate latch, would change
-the circuit and needs a review first.
+while tracking, which limits the tail current, and wider switches take back the gain with their
+capacitance. The fit window lies in the large-signal region, so equation (5) of the comparator
+paper gives 52.5 ps on commit 6ced2fc against the bench's 76.1 ps (``studies/eq5/run.py``). The
+output stage and its route add about 10 ps, and wiring on outp and outn 24 ps. Cross-coupled pairs
+of 12, 20 and 24 um gave 80.4, 76.9 and 80.2 ps, and 4 x 4.0 um 71.9 ps at 814.7 um2, over the
+area limit. A constant-g_m bias or a separate latch would change the circuit and needs a review.
 
 Kickback fix
 ~~~~~~~~~~~~
 
 The first layout kicked the bitlines by 29.7 to 36.4 mV and the core of commit 6ced2fc by 11.6
-to 15.0 mV. At the falling edge the isolation switches reconnected dp and dn to the latched
-split, and the input pair's gate-drain capacitance carried a step of about 390 mV onto the
-bitlines. At both edges the clk track coupled 1.11 fF into the gate track of inp and 0.86 fF into
-that of inn. The 16-finger input pair, chosen for the offset row, raised the kick to 15.6 to
-20.1 mV.
-
-Commit 7ccba15 drives M9 and M10 from the isolation driver in place of clk, and lays a vss shield
-on met2 over the ring sides that the input block shares, which brings the clk coupling to 0.997 fF
-into inp and 0.985 fF into inn. The driver's nfet is 2 x 1.25 um, because at 2 x 1.0 um the
-overdrive row missed four decisions at ss_1v60_n40. Neutralising capacitors from outp to inp and
-from outn to inn were not drawn, since they add a kick at the rising edge (9.5 to 12.3 mV in
-netlist studies). ``make signoff`` on commit 7ccba15 gave 6.3 to 11.2 mV, within the 12 mV aim,
-at a cost of tau_regen (81.2 ps against 77.3 ps), up to 0.04 mA of supply, and area (798.11 um2
-against 784.03 um2). The change was reviewed before it was drawn (see the design review, section
-Review of the kickback fix).
+to 15.0 mV (15.6 to 20.1 mV with the 16-finger input pair). At the falling edge the isolation
+switches reconnected dp and dn to the latched split, and the input pair's gate-drain capacitance
+carried a step of about 390 mV onto the bitlines; at both edges the clk track coupled 1.11 fF into
+the gate track of inp and 0.86 fF into that of inn. Commit 7ccba15 drives M9 and M10 from the
+isolation driver (2 x 1.25 um nfet; 2 x 1.0 um missed four decisions at ss_1v60_n40) in place of
+clk, and lays a vss shield on met2 over the ring sides that the input block shares (0.997 and
+0.985 fF). Neutralising capacitors were not drawn, since they add a kick at the rising edge. ``make
+signoff`` on commit 7ccba15 gave 6.3 to 11.2 mV, within the 12 mV aim, at a cost of tau_regen
+(81.2 against 77.3 ps), up to 0.04 mA of supply, and area (798.11 against 784.03 um2). The change
+was reviewed before it was drawn (see the design review, section Review of the kickback fix).
 
 Tracking at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
