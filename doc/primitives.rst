@@ -696,11 +696,12 @@ Sign-off run time
 the pairs, mirrors and resistors testbenches at the five corners, the guard
 ring rule, and the four layout faults, each with its ``make gds`` build.
 
-``.ci/run`` was timed once on a clean clone of commit 25e04de with an empty
-HOME and every process pinned to two cores (``taskset -c 0,1``). That commit
-held the primitives without the guard ring rule, and the comparator with two
-faults. The times below are the step times that ``.ci/run`` printed and the
-check times of the two sign-off reports. Each fault's time includes its build.
+``.ci/run`` was timed on a clean clone of commit 076b172 with an empty HOME
+and every process pinned to two cores (``taskset -c 0,1``), while other runs
+used the remaining cores. That commit holds the guard ring rule, the
+comparator's three faults and the 23 primitive cells. The times below are the
+step times that ``.ci/run`` printed and the check times of the two sign-off
+reports. Each fault's time includes its build.
 
 .. list-table::
    :header-rows: 1
@@ -713,38 +714,36 @@ check times of the two sign-off reports. Each fault's time includes its build.
      - 45
      - 4 min
    * - ``make test``
-     - 210
+     - 203
      - 6 min
    * - ``make study``
      - 2
      -
    * - comparator spec rows, 5 corners, 40 samples, stretch rows
-     - 1440
+     - 1630
      - 15 min with its faults
-   * - comparator faults (2, ``make views`` each)
-     - 315
+   * - comparator faults (3, ``make views`` or ``make gds`` each)
+     - 262
      -
-   * - primitives drc, lvs and pex (22 cells)
-     - 39
+   * - primitives drc, lvs and pex (23 cells)
+     - 31
      - 8 min with the rest
-   * - primitives spec rows (3 testbenches, 5 corners)
-     - 111
+   * - primitives spec rows (3 testbenches and the guard ring rule)
+     - 90
      -
-   * - primitives faults (3, ``make gds`` each)
-     - 14
+   * - primitives faults (4, ``make gds`` each)
+     - 16
      -
    * - ``make signoff`` in all, resistor checks included
-     - 1882
+     - 2000
      -
    * - ``.ci/run`` in all
-     - about 2140
+     - about 2250
      - 60 min
 
-The whole run fits the 60 minute limit with about 24 minutes to spare, but the
-comparator alone takes about 29 minutes on two cores against the 15 minutes the
+The whole run fits the 60 minute limit with about 22 minutes to spare, but the
+comparator alone takes about 32 minutes on two cores against the 15 minutes the
 plan gave it, most of it in the offset sigma row's 40 samples and the merit
-search. The primitives take under 3 minutes against their 8. The guard ring
-rule and the comparator's third fault (ring_deleted), added after this timing,
-were not in it. The comparator's three faults took 313 s on five cores while
-other runs shared the machine (commit 89cbfda), and its two faults 146 s on
-eight cores (commit 296fec6).
+search. The primitives take under 3 minutes against their 8. The earlier
+timing, on commit 25e04de without the guard ring rule and with two comparator
+faults, took about 2140 s in all.
