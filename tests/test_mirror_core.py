@@ -24,7 +24,8 @@ def heights(core) -> dict[str, list[float]]:
     return found
 
 
-@pytest.mark.parametrize("slots", [("in", "vss"), ("in", "vss", "vss", "out"), ("in", "vss", "tail"), ()])
+@pytest.mark.parametrize("slots", [("in", "vss"), ("in", "vss", "vss", "out"), ("in", "vss", "tail"), (),
+                                   ("in", 5, "vss", "out")])
 def test_bad_slots_are_refused(slots):
     print(f"drawing a mirror core with slots {slots}")
     with pytest.raises(ValueError, match="^slots:"):

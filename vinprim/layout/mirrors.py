@@ -20,7 +20,8 @@ def mirror_core(layout: db.Layout, name: str, params: Mirror, slots: tuple = ("i
     input's drain track, on the axis unless the block gives its columns, and
     the vss track reaches out at both ends, where a ring picks it up.
     """
-    if sorted(slot for slot in slots if slot is not None) != ["in", "out", "vss"]:
+    named = [slot for slot in slots if slot is not None]
+    if len(named) != 3 or set(named) != {"in", "vss", "out"}:
         raise ValueError(f"slots: {slots!r} must name in, vss and out once each")
     builder = CoreBuilder(layout, name, params)
     builder.risers = risers if risers is not None else {"in": [0.0]}
