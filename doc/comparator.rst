@@ -415,8 +415,11 @@ Every binding row is met, but these design targets and checks are not.
 
 - tau_regen at ss_1v60_125 is 75.2 ps against the 60 ps design target and the specification's
   90 ps limit (see Regeneration time constant).
-- The coherent count error is at its limit of 1 at ss_1v60_125, where decision 36, about 4 mV
-  below the threshold, goes the wrong way in the core itself. It was not looked into further.
+- The coherent count error is at its limit of 1 at ss_1v60_125. Decision 36, 3.99 mV below the
+  threshold on the falling side of the sine, goes wrong because the core tracks slowly and samples
+  a slewing input 25 to 35 ps earlier than the bench's step aperture (edited copies of the
+  coherent deck, run with ngspice outside signoff on commit bbb5ef4; their scripts are not in the
+  repository). Loads cut to 0.8 times did not cure it and raised tau_regen to 84.0 ps.
 - The area is 798.11 um2 against the 600 um2 design target, so any change that adds area has
   1.89 um2 left.
 - The supply at ff_1v95_n40 is 1.209 mA, just above the 1.2 mA that the sizing aimed at.
