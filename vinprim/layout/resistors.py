@@ -87,7 +87,7 @@ def array_core(layout: db.Layout, name: str, params: ResistorArray) -> Core:
     """
     canvas = Canvas(layout, name)
     wiring = Wiring(canvas)
-    # Draw one segment cell a shape, with A and B's under the array's own name
+    # Draw one segment cell a shape, the first shape from the left under the array's own name
     letters = [params.pattern[0]] + list(params.pattern) + [params.pattern[-1]]
     segments = {}
     for letter in letters:
