@@ -689,6 +689,143 @@ contacts and a label on the other net fail.
 .. image:: pictures/ring_nwell_small.png
    :alt: ring_nwell_small, an n-tap ring in its n-well
 
+Guard ring and dummy rule
+-------------------------
+
+RC extraction does not see a guard ring, and LVS drops a shorted dummy, so a
+ring with a side missing or a row without its end dummy can pass drc and lvs,
+as both planted faults below do. The project's own rule,
+``rules/guard_ring.py``, reads the flattened GDS of each cell it is given and
+extracts its nfets, res_high_po segments and nets with KLayout. Sign-off runs
+it as the guard_ring testbench, on comparator.gds in the comparator
+configuration and on all 23 primitive cells in the primitives configuration.
+You can run it on any layout yourself:
+
+.. code-block:: console
+
+   .venv/bin/python rules/guard_ring.py build/gds/comparator.gds
+
+It prints a line for each pair, ring and judged row, and then six figures.
+Both configurations hold unguarded, open_rings and missing_dummies to 0, in
+the specification rows guard_ring, open_rings and missing_dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Counts
+   * - pairs, rings, rows
+     - input and cross-coupled pairs, ring openings and judged rows found
+   * - unguarded
+     - pairs with a gate outside every closed, contacted p-tap ring on vss
+   * - open_rings
+     - rings that are open, lack contacts on a side or sit on the wrong net
+   * - missing_dummies
+     - ends of judged rows without a dummy
+
+The comparator gives 2 pairs, 6 rings and 5 judged rows. The 23 primitive
+cells together give 9 pairs, 23 rings (one for each cell) and 20 judged rows. All of
+them give 0 on the three judged figures.
+
+Rings
+~~~~~
+
+The tap of each polarity is merged first. A p-tap ring is tap under psdm
+outside the n-well and belongs on vss, and an n-tap ring is tap under nsdm
+inside the n-well and belongs on vdd. Each hole of a merged polygon is one
+ring opening. Rings that share a side, as the comparator's tail, input and
+cross-coupled rings do, merge into one polygon with several holes, so rings
+are counted by their openings. Every side of an opening must carry licon, and
+mcon under met1, within 0.34 um of the opening, and the tap must lie on the
+ring's net. A bay of the polygon, a part of its bounding box outside it that
+reaches the box's edge and is at least the least ring opening wide and high
+(0.27 um for p-tap, 0.84 um for n-tap), counts as one open ring. This is what
+a missing side or a gap across a side leaves. Because the rule reads
+geometry and not cell names, a ring drawn without a ring cell is judged too.
+
+Rows
+~~~~
+
+A dummy is a shorted device: an nfet finger with its gate, source and drain
+on one connected net, or a res_high_po segment with both heads on one net.
+Nets are compared by connection, not by label, so a dummy whose tie is cut
+no longer counts even where both pieces carry the same label.
+
+An nfet row is one connected n-diffusion strip, with its fingers in order
+along it. A row is judged when it holds a finger with its gate on inp or inn,
+a finger of the cross-coupled pair (gate on outp or outn and a source or
+drain on the other) or a diode-connected finger that is not a dummy, such as
+a mirror's input or the comparator's bias device. A resistor row is the set
+of res_high_po bodies under one rpm marker, or in one ring opening where
+there is no marker, in order along x, and every resistor row is judged. The
+first and the last device of a judged row must be dummies. Rows of switches,
+inverters and the output stage are not primitives and are not judged.
+
+Failures
+~~~~~~~~
+
+The rule exits 1 with a ``guard ring: FAIL`` line, and prints no figures, for
+a missing, unreadable or truncated GDS, a layer the kit table does not name,
+more than one top cell, a label on a layer other than a label layer, and a
+layout in which it finds no ring, no pair and no judged row. It also fails a
+layout whose labels promise devices that it cannot find, so that a cell that
+lost its implant or its resistor bodies cannot pass with nothing to judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Labels
+     - Must hold
+   * - inp or inn
+     - the input pair
+   * - outp or outn
+     - the cross-coupled pair
+   * - in
+     - a diode-connected finger
+   * - a1 or a2
+     - a resistor row
+
+Note that output_stage.gds on its own is refused this way, because it labels
+outp and outn and holds no cross-coupled pair. Its two rings are judged
+inside comparator.gds.
+
+What the rule cannot see
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+* A ring with two opposite sides missing leaves two plain tap strips, with
+  neither a hole nor a bay, so no ring is found. The rule's tests hold this
+  case as an expected miss.
+* A ring deleted whole leaves nothing to count. Around a pair the unguarded
+  figure still fails, but around a mirror or an array nothing does.
+* One licon and one mcon anywhere along a side are enough, so a side with
+  sparse contacts passes.
+* Only nfets are extracted, so a pfet row is never judged.
+* A dummy is judged on its nets alone, not on its width, length or pitch.
+* Two arrays under one merged rpm marker are judged as one row.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Two patches under ``tests/faults/`` plant defects like those that a random
+layout draw found, and sign-off rebuilds the layouts with ``make gds``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Fault
+     - Change
+     - Must fail
+   * - ring_side_deleted
+     - the top side of the ring of resistor_array_medium is left out
+     - spec:open_rings
+   * - dummy_deleted
+     - the right-hand dummy gate of the upper row of
+       pair_common_centroid_small is left out
+     - spec:missing_dummies
+
 Sign-off run time
 -----------------
 
