@@ -21,16 +21,10 @@ xdut vdd vss clk inp inn q qb comparator
 cq q 0 5f
 cqb qb 0 5f
 
-* Force a time point every 20 ps for 1 ns after the edge at 2.2 ns, while the latch and
-* the output stage resolve, as the offset bench does, for the offset and aperture searches
-vsteps steps 0 pwl(0 0 2.18n 0 2.20n 0 2.22n 0 2.24n 0 2.26n 0 2.28n 0 2.30n 0 2.32n 0 2.34n 0
-+ 2.36n 0 2.38n 0 2.40n 0 2.42n 0 2.44n 0 2.46n 0 2.48n 0 2.50n 0 2.52n 0 2.54n 0 2.56n 0
-+ 2.58n 0 2.60n 0 2.62n 0 2.64n 0 2.66n 0 2.68n 0 2.70n 0 2.72n 0 2.74n 0 2.76n 0 2.78n 0
-+ 2.80n 0 2.82n 0 2.84n 0 2.86n 0 2.88n 0 2.90n 0 2.92n 0 2.94n 0 2.96n 0 2.98n 0 3n 0 3.02n 0
-+ 3.04n 0 3.06n 0 3.08n 0 3.10n 0 3.12n 0 3.14n 0 3.16n 0 3.18n 0 3.20n 0)
-
-* Keep ngspice's default Sparse solver. With KLU, every aperture transient on the core of
-* commit 2f885d0 stopped at 0.4 ps at tt_1v80_27 (timestep too small), and Sparse ran them.
+* Use KLU with a pivot tolerance of 0.1 and a current tolerance of 100 pA, as the offset
+* bench does. With KLU's defaults every aperture transient on the core of commit 2f885d0
+* stopped at 0.4 ps at tt_1v80_27 (timestep too small).
+.option klu abstol=1e-10 pivrel=0.1
 
 .control
 * Set the stimulus and the search brackets
@@ -49,7 +43,8 @@ let failed = 0
 * Find the offset by bisection on a DC split from -30 to +30 mV, ten halvings and then
 * any end of the bracket that no decision has confirmed. Each step is its own
 * transient with a warm-up decision at 0.2 ns and the reading at 2.2 ns, and q is read
-* 1.95 ns after that edge, past the 1.15 ns clock-to-Q of the slow corners.
+* 1.95 ns after that edge, past the 1.15 ns clock-to-Q of the slow corners. The step is
+* capped at 20 ps throughout, as in the offset bench.
 let low = -30e-3
 let high = 30e-3
 let low_seen = 0
@@ -73,7 +68,7 @@ while step lt 12
   * Decide on the split
   reset
   alter @vsplit[pwl] = [ 0 $&input 1n $&input ]
-  tran 50p 4.15n
+  tran 20p 4.15n 0 20p
 
   * Read q and qb, which must sit on opposite rails
   let last = length(v(q)) - 1
@@ -153,7 +148,7 @@ while step lt 11
   let ramp_end = read_edge + delay + ramp / 2
   reset
   alter @vsplit[pwl] = [ 0 $&below $&ramp_start $&below $&ramp_end $&above ]
-  tran 50p 4.15n
+  tran 20p 4.15n 0 20p
 
   * Read q and qb as above
   let last = length(v(q)) - 1

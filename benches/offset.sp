@@ -10,41 +10,31 @@ vinn inn cm dc 0
 
 xdut vdd vss clk inp inn q qb comparator
 
-* Force a time point every 20 ps for 1 ns after the edge that is read, where the latch
-* and then the output stage resolve the split. The 50 ps steps elsewhere are enough, but
-* inside the first 320 ps they moved the offset by up to 0.12 mV against a 2 ps run, and
-* near the threshold at ss_1v60_125 they left qb 0.16 V off its rail where 10 ps steps
-* settle it.
-vsteps steps 0 pwl(0 0 2.18n 0 2.20n 0 2.22n 0 2.24n 0 2.26n 0 2.28n 0 2.30n 0 2.32n 0 2.34n 0
-+ 2.36n 0 2.38n 0 2.40n 0 2.42n 0 2.44n 0 2.46n 0 2.48n 0 2.50n 0 2.52n 0 2.54n 0 2.56n 0
-+ 2.58n 0 2.60n 0 2.62n 0 2.64n 0 2.66n 0 2.68n 0 2.70n 0 2.72n 0 2.74n 0 2.76n 0 2.78n 0
-+ 2.80n 0 2.82n 0 2.84n 0 2.86n 0 2.88n 0 2.90n 0 2.92n 0 2.94n 0 2.96n 0 2.98n 0 3n 0 3.02n 0
-+ 3.04n 0 3.06n 0 3.08n 0 3.10n 0 3.12n 0 3.14n 0 3.16n 0 3.18n 0 3.20n 0)
-
-* Use KLU, which runs the extracted netlist about 2.5 times faster than Sparse 1.3
-* Take 100 pA as the current tolerance instead of 1 pA. With KLU and 1 pA, every
-* transient stopped at its first steps (timestep too small) at ff_1v95_125 on the
-* extracted netlist of the comparator drawn with the library's resistor array; the
-* offsets at the other four corners and of the 40 samples at tt came out the same
-* to the printed digit with either tolerance
-.option klu abstol=1e-10
+* Use KLU with a pivot tolerance of 0.1, as the regen bench does, and take 100 pA as
+* the current tolerance instead of 1 pA. With KLU and 1 pA, every transient stopped at
+* its first steps (timestep too small) at ff_1v95_125 on the extracted netlist of the
+* comparator drawn with the library's resistor array
+.option klu abstol=1e-10 pivrel=0.1
 
 .control
 * Start from the bracket with neither end confirmed
 setplot const
-let low = -60e-3
-let high = 60e-3
+let low = -30e-3
+let high = 30e-3
 let low_seen = 0
 let high_seen = 0
 let failed = 0
 let step = 0
 
-* Run eleven halvings (120 mV / 2048) and then check any end that no decision has confirmed.
+* Run ten halvings (60 mV / 1024) and then check any end that no decision has confirmed.
 * Each step is its own transient from the operating point with the inputs held, so it
 * decides once at 0.2 ns to warm up and once at 2.2 ns for the reading, and q is read
 * 1.95 ns after that edge, which leaves room for the 1.15 ns clock-to-Q of the slow corners.
-while step lt 13
-  if step lt 11
+* The step is capped at 20 ps throughout, because the warm-up decision's memory moves the
+* reading. A 50 ps cap with 20 ps steps after the reading edge alone put the offset up to
+* 0.29 mV away from a 2 ps run, and 20 ps keeps within one halving of it.
+while step lt 12
+  if step lt 10
     let input = (low + high) / 2
   else
     if low_seen eq 0
@@ -65,7 +55,7 @@ while step lt 13
   let negative = -half
   alter vinp dc = $&half
   alter vinn dc = $&negative
-  tran 50p 4.15n
+  tran 20p 4.15n 0 20p
 
   * Read q and qb, which must sit on opposite rails
   let last = length(v(q)) - 1
@@ -111,7 +101,7 @@ end
 
 * Print the midpoint of the last bracket, or exit non-zero
 if failed + (low_seen eq 0) + (high_seen eq 0)
-  echo "offset: no switch point between -60 and +60 mV"
+  echo "offset: no switch point between -30 and +30 mV"
   quit 1
 end
 let vos_mv = (low + high) / 2 * 1e3

@@ -24,6 +24,10 @@ xdut vdd vss clk inp inn q qb comparator
 cq q 0 5f
 cqb qb 0 5f
 
+* Use KLU with a pivot tolerance of 0.1, as the regen bench does. With the default
+* tolerance of 0.001 the run at tt took eight times as long as with Sparse 1.3.
+.option klu pivrel=0.1
+
 * Run two warm-up cycles and 32 decisions, stop 10 ps before the next edge, and
 * average the supply over the 32 decision cycles. The measure sits in the control
 * block because a .meas line beside it makes batch ngspice run the analysis twice.

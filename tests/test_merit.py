@@ -389,8 +389,8 @@ def test_no_folder_fails(monkeypatch, capsys):
 
 # The deck on the behavioural stand-ins
 
-# Half the last bracket, 1.6 ns / 512 / 2, in seconds
-RESOLUTION = 1.6e-9 / 512
+# The search stops once its bracket is within this fraction of the passing period
+BRACKET = 0.01
 
 
 @pytest.fixture(scope="module")
@@ -407,20 +407,52 @@ def kept_period(result) -> float:
     return 1e-9 / result["post"]["fms_ghz"]
 
 
+def last_bracket(result) -> tuple[float, float]:
+    line = next(line for line in result["steps"] if "shortest passing period" in line)
+    words = line.replace(",", "").split()
+    return float(words[words.index("longest") + 3]), float(words[words.index("shortest") + 3])
+
+
+def clock_to_q(result) -> float:
+    line = next(line for line in result["steps"] if "clock to q" in line)
+    return float(line.split("clock to q")[1].split()[0]) * 1e-12
+
+
 def test_deck_finds_the_stand_in_period(runs):
     # q reaches 90 % of vdd 1 + 1 + 600 + 27 ps after the edge and is read 20 ps before the next
     result = runs["comparator"]
     assert result["returncode"] == 0, "\n".join(result["steps"] + result["errors"])
     assert result["post_returncode"] == 0, result["post_output"]
     assert not result["deck"], "the deck printed figures of its own"
-    assert len([line for line in result["steps"] if "step" in line]) == 9
     assert 645e-12 < kept_period(result) < 665e-12
 
 
+def test_deck_brackets_the_search_with_the_clock_to_q(runs):
+    # The toggling decision crosses vdd/2 1 + 1 + 600 + 15 ps after the edge, read on a 20 ps grid
+    result = runs["comparator"]
+    delay = clock_to_q(result)
+    print(f"clock to q {delay * 1e12:.1f} ps")
+    assert 617e-12 <= delay < 640e-12
+    trials = [float(line.split("period")[1].split()[0]) for line in result["steps"] if "step" in line]
+    assert trials[0] == pytest.approx(1.5 * delay, rel=1e-4)
+    assert all(delay <= trial <= 2 * delay for trial in trials)
+
+
+def test_deck_stops_at_a_one_percent_bracket(runs):
+    failing, passing = last_bracket(runs["comparator"])
+    print(f"last bracket {failing * 1e12:.2f} to {passing * 1e12:.2f} ps")
+    assert passing == pytest.approx(kept_period(runs["comparator"]), rel=1e-4)
+    assert 0 < passing - failing <= BRACKET * passing
+    # One halving more would have been within 1 % already
+    assert passing - failing > BRACKET * passing / 2
+
+
 def test_deck_period_follows_the_clock_to_q(runs):
-    print("the slow stand-in is 300 ps later to q")
-    difference = kept_period(runs["slow"]) - kept_period(runs["comparator"])
-    assert difference == pytest.approx(300e-12, abs=2 * RESOLUTION + 2e-12)
+    print("the slow stand-in is 300 ps and the fast one 500 ps away from the sound one")
+    for cell, shift in (("slow", 300e-12), ("fast", -500e-12)):
+        difference = kept_period(runs[cell]) - kept_period(runs["comparator"])
+        tolerance = BRACKET * (kept_period(runs[cell]) + kept_period(runs["comparator"])) + 2e-12
+        assert difference == pytest.approx(shift, abs=tolerance)
 
 
 def test_deck_measures_the_stand_in_latch(runs):
@@ -442,22 +474,31 @@ def test_deck_figure_matches_the_formula(runs):
 
 
 def test_deck_fails_when_the_shortest_period_passes(runs):
-    result = runs["fast"]
+    print("the late stand-in sets q at the falling edge, so its clock-to-Q is half the period")
+    result = runs["late"]
     assert result["returncode"] != 0
     assert any("shortest period of the bracket" in line for line in result["steps"])
     assert not result["post"]
 
 
 def test_deck_fails_when_the_longest_period_fails(runs):
-    result = runs["stuck"]
+    result = runs["inverts_large"]
     assert result["returncode"] != 0
     assert any("longest period of the bracket" in line for line in result["steps"])
     assert not result["post"]
 
 
+def test_deck_fails_when_q_does_not_toggle(runs):
+    result = runs["stuck"]
+    assert result["returncode"] != 0
+    assert any("does not toggle" in line for line in result["steps"])
+    assert not [line for line in result["steps"] if "step" in line]
+    assert not result["post"]
+
+
 def test_deck_expects_the_overdrive_schedule(runs):
-    # A stand-in stuck high is wrong on exactly the decisions that must leave q low
-    low = [index for index, (_, high) in enumerate(merit.schedule()) if not high]
-    first = next(line for line in runs["stuck"]["steps"] if "step 1," in line)
+    # A stand-in that inverts every input beyond 50 mV is wrong on exactly the 200 mV decisions
+    large = [index for index, (value, _) in enumerate(merit.schedule()) if abs(value) > 0.05]
+    first = next(line for line in runs["inverts_large"]["steps"] if "step 1," in line)
     print(first)
-    assert [int(word) for word in first.split("wrong:")[1].split()] == low
+    assert [int(word) for word in first.split("wrong:")[1].split()] == large

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "offset.sp"
 
-# Half the last bracket, 120 mV / 2048 / 2, with room for the input rounding
+# Half the last bracket, 60 mV / 1024 / 2, with room for the input rounding
 RESOLUTION_MV = 0.035
 
 
@@ -27,12 +27,12 @@ CASES = (
     ("comparator", 1.8, -12.2),
     ("comparator", 1.6, -12.2),
     ("comparator", 1.95, 3.7),
-    ("comparator", 1.8, 59.95),
-    ("comparator", 1.8, 60.05),
-    ("comparator", 1.8, -59.95),
-    ("comparator", 1.8, -60.05),
-    ("comparator", 1.8, 70.0),
-    ("comparator", 1.8, -75.0),
+    ("comparator", 1.8, 29.97),
+    ("comparator", 1.8, 30.03),
+    ("comparator", 1.8, -29.97),
+    ("comparator", 1.8, -30.03),
+    ("comparator", 1.8, 40.0),
+    ("comparator", 1.8, -45.0),
     ("inverted", 1.8, 3.7),
     ("slow", 1.6, -12.2),
     ("coldstart", 1.8, 3.7),
@@ -78,26 +78,26 @@ def test_sign_follows_the_threshold(runs):
     assert found(runs["comparator", 1.8, -12.2]) < 0
 
 
-def test_eleven_halvings_for_a_threshold_inside(runs):
+def test_ten_halvings_for_a_threshold_inside(runs):
     result = runs["comparator", 1.8, -12.2]
-    assert len(result["steps"]) == 11
+    assert len(result["steps"]) == 10
     splits = [float(re.search(r"split (\S+) V", line).group(1)) for line in result["steps"]]
     assert splits[0] == 0
-    assert max(abs(split) for split in splits) == pytest.approx(0.03)
+    assert max(abs(split) for split in splits) == pytest.approx(0.015)
 
 
 # The ends of the bracket
 
-@pytest.mark.parametrize("threshold", [59.95, -59.95])
+@pytest.mark.parametrize("threshold", [29.97, -29.97])
 def test_threshold_just_inside_an_end(runs, threshold):
     result = runs["comparator", 1.8, threshold]
     vos = found(result)
     assert vos == pytest.approx(threshold, abs=RESOLUTION_MV)
     print(f"{len(result['steps'])} decisions, the last at the end of the bracket")
-    assert len(result["steps"]) == 12
+    assert len(result["steps"]) == 11
 
 
-@pytest.mark.parametrize("threshold", [60.05, -60.05, 70.0, -75.0])
+@pytest.mark.parametrize("threshold", [30.03, -30.03, 40.0, -45.0])
 def test_threshold_outside_the_bracket_fails(runs, threshold):
     result = runs["comparator", 1.8, threshold]
     refused(result)

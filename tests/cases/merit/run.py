@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 DECK = ROOT / "benches" / "merit.sp"
 POST = ROOT / "benches" / "merit.py"
-CELLS = ("comparator", "fast", "slow", "stuck")
+CELLS = ("comparator", "fast", "slow", "stuck", "late", "inverts_large")
 OUTPUTS = ("merit_patterns.txt", "merit_regen.txt", "run.log", "post.log")
 
 # Share the header and the figure reader with the other stand-in runners
