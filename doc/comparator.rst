@@ -210,15 +210,20 @@ mode of ``vdd - cm_drop`` with ``cm_drop = 0.1``, and load q and qb with 5 fF ea
                later of q and qb at vdd/2 on the 5 mV decisions that toggle q.
    kickback    Each input floats on 100 fF at the common mode plus or minus 2.5 mV from     ``vdiff_mv``
                0.5 ns before the edge. The largest change of v(inp) - v(inn) over 2 ns.
-   offset      Bisects the DC split at which the decision changes, from -60 to +60 mV in    ``vos_mv``
-               eleven halvings. q is read 1.95 ns after the edge, and the run fails when
-               q and qb are not on opposite rails.
+   offset      Bisects the DC split at which the decision changes, from -30 to +30 mV in    ``vos_mv``
+               ten halvings (0.059 mV). Each step decides twice on its split and reads q
+               1.95 ns after the second edge, and the run fails when q and qb are not on
+               opposite rails.
    coherent    Finds the offset and the aperture delay, then counts the ones over 64        ``count_error``,
                decisions on a 120 mV sine on bin 31 of 64, less a 50 mV reference, against  ``aperture_ps``
                an ideal comparator with the measured offset and sampling instant.
-   merit       Bisects the shortest clock period at which both overdrive patterns pass,     ``fc``
-               and forms F_c from the power, gain, swing and tau_regen there.
-   guard_ring  The guard ring rule on the GDS (see Sign-off).                               ``unguarded``
+   merit       Times one toggling 5 mV decision, then bisects the shortest clock period at  ``fc``
+               which both overdrive patterns pass, between one and two such clock-to-Q
+               delays, down to a bracket of 1 %. F_c is formed from the power, gain,
+               swing and tau_regen there.
+   guard_ring  The guard ring and dummy rule on the GDS (see Sign-off).                     ``unguarded``,
+                                                                                            ``open_rings``,
+                                                                                            ``missing_dummies``
    ==========  ===========================================================================  =================
 
 The figure of merit is that of equation (13) of the comparator paper (section V), with P_m in the
@@ -262,6 +267,8 @@ extracted netlist at the five corners against the specification's limits.
    coherent_count             ``coherent.count_error``                  1 sample            five
    area                       bounding box, rings included              800 um2             none
    guard_ring                 ``guard_ring.unguarded``                  0 pairs             none
+   open_rings                 ``guard_ring.open_rings``                 0 rings             none
+   missing_dummies            ``guard_ring.missing_dummies``            0 row ends          none
    decisions_1v4 (stretch)    ``overdrive.errors`` at 1.4 V             0 decisions         five
    clock_to_q (stretch)       ``overdrive.tcq_ps``                      none                five
    figure_of_merit (stretch)  ``merit.fc``                              none                tt_1v80_27
@@ -270,10 +277,14 @@ extracted netlist at the five corners against the specification's limits.
 The 12 mV kickback goal keeps the aim of the kickback fix, so a change that gives back part of
 the fix fails although the specification's limit would still pass it.
 
-RC extraction does not see a guard ring, so the project checks the rings with its own rule. The
-guard_ring row runs ``rules/guard_ring.py`` on the GDS, finds the input pair and the
-cross-coupled pair, and requires each inside a closed, contacted p-tap ring on vss. No corner
-changes the GDS, so the row runs once. Each fault is a patch that signoff plants in a copy of the
+RC extraction does not see a guard ring, and LVS drops a shorted dummy, so the project checks
+both with its own rule. The guard_ring row runs ``rules/guard_ring.py`` on the GDS, finds the
+input pair and the cross-coupled pair, and requires each inside a closed, contacted p-tap ring
+on vss. The open_rings row requires every ring of the comparator and its output stage to be one
+closed, contacted loop on its net, and the missing_dummies row requires a dummy at each end of
+the input quad's rows, the cross-coupled row, the mirror row and the resistor row. The primitives
+guide describes the rule (section Guard ring and dummy rule). No corner changes the GDS, so the
+rows need no simulation. Each fault is a patch that signoff plants in a copy of the
 project, and the copy must fail the row named.
 
 .. table:: Faults
@@ -289,11 +300,11 @@ project, and the copy must fail the row named.
 Sign-off results
 ----------------
 
-The figures below come from ``signoff run signoff/comparator.toml``, run by ``make signoff`` on
-the files of commit bbb5ef4, which draws the loads and the reference with the array generator,
-the bias mirror with the mirror core and the rings with the ring generator. The run ended in
-``SIGNOFF PASS`` with the lock check passed, met the kickback goal, found 0 unguarded pairs of 2
-in the guard_ring row, and caught all three faults. Every figure is from the extracted netlist.
+The figures below come from ``signoff run signoff/comparator.toml``, run by ``.ci/run`` on a
+clean clone of commit 25ea816 with every process pinned to two cores. The run ended in
+``SIGNOFF PASS``, met the kickback goal, found 0 unguarded pairs, 0 open rings of 6 and 0
+missing dummies in 5 judged rows, and caught all three faults. Every figure is from the
+RC-extracted netlist.
 
 ============================  ==========  ===========  ===========  ===========  ===========
 Figure                        tt_1v80_27  ss_1v60_125  ss_1v60_n40  ff_1v95_n40  ff_1v95_125
@@ -301,33 +312,126 @@ Figure                        tt_1v80_27  ss_1v60_125  ss_1v60_n40  ff_1v95_n40 
 overdrive errors              0           0            0            0            0
 supply (mA)                   0.917       0.645        0.647        1.209        1.156
 tau_regen (ps)                47.1        75.2         59.0         34.9         46.2
-systematic offset (mV)        -0.264      -0.088       0.088        -0.322       0.088
-kickback (mV)                 8.26        6.74         4.83         10.40        9.90
+systematic offset (mV)        -0.146      -0.088       0.088        -0.381       0.322
+kickback (mV)                 8.27        6.75         4.84         10.43        9.92
 coherent count error          0           1            0            0            0
 clock-to-Q (ps)               592         899          916          441          506
 errors at 1.4 V               0           0            0            0            0
-offset sigma (mV)             5.83
+offset sigma (mV)             5.82
 F_c (samples/J)               5.14e12
 ============================  ==========  ===========  ===========  ===========  ===========
 
 The offset sigma is over the 40 fixed-seed samples at tt_1v80_27, and F_c was found at a
-shortest passing period of 690.62 ps and 1.99 mW. The area is 798.11 um2. Every binding row is
+shortest passing period of 690.59 ps and 1.99 mW. The area is 798.11 um2. Every binding row is
 met, and so is the 1.4 V row at every corner. Clock-to-Q stays below half the clock period at
-every corner. The coherent bench found aperture delays of -22.5 to -53.7 ps, so the comparator
+every corner. The coherent bench found aperture delays of -24.4 to -53.7 ps, so the comparator
 samples its input before the clock edge, because the preamplifier lags the input.
 
-The drawing before, in which the comparator's own code drew the resistor block (commit 44cb8d9,
-and the same figures on commits 296fec6, 89cbfda, a9bab7a and 1eda46d), differed only in these:
-a systematic offset of -0.146 mV at tt_1v80_27 and -0.029 mV at ff_1v95_125, clock-to-Q printed
-as 593 ps at tt_1v80_27, and an offset sigma of 6.70 mV. The offsets differ by steps of the
-bench's 0.059 mV bisection; a copy of the deck with 20 halvings, run with ngspice outside
-signoff at tt_1v80_27, gives -0.219 mV on the netlist of commit 1eda46d and -0.182 mV on the new
-one. The new netlist lists its resistors in another order, which reorders the mismatch draw so
-that each seed draws another sample; judge the sigma by the 500-sample record (section Offset
-record). With KLU and ngspice's default 1 pA current tolerance, every transient of the offset
-bench at ff_1v95_125 stopped at its first steps on the new netlist (timestep too small), so the
-offset and merit benches set 100 pA (``.option abstol=1e-10``); the other four corners and the
-40 samples at tt_1v80_27 gave the same offsets with either tolerance.
+Sign-off run time
+-----------------
+
+Every bench runs with KLU and a pivot tolerance of 0.1 (``.option klu pivrel=0.1``). With
+Sparse 1.3 a time point of the RC-extracted comparator costs about five times as much, and with
+KLU's default tolerance of 0.001 the overdrive patterns at tt_1v80_27 took about 25 Newton
+iterations a time point, against about 3.5 with either Sparse or the wider tolerance, and ran
+eight times as long as with Sparse. Each bench caps the time step at what its figure needs:
+
+.. table:: Time steps
+
+   =========  ==========================================================================
+   Bench      Step
+   =========  ==========================================================================
+   regen      5 ps cap. A 0.5 ps step gave tau_ps within 0.1 % at every corner.
+   kickback   5 ps cap. A 2 ps cap gave vdiff_mv within 0.03 mV at every corner.
+   overdrive  50 ps, as before. Every figure equals the Sparse run's at every corner.
+   offset     20 ps cap throughout (see below).
+   coherent   20 ps cap in the offset and aperture searches, 50 ps in the 64-sample record.
+   merit      a fortieth of the trial period in the searches, 5 ps in the latch cycle.
+   =========  ==========================================================================
+
+The offset bench bisects from -30 to +30 mV in ten halvings, which ends on the same 0.059 mV grid
+as the earlier eleven halvings from -60 to +60 mV, and caps the step at 20 ps from the start.
+The warm-up decision leaves a memory in the comparator that moves the reading by up to 0.3 mV,
+so that decision needs the same step as the reading. The earlier deck, with 50 ps steps and
+forced points every 20 ps after the reading edge only, was up to 0.29 mV away from a copy with a
+2 ps cap at the five corners and the 40 samples. The 20 ps cap is within one halving (0.059 mV)
+of the 2 ps copy everywhere, and a 25 ps cap was up to two halvings away. As a second
+simulation, the same deck under Sparse 1.3 gave the same offset at all five corners and at 35
+of the 40 samples, the other five within three halvings (0.18 mV at most), and a sigma of 5.817
+against 5.817 mV.
+
+The merit bench times one toggling 5 mV decision and searches between one and two such
+clock-to-Q delays, and it stops once the bracket is within 1 % of its passing period. F_c moves
+by less than a third of the period's relative change here, because it follows
+1 / (2 tau_regen P) more than the period, so F_c is known to well within 1 %.
+
+The table gives the time of each run, from the start of ngspice to the end of its post script,
+under ``signoff sim`` with six runs at a time on six otherwise idle cores of an eight-core
+machine, while ``.ci/run`` used the other two. Before is commit d7382da, whose benches equal
+those of commit 72dae21, and after is commit 25ea816. The plan's budget is 30 s for a bench run
+at one corner and 10 s for one offset sample.
+
+.. table:: Run time of one bench run (s)
+
+   ==========================  ======  ==========  ===========  ===========  ===========  ===========
+   Bench                       Commit  tt_1v80_27  ss_1v60_125  ss_1v60_n40  ff_1v95_n40  ff_1v95_125
+   ==========================  ======  ==========  ===========  ===========  ===========  ===========
+   regen                       before  56.0        55.2         54.6         54.6         57.2
+   \                           after   1.9         2.1          2.2          2.1          2.0
+   overdrive                   before  41.8        40.0         39.9         41.8         38.9
+   \                           after   12.8        12.8         13.1         13.7         13.0
+   overdrive at 1.4 V          before  43.2        40.0         40.8         42.5         38.2
+   \                           after   13.9        12.8         13.0         13.4         13.6
+   kickback                    before  35.7        34.7         36.3         35.4         34.4
+   \                           after   3.5         3.8          3.7          3.6          3.5
+   offset, no mismatch         before  13.1        15.3         15.3         15.7         21.0
+   \                           after   10.5        11.1         11.3         12.3         10.5
+   offset, one sample          before  13.5
+   \                           after   10.5
+   coherent                    before  165.6       176.5        172.0        185.1        169.8
+   \                           after   48.2        51.3         49.9         53.1         47.6
+   merit                       before  476.7
+   \                           after   73.4
+   ==========================  ======  ==========  ===========  ===========  ===========  ===========
+
+The offset sample is the mean of six samples at tt_1v80_27. Three benches stay over the plan's
+budget. An offset sample takes 10.5 s against 10 s, because 20 transients of 2 ns each at a
+20 ps cap are what the figure's accuracy needs. The coherent bench takes about 50 s against
+30 s, of which about 27 s are the 64-sample record of 132 ns at the earlier 50 ps step, which
+was kept because its near-threshold decision 36 at ss_1v60_125 depends on the step. The merit
+bench takes 73 s, of which seven pattern runs of 34.5 periods take nearly all. Both are run
+once a corner, and merit at tt_1v80_27 only.
+
+In the same two-core ``.ci/run``, the comparator's ``signoff run`` took about 515 s against the
+plan's 15 minutes: 495 s for the spec rows and 25 s for the three faults with their builds.
+
+Every figure of the run above was held against the figures of commit 72dae21 (section Sign-off
+results of that commit) at every corner. tau_regen moved by 0.04 % at most, clock-to-Q by
+0.01 ps, the supply current by less than 0.01 %, kickback by 0.03 mV, the 40-sample sigma from
+5.827 to 5.817 mV (0.2 %), and F_c from 5.1420e12 to 5.1436e12 (0.03 %). Every count is equal.
+The offsets and aperture delays below moved by more than 0.05 mV or 2 ps:
+
+.. table:: Figures that moved
+
+   ====================================  ===========  ======  ======  ==========================
+   Figure                                Corner       Before  After   Cause
+   ====================================  ===========  ======  ======  ==========================
+   systematic offset (mV)                tt_1v80_27   -0.264  -0.146  step error of the old deck
+   systematic offset (mV)                ff_1v95_n40  -0.322  -0.381  step error of the old deck
+   systematic offset (mV)                ff_1v95_125  0.088   0.322   step error of the old deck
+   coherent bench's offset (mV)          ff_1v95_n40  -0.322  -0.381  step error of the old deck
+   coherent bench's offset (mV)          ff_1v95_125  0.029   -0.557  KLU against Sparse 1.3
+   coherent bench's aperture delay (ps)  ff_1v95_n40  -22.5   -24.4   the offset above
+   coherent bench's aperture delay (ps)  ff_1v95_125  -24.4   -36.1   the offset above
+   ====================================  ===========  ======  ======  ==========================
+
+The 2 ps copy of the offset deck gives -0.146, -0.439 and 0.381 mV at the three corners, so the
+new figures are nearer to it. The coherent bench's own offset search at ff_1v95_125 gives
+-0.557 mV under KLU and 0.264 mV under Sparse 1.3, with either a 20 ps or a 2 ps cap, while the
+offset bench gives 0.322 mV under both. The figure shifts under KLU with gmin and reltol too,
+so at that corner the search is not decided to better than about 1 mV under KLU. The count is
+not affected, because its least margin there is 3.55 mV, and the offset and aperture are only
+the ideal comparator's setup.
 
 Corner crossings
 ----------------

@@ -318,6 +318,37 @@ the extracted network is symmetric too. The single-row cells are mirror images
 as well, but their dn and dp tracks lie at different distances from the row.
 The cause of the larger figure of the smallest cells was not traced.
 
+Skewed corners
+~~~~~~~~~~~~~~
+
+The specification's corners gained sf_1v95_125 and fs_1v60_125 for the bitcell,
+and every row of the primitives now runs there too. In the run of ``.ci/run``
+on a clean clone of commit 25ea816, every cell met every row at both corners.
+The largest magnitudes were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - sf_1v95_125
+     - fs_1v60_125
+     - Cell
+   * - pair_offset (mV)
+     - 0.236
+     - 0.245
+     - cross_coupled_small
+   * - mirror_ratio (%)
+     - -0.259
+     - -0.211
+     - mirror_small
+   * - resistor_ratio (%)
+     - 0.146
+     - 0.146
+     - resistor_array_large
+
+Each is well inside its row's limit of 1 mV, 1 percent or 0.5 percent.
+
 Second calculation
 ------------------
 
@@ -354,8 +385,10 @@ gave the following.
 Faults
 ------
 
-Three patches under ``tests/faults/`` are planted by sign-off in a copy of the
+Six patches under ``tests/faults/`` are planted by sign-off in a copy of the
 project and rebuilt with ``make gds``, because each changes only the layout.
+The four below test drc, lvs and the guard ring row, and the two of the guard
+ring and dummy rule are listed in its section (Planted faults).
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +408,9 @@ project and rebuilt with ``make gds``, because each changes only the layout.
      - every finger of M1 in pair_interdigitated_small grows from 0.15 to
        0.155 um (3.3 percent, past the 1 percent LVS tolerance)
      - lvs
+   * - ring_deleted
+     - the p-tap ring of pair_common_centroid_small is left out
+     - spec:guard_ring
 
 Current mirror
 --------------
@@ -830,57 +866,75 @@ Sign-off run time
 -----------------
 
 ``signoff run signoff/primitives.toml`` runs drc, lvs and pex on the 23 cells,
-the pairs, mirrors and resistors testbenches at the five corners, the guard
-ring rule, and the four layout faults, each with its ``make gds`` build.
+the pairs, mirrors and resistors testbenches at the seven corners, the guard
+ring and dummy rule, and the six layout faults, each with its ``make gds``
+build.
 
-``.ci/run`` was timed on a clean clone of commit 076b172 with an empty HOME
+``.ci/run`` was timed on a clean clone of commit 25ea816 with an empty HOME
 and every process pinned to two cores (``taskset -c 0,1``), while other runs
-used the remaining cores. That commit holds the guard ring rule, the
-comparator's three faults and the 23 primitive cells. The times below are the
-step times that ``.ci/run`` printed and the check times of the two sign-off
-reports. Each fault's time includes its build.
+used the remaining cores. The times below are the step times that ``.ci/run``
+printed, the check times of the two sign-off reports, and for each whole
+``signoff run`` the span between the file times of its output. Each fault's
+time includes its build. The earlier column is the same timing on commit
+076b172, before the comparator's benches were brought near their budget.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 18 38
+   :widths: 44 14 14 28
 
    * - Step
      - Time (s)
+     - Earlier (s)
      - Plan's budget
    * - ``make setup``
+     - 44
      - 45
      - 4 min
    * - ``make test``
+     - 122
      - 203
      - 6 min
    * - ``make study``
+     - 1
      - 2
      -
+   * - comparator ``signoff run`` in all
+     - about 515
+     - about 1900
+     - 15 min
    * - comparator spec rows, 5 corners, 40 samples, stretch rows
+     - 495
      - 1630
-     - 15 min with its faults
+     -
    * - comparator faults (3, ``make views`` or ``make gds`` each)
+     - 25
      - 262
      -
+   * - primitives ``signoff run`` in all
+     - about 145
+     - about 140
+     - 6 min
    * - primitives drc, lvs and pex (23 cells)
+     - 32
      - 31
-     - 8 min with the rest
-   * - primitives spec rows (3 testbenches and the guard ring rule)
+     -
+   * - primitives spec rows (3 testbenches, 7 corners, and the rule)
+     - 114
      - 90
      -
-   * - primitives faults (4, ``make gds`` each)
+   * - primitives faults (6, ``make gds`` each)
+     - 30
      - 16
      -
    * - ``make signoff`` in all, resistor checks included
+     - 667
      - 2000
      -
    * - ``.ci/run`` in all
+     - about 834
      - about 2250
      - 60 min
 
-The whole run fits the 60 minute limit with about 22 minutes to spare, but the
-comparator alone takes about 32 minutes on two cores against the 15 minutes the
-plan gave it, most of it in the offset sigma row's 40 samples and the merit
-search. The primitives take under 3 minutes against their 8. The earlier
-timing, on commit 25e04de without the guard ring rule and with two comparator
-faults, took about 2140 s in all.
+The comparator now takes under 9 minutes of its 15 and the primitives under 3
+minutes of their 6, so ``.ci/run`` ends in about 14 minutes. The comparator
+guide gives the run time of each of its benches (section Sign-off run time).
