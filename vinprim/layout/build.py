@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from vinprim.layout import comparator, output_stage, primitives
-from vinprim.primitives.params import ARRAYS, MIRRORS, RINGS, SINGLE, SIZES
+from vinprim.primitives.params import ARRAYS, MIRRORS, REGFILE_TILES, RINGS, SINGLE, SIZES, TILES
 
 
 def report(path: Path, cell) -> None:
@@ -12,9 +12,25 @@ def report(path: Path, cell) -> None:
     print(f"wrote {path}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.2f} um2", flush=True)
 
 
-def main(folder: str) -> None:
+def primitive(out: Path, name: str, params) -> None:
+    layout, cell = primitives.build(name, params)
+    path = out / f"{name}.gds"
+    layout.write(str(path))
+    report(path, cell)
+
+
+def main(folder: str, names: list[str] | None = None) -> None:
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
+
+    # Named cells only, such as the register file's array, which make views leaves out
+    if names:
+        known = {**SIZES, **MIRRORS, **ARRAYS, **SINGLE, **RINGS, **TILES, **REGFILE_TILES}
+        for name in names:
+            if name not in known:
+                raise SystemExit(f"layout: no primitive named {name!r}")
+            primitive(out, name, known[name])
+        return
 
     # Comparator core
     layout, cell = comparator.build()
@@ -32,12 +48,9 @@ def main(folder: str) -> None:
         print(f"  {port.net:5s} {port.layer} at ({port.x:.3f}, {port.y:.3f})", flush=True)
 
     # Primitives, each in its signed-off form
-    for name, params in {**SIZES, **MIRRORS, **ARRAYS, **SINGLE, **RINGS}.items():
-        layout, cell = primitives.build(name, params)
-        path = out / f"{name}.gds"
-        layout.write(str(path))
-        report(path, cell)
+    for name, params in {**SIZES, **MIRRORS, **ARRAYS, **SINGLE, **RINGS, **TILES}.items():
+        primitive(out, name, params)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2:])

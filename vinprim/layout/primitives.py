@@ -2,9 +2,9 @@
 
 import klayout.db as db
 
-from vinprim.layout import mirrors, pairs, resistors, rings
-from vinprim.primitives.params import (CommonCentroidPair, CrossCoupledPair, GuardRing, InterdigitatedPair, Mirror,
-                                       ResistorArray)
+from vinprim.layout import bitcell, mirrors, pairs, resistors, rings
+from vinprim.primitives.params import (BitcellTile, CommonCentroidPair, CrossCoupledPair, GuardRing,
+                                       InterdigitatedPair, Mirror, ResistorArray)
 
 BUILDERS = {
     InterdigitatedPair: pairs.build,
@@ -13,6 +13,7 @@ BUILDERS = {
     Mirror: mirrors.build,
     ResistorArray: resistors.build,
     GuardRing: rings.build,
+    BitcellTile: bitcell.build,
 }
 
 

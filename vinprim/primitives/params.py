@@ -359,3 +359,95 @@ def ports(params) -> tuple[str, ...]:
     if isinstance(params, ResistorArray):
         return tuple(f"{r}{end}" for r in params.resistors for end in ("1", "2")) + ("vss",)
     return CROSS_PORTS if isinstance(params, CrossCoupledPair) else PAIR_PORTS
+
+
+# Bitcell device limits in um, as (least, most). The least values are difftap.2 and poly.1a.
+# The most bound the range that was checked: 218 tiles, every corner of these limits and 150
+# random sizes on the grid, passed signoff's drc on both decks and its lvs.
+BITCELL_LIMITS = {
+    "pull_up_width": (tech.rule("difftap.2"), 1.0),
+    "pull_up_length": (tech.rule("poly.1a"), 0.5),
+    "pull_down_width": (tech.rule("difftap.2"), 2.0),
+    "pull_down_length": (tech.rule("poly.1a"), 0.5),
+    "access_width": (tech.rule("difftap.2"), 1.0),
+    "access_length": (tech.rule("poly.1a"), 0.5),
+}
+
+BITCELL_PORTS = ("bla", "bla_b", "blb_b", "blb", "wla", "wlb", "vdd", "vss")
+
+
+@dataclass(frozen=True)
+class Bitcell:
+    """The 8T dual-port bitcell, every device a single finger.
+
+    PU1 and PU2 pull q and qb up to vdd, PD1 and PD2 pull them down to vss,
+    AA1 and AA2 join bla to q and bla_b to qb on wla, and AB1 and AB2 join
+    blb to q and blb_b to qb on wlb.
+    """
+
+    pull_up_width: float = 0.42
+    pull_up_length: float = 0.15
+    pull_down_width: float = 1.26
+    pull_down_length: float = 0.15
+    access_width: float = 0.42
+    access_length: float = 0.15
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_kit(self.kit)
+        for name, (least, most) in BITCELL_LIMITS.items():
+            value = getattr(self, name)
+            _check_grid(name, value)
+            if value < least - 1e-9:
+                raise ValueError(f"{name}: {value} um is below {least} um")
+            if value > most + 1e-9:
+                raise ValueError(f"{name}: {value} um is above {most} um, the largest the bitcell draws")
+
+
+@dataclass(frozen=True)
+class BitcellTile:
+    """A grid of bitcells, odd columns mirrored in x and odd rows mirrored in y.
+
+    Row 0 is at the bottom and column 0 at the left. A tap column on each
+    side holds the well and substrate taps.
+    """
+
+    cell: Bitcell
+    rows: int
+    columns: int
+
+    def __post_init__(self):
+        if not isinstance(self.cell, Bitcell):
+            raise ValueError(f"cell: {self.cell!r} is not a Bitcell")
+        for name in ("rows", "columns"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ValueError(f"{name}: {value!r} must be a whole number of at least 1")
+
+    @property
+    def kit(self) -> str:
+        return self.cell.kit
+
+    @property
+    def bits(self) -> int:
+        return self.rows * self.columns
+
+
+def bitcell_ports(tile: BitcellTile) -> tuple[str, ...]:
+    """The tile's ports: each column's bitlines, then each row's wordlines, then the supplies."""
+    columns = tuple(f"{line}_{column}" for column in range(tile.columns) for line in ("bla", "bla_b", "blb_b", "blb"))
+    rows = tuple(f"{line}_{row}" for row in range(tile.rows) for line in ("wla", "wlb"))
+    return columns + rows + ("vdd", "vss")
+
+
+# Defaults until the cell is sized on the simulator
+BITCELL = Bitcell()
+
+TILES = {
+    "bitcell_tile_small": BitcellTile(BITCELL, rows=1, columns=2),
+    "bitcell_tile_medium": BitcellTile(BITCELL, rows=2, columns=2),
+    "bitcell_tile_large": BitcellTile(BITCELL, rows=4, columns=4),
+}
+
+# The register file's array, built on request and not by make views
+REGFILE_TILES = {"bitcell_tile_regfile": BitcellTile(BITCELL, rows=8, columns=8)}
