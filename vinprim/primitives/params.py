@@ -440,8 +440,9 @@ def bitcell_ports(tile: BitcellTile) -> tuple[str, ...]:
     return columns + rows + ("vdd", "vss")
 
 
-# Defaults until the cell is sized on the simulator
-BITCELL = Bitcell()
+# Pull-ups 0.3 um long, so the write margin keeps eight sigma at fs_1v60_125
+BITCELL = Bitcell(pull_up_width=0.42, pull_up_length=0.3, pull_down_width=1.26, pull_down_length=0.15,
+                  access_width=0.42, access_length=0.15)
 
 TILES = {
     "bitcell_tile_small": BitcellTile(BITCELL, rows=1, columns=2),
