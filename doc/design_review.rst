@@ -484,3 +484,71 @@ was eased.
        after the sign-off runs on the comparator's netlist with its two
        shorted dummies and on the four array cells, and its tests in
        ``tests/test_resistor_sizes.py``
+
+Review of the bitcell and register-file plan
+--------------------------------------------
+
+Before the bitcell and the register file were filed, one reviewer who had no part in the plan
+read the specification, the whole plan, the locked limits and the signoff manual. It looked for
+failing cases in ordinary operation, at limits and mode changes, and against the budgets, with
+hand calculations and short ngspice runs on the PDK's models (schematic bitcells at the plan's
+sizes, 40 mismatch samples with seeds 1 to 40, a floating gate node, and the cost of one run of
+each bitcell deck). It stopped at three findings. B2 and B3 were then read against the plan's
+device counts and the pattern bench as planned, and the nominal read margins were recomputed at
+eleven corners. The plan was changed for every finding, and no requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 26 17
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - CI runs past 60 minutes on two cores.
+     - The steps that existed took about 36 minutes. The bitcell rows (two
+       figures, seven corners, 40 samples) and their fault make about 840
+       runs at 0.42 to 0.45 s plus 0.4 s of Python each, about 5.8 minutes.
+       The register file at 3 minutes a run (three corners, the stretch row
+       and two fault entries at three corners) adds at least 14.3 minutes.
+       With DRC, LVS, extraction and rebuilds the total is about 62 minutes.
+     - high
+     - One deck prints both bitcell figures from ngspice vectors and
+       measures, with no post script. The open-bitline fault keeps the one
+       entry that the specification asks for (spec:write_read). The
+       comparator's benches are brought within the plan's run-time budgets,
+       which they missed.
+     - the comparator guide's section Sign-off run time, with each bench's
+       run time before and after, and the two-core timing of ``.ci/run`` in
+       the primitives guide (section Sign-off run time). The register
+       file's share is not timed yet, because the register file is not
+       built.
+   * - B2
+     - The pattern's fallback cannot recover its budget.
+     - The 16 comparators are 2,224 of about 3,036 devices. Trimming rows 1
+       to 6 removes 432 devices, 14 percent. The estimate of 180 s a run
+       equals the 3 minute budget, so a run of 3.5 minutes cannot be brought
+       back by any allowed trim.
+     - medium
+     - One pattern run on a stand-in netlist (16 C-extracted comparators,
+       the schematic array and a first periphery) is timed at ss_1v60_125
+       before the floorplan is fixed, and the budget is set from it.
+     - not covered yet. The timed stand-in run belongs to the register
+       file's first step, which is not built.
+   * - B3
+     - The open-bitline fault escapes spec:read_margin.
+     - Cut between the precharge and the comparator, the comparator's input
+       is a gate on capacitors, which ngspice holds at 0 V through gmin
+       (within 1 uV over 10 ns in the reviewer's run). The split magnitude
+       is then 1.6 to 1.95 V on every read, so a split row passes, while a
+       cut inside the array leaves the input at vdd and a split of 0.
+       Whether the entry is caught depends on where the patch cuts.
+     - medium
+     - The split is signed (the line that must stay high minus the line
+       that must fall) and read on the comparator's labelled input nets, so
+       a missing or reversed split reads 0 or less at any cut.
+     - not covered yet. The pattern bench and its post script belong to the
+       register file, which is not built.
