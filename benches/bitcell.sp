@@ -38,8 +38,9 @@ set low = "$&low"
 
 * Trace the curve with qb forced (mode 0) and then the one with q forced (mode 1) on the
 * same points of u, and take their distance along the diagonal where both forced nodes lie
-* between the rails. A 50 mV sweep finds where each lobe is widest, and a 2 mV sweep of
-* 60 mV about that point finds the width.
+* between the rails. A 50 mV sweep finds where each lobe is widest, and a 10 mV sweep of
+* 100 mV about that point finds the width. The distance is flat about its peak, so 5 mV
+* off the peak costs well under 0.1 mV.
 dc vu $low $reach 50e-3 vmode 0 1 1
 let along = (v(xdut.xcell_r0_c0_q) + v(xdut.xcell_r0_c0_qb)) / sqrt(2)
 let points = length(along) / 2
@@ -67,9 +68,9 @@ while index lt 2
   else
     let centre = $widest_two
   end
-  let first = centre - 30e-3
-  let last = centre + 30e-3
-  dc vu $&first $&last 2e-3 vmode 0 1 1
+  let first = centre - 50e-3
+  let last = centre + 50e-3
+  dc vu $&first $&last 10e-3 vmode 0 1 1
   let along = (v(xdut.xcell_r0_c0_q) + v(xdut.xcell_r0_c0_qb)) / sqrt(2)
   let points = length(along) / 2
   let apart = along[points, 2 * points - 1] - along[0, points - 1]
@@ -82,6 +83,9 @@ while index lt 2
   set width = "$&width"
   setplot const
   let lobe[index] = $width
+  let centre_mv = centre * 1000
+  let width_mv = $width * 1000
+  echo "bitcell: the lobe about u = $&centre_mv mV is $&width_mv mV wide"
   let index = index + 1
 end
 

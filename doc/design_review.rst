@@ -188,8 +188,11 @@ each, and no limit was eased.
      - A fixed-seed Monte Carlo run of one extracted bitcell at the worst
        corners measures the read noise margin with both wordlines high and
        the write margin. The mean of each must exceed five sigma.
-     - a bitcell margin row of the register file, on the pending list until
-       the bitcell exists
+     - the bitcell_read_snm and bitcell_write_margin rows of
+       ``signoff/primitives.toml``, 40 fixed-seed samples of the extracted
+       bitcell_tile_small at seven corners, each held to a sigma over mean
+       of at most 0.2 (the mean at least five sigma), with the
+       pulldown_shrunk fault
 
 Review of the first layout
 --------------------------

@@ -5,8 +5,8 @@ vinprim draws its blocks from layout primitives, each a pair of generators
 that take one parameter object: a layout generator in klayout.db and a
 schematic generator in Hdl21. This guide covers the interdigitated
 differential pair, the common-centroid differential pair, the cross-coupled
-pair, the current mirror, the resistor array and the p-tap and n-well guard
-rings. The bitcell tile is not built yet.
+pair, the current mirror, the resistor array, the p-tap and n-well guard
+rings, and the tile of the register file's 8T dual-port bitcell.
 
 Every pair, mirror and array is drawn as a ring-less core. The signed-off cell
 places that core inside a closed p-tap guard ring on vss, so sign-off judges
@@ -724,6 +724,312 @@ contacts and a label on the other net fail.
 
 .. image:: pictures/ring_nwell_small.png
    :alt: ring_nwell_small, an n-tap ring in its n-well
+
+Bitcell tile
+------------
+
+The register file stores its bits in an 8T dual-port cell of the project's
+own, drawn under the kit's logic rules. No SRAM core marker (areaid.ce) is
+drawn, and no rule that the kit relaxes inside one is used. Two cross-coupled
+inverters hold q and qb, and each port has an access device on each side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Devices
+     - Type
+     - Connection
+   * - PU1, PU2
+     - pfet_01v8
+     - q and qb to vdd, gates on qb and q
+   * - PD1, PD2
+     - nfet_01v8
+     - q and qb to vss, gates on qb and q
+   * - AA1, AA2
+     - nfet_01v8
+     - bla to q and bla_b to qb, gates on wla (port A)
+   * - AB1, AB2
+     - nfet_01v8
+     - blb to q and blb_b to qb, gates on wlb (port B)
+
+``BitcellTile(cell, rows, columns)`` draws a grid of cells, and
+``Bitcell(...)`` holds the six device sizes. Every device is a single finger,
+and the generator draws every size from 0.42 to 1.0 um wide and 0.15 to 0.5 um
+long for the pull-ups and access devices, and up to 2.0 um wide for the
+pull-downs. The signed-off cells are bitcell_tile_small (1x2),
+bitcell_tile_medium (2x2) and bitcell_tile_large (4x4). The register file's
+8x8 array is the same generator (bitcell_tile_regfile), which passes both DRC
+decks and lvs but is not a signed-off primitive cell.
+
+Layout
+~~~~~~
+
+A cell is 1.85 x 5.345 um. Its devices lie on four horizontal diffusion
+strips, each gate a vertical poly. From the wordline edge up, these are the
+qb access strip (bla_b, AA2, qb, AB2, blb_b), the q access strip (bla, AA1, q,
+AB1, blb), the pull-down strip (q, PD1, vss, PD2, qb) and the pull-up strip
+in the n-well (q, PU1, vdd, PU2, qb). The wla poly crosses both access strips
+on the left and the wlb poly on the right, and each pull-down and pull-up
+pair shares one gate poly.
+
+Each column carries five vertical met2 lines, bla, bla_b, vss, blb_b and blb
+from left to right. The vss line shields one port's bitlines from the
+other's, so a full-swing write on one port does not couple onto the floating
+bitline of the other. Neighbouring columns are mirrored, so the lines that
+face each other across a column boundary belong to the same port. wla and wlb
+run horizontally on met1, and the vdd line at the top edge is shared with the
+row mirrored above. A tap column on each side of the tile holds a p-tap in
+every substrate region and an n-tap on each vdd line, with met2 vss and vdd
+rails that met1 straps join to every column's vss line.
+
+.. image:: pictures/bitcell_tile_medium.png
+   :alt: bitcell_tile_medium
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Tile
+     - Size (um)
+     - Area (um2)
+     - Per bit (um2)
+   * - bitcell_tile_small (1x2)
+     - 5.400 x 6.980
+     - 37.69
+     - 18.85
+   * - bitcell_tile_medium (2x2)
+     - 5.400 x 11.490
+     - 62.05
+     - 15.51
+   * - bitcell_tile_large (4x4)
+     - 9.100 x 22.180
+     - 201.84
+     - 12.61
+   * - bitcell_tile_regfile (8x8)
+     - 16.500 x 43.560
+     - 718.74
+     - 11.23
+
+The kit's OpenRAM dual-port cell is 3.12 x 1.975 um (6.16 um2) under SRAM
+rules, so the cell itself takes 1.6 times its area and the 8x8 array 1.8
+times its area per bit. Most of the difference is spacing rather than
+devices: the four wordline tracks take 0.915 um of height, the staggered
+cross-coupling contacts 0.935 um and the poly end spacing 0.47 um, all
+under logic rules. The tap columns add 1.7 um to the width of every tile.
+
+Pins
+~~~~
+
+Every port is labelled once on metal in the top cell. C is the column and R
+the row, both counted from 0 at the lower left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pin
+     - Net
+   * - bla_C, bla_b_C
+     - port A bitlines of column C
+   * - blb_C, blb_b_C
+     - port B bitlines of column C
+   * - wla_R, wlb_R
+     - port A and port B wordlines of row R
+   * - vdd, vss
+     - supplies and well taps
+
+In the schematic every cell is an instance ``cell_rR_cC`` of one bitcell
+subcircuit, so LVS compares every device with its size, and the extracted
+netlist names the storage nets of a cell ``xcell_rR_cC_q`` and
+``xcell_rR_cC_qb``.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Devices
+     - W / L (um)
+     - Reason
+   * - PU1, PU2
+     - 0.42 / 0.30
+     - the write margin at fs_1v60_125 binds. At 0.15 um its sigma over
+       mean was 0.137 on the schematic, against 0.091 at 0.3 um, because the
+       longer pull-up is both weaker and better matched
+   * - PD1, PD2
+     - 1.26 / 0.15
+     - the read margin at sf_1v95_125 binds, where both ports read the same
+       row. At 0.84 um its sigma over mean was 0.141 on the schematic,
+       against 0.070 at 1.26 um
+   * - AA1, AA2, AB1, AB2
+     - 0.42 / 0.15
+     - the least access device, which keeps the read current of two ports
+       small against the pull-down
+
+The sizes were chosen on the schematic with 40 fixed-seed samples at every
+corner, aiming at a mean of at least eight sigma (a sigma over mean of
+0.125) on both margins. A larger cell (pull-downs 1.68 um, access devices
+0.55 um) reached 0.050 and 0.053 on the schematic, but the chosen sizes
+already hold more than eleven sigma after extraction.
+
+Margins
+~~~~~~~
+
+The bitcell testbench (``benches/bitcell.sp``) measures cell (0, 0) of the
+extracted bitcell_tile_small and prints both figures from ngspice vectors,
+with no post script, because a signoff run simulates it about 560 times.
+
+The read margin is the butterfly static noise margin of E. Seevinck, F. List
+and J. Lohstroh, "Static-noise margin analysis of MOS SRAM cells" (IEEE
+JSSC, 1987), with both wordlines and all four bitlines at vdd. A current
+source of 1 kS forces q, through its flattened net name, so that
+q - qb = sqrt(2) u, and the deck reads qb, and then forces qb the same way and
+reads q. Both curves are thus traced on the same points of u, the axis
+turned by 45 degrees, and their distance along the diagonal over sqrt(2) is
+the side of the largest square. A 50 mV sweep of u finds where each lobe is
+widest, a 2 mV sweep of 60 mV about that point finds its width, and only
+points at which both forced nodes lie between the rails count. The smaller
+lobe is the figure, and a lobe that has vanished gives 0.
+
+The write margin is the highest voltage of the pulled bitline at which the
+cell flips, with that port's wordline on and the other port's off, and every
+other bitline at vdd. Each of the four cases (both ports, both stored values)
+is bisected in ten halvings between 0 and vdd, each step an operating point
+started from the stored value with a nodeset, so the cell keeps the value
+wherever it is still stable. The least case is the figure. The deck fails
+when a case never flips even with the bitline at 0 V, and when the forced
+nodes do not swing, which is what a storage net name that is missing from
+the netlist leaves. A behavioural stand-in tile with steep inverters and set
+thresholds (``tests/cases/bitcell/tile.sp``) gives hand figures for both
+margins, and ``tests/test_bitcell_bench.py`` holds the deck to them.
+
+The specification's rows hold the sigma over mean of each figure to 0.2 at
+all seven corners, over 40 fixed-seed samples of the extracted tile.
+The figures below come from ``signoff run signoff/primitives.toml`` in
+``.ci/run`` on a clean clone of commit 1dfa0c3, pinned to two cores. Both
+rows were met at every corner, and the pulldown_shrunk fault was caught. A
+later ``signoff sim`` of the bitcell testbench alone, after its lobe sweep
+was made coarser, gave the same figures within 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 16 12 18
+
+   * - Corner
+     - Read mean (mV)
+     - Read sigma (mV)
+     - Sigma over mean
+     - Write mean (mV)
+     - Write sigma (mV)
+     - Sigma over mean
+   * - tt_1v80_27
+     - 367.3
+     - 15.42
+     - 0.042
+     - 662.8
+     - 36.58
+     - 0.055
+   * - ss_1v60_125
+     - 338.2
+     - 15.57
+     - 0.046
+     - 475.3
+     - 36.61
+     - 0.077
+   * - ss_1v60_n40
+     - 378.9
+     - 15.61
+     - 0.041
+     - 475.4
+     - 34.90
+     - 0.073
+   * - ff_1v95_n40
+     - 385.8
+     - 14.99
+     - 0.039
+     - 813.6
+     - 36.04
+     - 0.044
+   * - ff_1v95_125
+     - 286.9
+     - 15.65
+     - 0.055
+     - 802.8
+     - 35.61
+     - 0.044
+   * - sf_1v95_125
+     - 252.9
+     - 15.32
+     - 0.061
+     - 868.6
+     - 28.21
+     - 0.032
+   * - fs_1v60_125
+     - 361.2
+     - 16.34
+     - 0.045
+     - 418.9
+     - 37.42
+     - 0.089
+
+The least read margin is at sf_1v95_125, where the nfets are fast and the
+pfets slow, so the access devices pull hard on the node that holds 0, and
+the least write margin at fs_1v60_125, the reverse. Every mean is more than
+eleven sigma.
+
+At tt_1v80_27 without mismatch the extracted tile reads 385.5 mV and 704.7 mV,
+against 336.3 mV and 703.3 mV on the schematic. The read margin gains 36 mV
+from the local-interconnect resistance of the storage nodes, through which
+the access current reaches the pull-down while the other inverter's gates tap
+off near the pull-down, and 11 mV from the resistance of the supplies. Each
+share was found by shorting that group of resistors in a copy of the
+extracted netlist. The write margin hardly moves.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``studies/bitcell_check/second.py`` checks both figures on the schematic at
+tt_1v80_27. It runs the testbench on the schematic tile, then puts DC noise
+sources in series with the inputs of both inverters of cell (0, 0), in the
+sense that pushes the stored value over, and solves the cell with both ports
+reading. At each lobe's width less 5 mV the cell must hold, and at 5 mV more
+it must flip. It then writes each port and stored value in a 50 ns transient
+with the pulled bitline 10 mV below and above that case's flip level, where
+the cell must flip and hold. ``tests/test_bitcell_check.py`` runs it, and also
+shows that a figure twice as large (read) or half as large (write) would fail
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case (schematic, tt_1v80_27)
+     - Below the figure
+     - Above the figure
+   * - noise against a stored 1, lobe 336.34 mV
+     - holds at 331.34 mV
+     - flips at 341.34 mV
+   * - noise against a stored 0, lobe 336.33 mV
+     - holds at 331.33 mV
+     - flips at 341.33 mV
+   * - write through each port and of each value, 704.0 mV
+     - flips at 694.0 mV
+     - holds at 714.0 mV
+
+Fault
+~~~~~
+
+pulldown_shrunk (``tests/faults/pulldown_shrunk.patch``) shrinks the
+pull-downs from 1.26 um to the 0.42 um of the access devices in the
+parameters that both generators read, and sign-off rebuilds the views. In a
+run of the bitcell testbench on the faulted copy outside CI, the read margin
+fell to a sigma over mean of 0.686 at ff_1v95_125 (mean 33.3 mV, some samples
+at 0) and missed the 0.2 limit at four corners, while the write margin stayed
+met. In CI, the fault is caught by the bitcell_read_snm row.
+
 
 Guard ring and dummy rule
 -------------------------
