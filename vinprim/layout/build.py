@@ -3,8 +3,13 @@
 import sys
 from pathlib import Path
 
-from vinprim.layout import comparator, output_stage, primitives
+from vinprim.layout import comparator, output_stage, periphery_column, periphery_logic, primitives
+from vinprim.periphery import column, logic
 from vinprim.primitives.params import ARRAYS, MIRRORS, REGFILE_TILES, RINGS, SINGLE, SIZES, TILES
+
+# Register file periphery, each cell with the module that draws it
+PERIPHERY = {**{name: (periphery_logic, params) for name, params in logic.CELLS.items()},
+             **{name: (periphery_column, params) for name, params in column.CELLS.items()}}
 
 
 def report(path: Path, cell) -> None:
@@ -19,6 +24,14 @@ def primitive(out: Path, name: str, params) -> None:
     report(path, cell)
 
 
+def periphery(out: Path, name: str) -> None:
+    module, params = PERIPHERY[name]
+    layout, cell = module.build(name, params)
+    path = out / f"{name}.gds"
+    layout.write(str(path))
+    report(path, cell)
+
+
 def main(folder: str, names: list[str] | None = None) -> None:
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
@@ -27,9 +40,12 @@ def main(folder: str, names: list[str] | None = None) -> None:
     if names:
         known = {**SIZES, **MIRRORS, **ARRAYS, **SINGLE, **RINGS, **TILES, **REGFILE_TILES}
         for name in names:
-            if name not in known:
-                raise SystemExit(f"layout: no primitive named {name!r}")
-            primitive(out, name, known[name])
+            if name in PERIPHERY:
+                periphery(out, name)
+            elif name in known:
+                primitive(out, name, known[name])
+            else:
+                raise SystemExit(f"layout: no cell named {name!r}")
         return
 
     # Comparator core
@@ -50,6 +66,10 @@ def main(folder: str, names: list[str] | None = None) -> None:
     # Primitives, each in its signed-off form
     for name, params in {**SIZES, **MIRRORS, **ARRAYS, **SINGLE, **RINGS, **TILES}.items():
         primitive(out, name, params)
+
+    # Register file periphery
+    for name in PERIPHERY:
+        periphery(out, name)
 
 
 if __name__ == "__main__":

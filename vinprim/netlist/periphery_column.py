@@ -1,0 +1,4 @@
+"""Column periphery schematics"""
+
+# Hdl21 generator of each cell, by name
+CELLS: dict = {}

@@ -1,0 +1,4 @@
+"""Port logic schematics"""
+
+# Hdl21 generator of each cell, by name
+CELLS: dict = {}

@@ -1,0 +1,4 @@
+"""Column periphery parameters"""
+
+# Signed-off cells of the column periphery, by name
+CELLS: dict = {}
