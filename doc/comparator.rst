@@ -327,6 +327,40 @@ met, and so is the 1.4 V row at every corner. Clock-to-Q stays below half the cl
 every corner. The coherent bench found aperture delays of -24.4 to -53.7 ps, so the comparator
 samples its input before the clock edge, because the preamplifier lags the input.
 
+Preamplifier time constant
+--------------------------
+
+While clk is low the comparator tracks, and outp - outn follows the input with the preamplifier's
+time constant. The register file places its sense edge with this figure, because the latch sees
+the bitline split only after that lag. The preamp bench (``benches/preamp.sp``) holds clk low,
+steps the input from -5 to +5 mV at 0.5 ns with a 10 ps ramp, and writes the outputs. Its post
+script (``benches/preamp.py``) fits the log of the part of the output's change that remains while
+it falls from 60 to 5 percent, and prints ``tau_ps`` and the tracking ``gain``. It fails when the
+output moves against the input, has not settled to 0.2 percent of its change by the end of the
+record, or the record is missing or unreadable. The stretch row preamp_tau runs it at tt_1v80_27
+in every sign-off run.
+
+The table comes from ``signoff sim signoff/comparator.toml preamp`` at the five corners on commit
+6832d9b, on the RC-extracted netlist.
+
+============  ==========  ===========  ===========  ===========  ===========
+Figure        tt_1v80_27  ss_1v60_125  ss_1v60_n40  ff_1v95_n40  ff_1v95_125
+============  ==========  ===========  ===========  ===========  ===========
+tau (ps)      103.9       136.2        136.9        77.5         86.4
+gain          2.73        2.33         2.61         2.95         2.36
+============  ==========  ===========  ===========  ===========  ===========
+
+The hand figure R_L C' at tt_1v80_27, with R_L = 963 ohm from the load's drawn squares (section
+Resistor sizes of the primitives guide) and C' = 23.9 fF, the extracted wiring capacitance on
+outp with its 2.7 fF to outn counted twice, is 23.0 ps. That is a quarter of the bench's figure,
+because the extracted wiring is the smaller part of C'. The devices on outp (the cross-coupled
+pair's drain and gate, the isolation switch, the load's own body and the output stage's input)
+add the rest. As a second simulation, ``studies/preamp_check/second.py`` sweeps the differential
+admittance of the outputs on the same extracted netlist with clk low. At tt_1v80_27 it gives
+R' = 821.8 ohm (the load in parallel with the input pair's output) and C' = 115.3 fF at 100 MHz,
+so R' C' = 94.8 ps, 8.8 percent below the bench's 103.9 ps. ``tests/test_preamp_check.py``
+holds the two within 20 percent, which a factor of two would miss.
+
 Sign-off run time
 -----------------
 

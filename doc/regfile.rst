@@ -1,7 +1,8 @@
 Register file
 =============
 
-The register file described here is planned and not built yet.
+The register file's array and its first measurements are built, and its
+periphery and the block itself are not yet.
 
 The register file holds eight words of eight bits. Its two ports, A and B, can
 each read or write any word in every cycle. The array is made of the project's
@@ -135,11 +136,58 @@ while the other port reads another word, both ways round. Every input changes
 shortly after each rising edge. The bench reports the count of wrong bits and
 the read-margin figure.
 
+Stand-in timing
+---------------
+
+Before the periphery was drawn, one run of the 16-cycle pattern was timed on a
+stand-in netlist of the whole register file, written by
+``studies/regfile_standin/run.py``. It holds sixteen copies of the comparator
+extracted with C only (``signoff extract`` on a copy of its configuration with
+parasitics "c"), the schematic 8x8 array from the bitcell tile generator, and a
+first schematic periphery: three precharge pfets and two write-driver stacks on
+every column of each port, 20 fF of wiring on every bitline, two-inverter
+wordline drivers from ideal decoded pulses, and ideal clocks, sense edges 1.5 ns
+after each rising clock edge, and write data. The pattern follows the
+verification pattern below at 100 MHz for 160 ns. ngspice ran on one thread with
+the settings that signoff writes into each run's .spiceinit (ngbehavior=hsa and
+ng_nomodcheck), KLU with a pivot tolerance of 0.1, and a largest step of 200 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (ss_1v60_125, commit 6832d9b)
+     - Value
+   * - run time on one thread
+     - 84.1 s
+   * - devices
+     - 2,912 (16 x 139 comparator, 512 bitcell, 176 periphery)
+   * - time per device and simulated nanosecond
+     - 180 us
+   * - time points, of them rejected
+     - 1,554, 63
+   * - wrong read bits
+     - 0 of 184
+
+The run took less than half of the 3 minute budget that the plan gives one
+pattern run. Note that the periphery of the block will add latches, decoders
+and buffers, and that the block is signed off on its C-extracted netlist.
+
+Sense edge
+----------
+
+The comparator guide gives the preamplifier's tracking time constant at every
+corner (section Preamplifier time constant), from 77.5 ps at ff_1v95_n40 to
+136.9 ps at ss_1v60_n40 on the extracted comparator. The pattern testbench
+will read each read's bitline split five of these time constants before the
+sense edge, so the sense edge must come at least 685 ps after the split
+reaches 60 mV at the slow corners.
+
 Status
 ------
 
-Nothing of the register file is built. The bitcell, the array, the periphery
-and the pattern testbench do not exist yet, and no part of this guide has
-been simulated. Every register file row, including the bitcell margin row and
-the open-bitline fault, stands on the pending list until it is built and
-measured.
+The bitcell and its tiles are signed off as primitives (see the primitives
+guide, section Bitcell tile), and the stand-in timing above is done. The
+periphery, the column, the block and the pattern testbench are not built yet,
+and every register file row, including the open-bitline fault, stands on the
+pending list until it is built and measured.
