@@ -100,6 +100,15 @@ def noisy_netlist(text: str) -> str:
     return noisy + tile.sub(lambda m: f"{m.group(1)}{name}_noisy", text)
 
 
+def keeps(text: str, stored: int, vdd: float) -> bool:
+    """Whether the printed q - qb still holds the stored value."""
+    match = re.search(r"^kept = (\S+)", text, re.M)
+    if not match:
+        raise StudyError("the run printed no q - qb")
+    kept = float(match.group(1))
+    return kept > vdd / 2 if stored else kept < -vdd / 2
+
+
 def holds_under_noise(folder: Path, netlist: Path, stored: int, noise: float, vdd: float, temp: float,
                       process: str) -> bool:
     """Whether cell (0, 0) keeps its stored value with both ports reading and the given noise in its loop."""
@@ -120,9 +129,7 @@ echo "kept = $&kept"
 .endc
 .end
 """
-    text = run(folder, f"noise_{stored}_{noise * 1e3:.1f}", deck)
-    kept = float(re.search(r"^kept = (\S+)", text, re.M).group(1))
-    return kept > vdd / 2 if stored else kept < -vdd / 2
+    return keeps(run(folder, f"noise_{stored}_{noise * 1e3:.1f}", deck), stored, vdd)
 
 
 def holds_a_write(folder: Path, netlist: Path, port_b: int, stored: int, level: float, vdd: float, temp: float,
@@ -150,9 +157,7 @@ echo "kept = $&kept"
 .endc
 .end
 """
-    text = run(folder, f"write_{port_b}_{stored}_{level * 1e3:.1f}", deck)
-    kept = float(re.search(r"^kept = (\S+)", text, re.M).group(1))
-    return kept > vdd / 2 if stored else kept < -vdd / 2
+    return keeps(run(folder, f"write_{port_b}_{stored}_{level * 1e3:.1f}", deck), stored, vdd)
 
 
 def check(folder: Path, netlists: Path, vdd: float = 1.8, temp: float = 27, process: str = "tt") -> dict:
