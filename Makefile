@@ -39,7 +39,7 @@ study: $(VENV)/.done
 	$(PY) studies/fig8/run.py
 
 # Run every configuration and fail on a FAIL or ERROR verdict
-CONFIGS := signoff/comparator.toml signoff/primitives.toml
+CONFIGS := signoff/comparator.toml signoff/primitives.toml signoff/regfile.toml
 # Cells whose res_high_po sizes are checked after the runs, because signoff's lvs does not compare resistor bodies
 RESISTOR_CELLS := resistor_array_small resistor_array_medium resistor_array_large resistor_reference \
 	resistor_array_comparator
