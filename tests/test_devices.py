@@ -118,3 +118,20 @@ def test_via_stack_needs_rising_layers(layout):
     devices.via_stack(canvas, 0, 0, "li", "met3")
     with pytest.raises(ValueError, match="bottom, top"):
         devices.via_stack(canvas, 0, 0, "met2", "met1")
+
+
+@pytest.mark.xfail(strict=True, reason="finger_row accepts a length on the 5 nm grid but centres each gate on the "
+                   "grid, so a length of an odd number of 5 nm steps puts both gate edges 2.5 nm off it")
+@pytest.mark.parametrize("length", [0.155, 0.185])
+def test_gate_edges_stay_on_the_grid(layout, length):
+    row = devices.finger_row(layout, f"row_{round(length * 1000)}", "nfet_01v8", 1.0, length,
+                             ["s", "d", "s", "d"], ["g", "g", "g"])
+    poly = layout.layer(*tech.layer("poly"))
+    edges = set()
+    shapes = row.cell.begin_shapes_rec(poly)
+    while not shapes.at_end():
+        box = shapes.shape().bbox().transformed(shapes.trans())
+        edges.update((box.left, box.right))
+        shapes.next()
+    print(f"gate length {length} um, poly edges off the 5 nm grid: {sorted(edge for edge in edges if edge % 5)}")
+    assert all(edge % 5 == 0 for edge in edges)
