@@ -183,11 +183,123 @@ will read each read's bitline split five of these time constants before the
 sense edge, so the sense edge must come at least 685 ps after the split
 reaches 60 mV at the slow corners.
 
+Periphery
+---------
+
+Each port has its own periphery, drawn by generators on parameter classes in
+``vinprim.periphery`` (``logic`` for the port logic, ``column`` for the
+column cells), with layouts in ``vinprim.layout.periphery_logic`` and
+``periphery_column`` and schematics in the matching ``vinprim.netlist``
+modules. ``signoff/regfile.toml`` signs off each cell on its C-extracted
+netlist. Every device is 0.15 um long, and each cell carries its own p-tap
+and n-tap rails for the latch-up rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 16 14
+
+   * - Cell
+     - Circuit
+     - Size (um)
+     - Area (um2)
+   * - regfile_latch
+     - clock inverter, clocked inverter from d (on while clk is low),
+       clocked feedback (on while clk is high) and output inverter, nfets
+       0.42 um and pfets 0.84 um
+     - 5.01 x 4.47
+     - 22.40
+   * - regfile_input_latches
+     - twelve latches on shared rails and one clk line: addr_0 to addr_2,
+       we and din_0 to din_7
+     - 60.12 x 4.47
+     - 268.74
+   * - regfile_decoder
+     - three complement inverters, and per row a NAND4 of the address and
+       clk (clk nearest the output) with a two-finger wordline driver
+       (2 um nfet, 4 um pfet), at the array's row pitch
+     - 8.45 x 43.35
+     - 366.31
+   * - regfile_write_enable
+     - NAND2 of clk and we_q with a four-finger driver (4 um nfet, 8 um
+       pfet), so wen rises with the wordline
+     - 5.57 x 5.21
+     - 29.02
+   * - regfile_delay_chain
+     - four inverter stages of 1, 1, 3 and 9 fingers (1 um nfet and 2 um
+       pfet each), the last driving 200 fF of comparator clocks
+     - 12.45 x 5.21
+     - 64.86
+   * - regfile_precharge
+     - two 1.26 um pfets from bl and bl_b to vdd and a 0.42 um equaliser,
+       on while clk is low, at the column pitch
+     - 1.85 x 5.46
+     - 10.10
+   * - regfile_write_driver
+     - two stacks of 1.26 um nfets (wen and din_b onto bl, wen and din_q
+       onto bl_b) and a 0.42 um inverter for din_b, at the column pitch
+     - 1.85 x 8.405
+     - 15.55
+   * - regfile_output_buffer
+     - two inverters from the comparator's q to dout, the second of two
+       fingers
+     - 2.65 x 3.555
+     - 9.42
+
+The areas are the lvs figures of ``signoff run signoff/regfile.toml`` on
+commit 333ceab with the port logic of commit 96663ef. The decoder's wl_i
+leaves its right edge at the height of wla_i of the 8x8 tile (0.27 um for row
+0, and 10.42 to 42.49 um for the others, rows mirrored as the tile's are), and
+the column cells carry bl, bl_b and vss on met2 at -0.725, -0.385 and 0 um
+from the column's centre, from edge to edge.
+
+Short runs on the schematics at ss_1v60_125 (kit models, 1.6 V, 125 C, one
+thread) gave these delays. The port logic was also run on its C-extracted
+netlists, which are 15 to 35 percent slower, because the schematic devices
+carry no junction capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure (ss_1v60_125)
+     - Schematic
+     - C-extracted
+   * - latch, d to q rising and falling, 25 fF
+     - 358 and 384 ps
+     - 439 and 473 ps
+   * - decoder, clk to wl rising and falling, eight cells
+     - 170 and 165 ps
+     - 227 and 217 ps
+   * - write enable, clk to wen rising and falling
+     - 175 and 144 ps
+     - 214 and 173 ps
+   * - delay chain, clk to sense, 200 fF
+     - 278 ps
+     - 326 ps
+   * - precharge, a 60 fF line from 0 V to within 10 mV of vdd
+     - 1.227 ns
+     -
+   * - write driver, a 60 fF line below 0.1 V against a cell
+     - 0.773 ns
+     -
+   * - output buffer, q to dout rising and falling, 10 fF
+     - 118 and 127 ps
+     -
+
+Each further pair of delay-chain stages adds about 63 ps on the schematic, so
+the sense edge can be moved in steps of that size once the column bench sets
+it. Note that the periphery is not assembled yet. The decoder's wordlines
+cannot reach the tile's wla lines as the tile is drawn, because the tile's
+own tap column sits on the wordline's path at every row, and the tile starts
+its bitlines 0.4 um above its bottom edge, so the column cells need short met2
+joins to reach them.
+
 Status
 ------
 
 The bitcell and its tiles are signed off as primitives (see the primitives
-guide, section Bitcell tile), and the stand-in timing above is done. The
-periphery, the column, the block and the pattern testbench are not built yet,
-and every register file row, including the open-bitline fault, stands on the
-pending list until it is built and measured.
+guide, section Bitcell tile), the stand-in timing above is done, and the
+periphery cells are signed off one by one. The column, the block and the
+pattern testbench are not built yet, and every register file row, including
+the open-bitline fault, stands on the pending list until it is built and
+measured.
