@@ -245,8 +245,8 @@ and n-tap rails for the latch-up rules.
      - 2.65 x 3.555
      - 9.42
 
-The areas are the lvs figures of ``signoff run signoff/regfile.toml`` on
-commit 333ceab with the port logic of commit 96663ef. The decoder's wl_i
+The areas are the lvs figures of ``signoff run signoff/regfile.toml`` on a
+copy of commit 96663ef. The decoder's wl_i
 leaves its right edge at the height of wla_i of the 8x8 tile (0.27 um for row
 0, and 10.42 to 42.49 um for the others, rows mirrored as the tile's are), and
 the column cells carry bl, bl_b and vss on met2 at -0.725, -0.385 and 0 um
