@@ -229,5 +229,6 @@ CELLS: dict = {
     "regfile_input_latches": InputLatches(),
     "regfile_decoder": Decoder(),
     "regfile_write_enable": WriteEnable(),
-    "regfile_delay_chain": DelayChain(),
+    # 28 stages put 5 preamplifier time constants between a 60 mV split and the sense edge
+    "regfile_delay_chain": DelayChain(stages=28),
 }
