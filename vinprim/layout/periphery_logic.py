@@ -7,10 +7,8 @@ import klayout.db as db
 
 from vinprim import devices, tech
 from vinprim.devices import Canvas, cut_positions
-from vinprim.layout import bitcell
 from vinprim.periphery.logic import (ADDRESS_BITS, LENGTH, ROW_PITCH, ROWS, WORDLINE_Y, DelayChain, Decoder,
                                      InputLatches, Latch, WriteEnable)
-from vinprim.primitives.params import REGFILE_TILES
 
 R = tech.rule
 
@@ -671,8 +669,11 @@ def draw_decoder_row(canvas: Canvas, params: Decoder, row: int) -> float:
 
 def build_decoder(name: str, params: Decoder) -> tuple[db.Layout, db.Cell]:
     """Eight rows at the bitcell pitch, row 0 from y = 0, so each wl_i leaves the right edge at the
-    height of wla_i in the tile."""
-    check_pitch()
+    height of wla_i in the tile.
+
+    The pitch is the decoder's own, and the tests hold it to the tile's. The build does not
+    refuse a moved bitcell, because a fault that resizes the bitcell must still build.
+    """
     layout, canvas = new_layout(name)
     plan = decoder_plan(params)
 
@@ -705,14 +706,6 @@ def build_decoder(name: str, params: Decoder) -> tuple[db.Layout, db.Cell]:
     pen.pin("met2", "clk", plan.tracks["clk"], pin_y, TRACK_WIDTH, 0.3)
     label_rails(pen, 0.6, ROW_PITCH, 0.0)
     return layout, canvas.cell
-
-
-def check_pitch() -> None:
-    """Refuse to draw the decoder if the bitcell's row pitch or wla height has moved."""
-    cell = bitcell.plan(REGFILE_TILES["bitcell_tile_regfile"].cell)
-    if abs(cell.height - ROW_PITCH) > 1e-9 or abs(cell.wordline_y[0] - WORDLINE_Y) > 1e-9:
-        raise ValueError(f"decoder: the bitcell row is {cell.height} um with wla at {cell.wordline_y[0]} um, "
-                         f"but the decoder is drawn for {ROW_PITCH} um and {WORDLINE_Y} um")
 
 
 def new_layout(name: str) -> tuple[db.Layout, Canvas]:
