@@ -16,7 +16,7 @@ def step_function() -> str:
     return match.group(0)
 
 
-@pytest.mark.parametrize("command, expected", [("true", 0), ("false", 1), ("exit 3", 3)])
+@pytest.mark.parametrize("command, expected", [("true", 0), ("false", 1), ("return 3", 3)])
 def test_step_returns_its_command_status_under_or(command, expected):
     # A step tested with || must hand its command's status to the caller, or a failed sign-off
     # would leave CI green
