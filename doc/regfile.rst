@@ -225,10 +225,11 @@ and n-tap rails for the latch-up rules.
      - 5.57 x 5.21
      - 29.02
    * - regfile_delay_chain
-     - four inverter stages of 1, 1, 3 and 9 fingers (1 um nfet and 2 um
-       pfet each), the last driving 200 fF of comparator clocks
-     - 12.45 x 5.21
-     - 64.86
+     - 28 inverter stages, the last three of 1, 3 and 9 fingers (1 um nfet
+       and 2 um pfet each) and the others of one, the last driving 200 fF
+       of comparator clocks
+     - 43.17 x 5.21
+     - 224.92
    * - regfile_precharge
      - two 1.26 um pfets from bl and bl_b to vdd and a 0.42 um equaliser,
        on while clk is low, at the column pitch
@@ -273,7 +274,7 @@ carry no junction capacitance.
    * - write enable, clk to wen rising and falling
      - 175 and 144 ps
      - 214 and 173 ps
-   * - delay chain, clk to sense, 200 fF
+   * - delay chain of four stages, clk to sense, 200 fF
      - 278 ps
      - 326 ps
    * - precharge, a 60 fF line from 0 V to within 10 mV of vdd
@@ -286,9 +287,16 @@ carry no junction capacitance.
      - 118 and 127 ps
      -
 
-Each further pair of delay-chain stages adds about 63 ps on the schematic, so
-the sense edge can be moved in steps of that size once the column bench sets
-it. Note that the periphery is not assembled yet. The decoder's wordlines
+Each further pair of delay-chain stages adds about 63 ps on the schematic at
+ss_1v60_125. The chain has 28 stages, chosen on a schematic stand-in of the
+column (the 8x1 tile, both ports' column cells, two C-extracted comparators
+and each port's logic, with the loads of the other seven columns) under the
+pattern below. There the sense edge came 614 ps (ff_1v95_n40) to 1139 ps
+(ss_1v60_125) after the clock edge, and a read's split reached 60 mV 130 to
+261 ps after it, so the split led the sense edge by 5.7 to 6.4 preamplifier
+time constants at the three corners of the specification and at sf_1v95_125
+and fs_1v60_125. Five time constants before the sense edge the split was then
+at least 263 mV, against only 32 mV at sf_1v95_125 with 24 stages. Note that the periphery is not assembled yet. The decoder's wordlines
 cannot reach the tile's wla lines as the tile is drawn, because the tile's
 own tap column sits on the wordline's path at every row, and the tile starts
 its bitlines 0.4 um above its bottom edge, so the column cells need short met2
