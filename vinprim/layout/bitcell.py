@@ -379,8 +379,24 @@ class TileFrame:
         return round(self.array_height + EDGE, 4)
 
 
-def tap_column(c: Canvas, frame: TileFrame, side: int) -> None:
-    """Taps, rails and implants beside the array, on the left for side -1 and on the right for +1."""
+def open_pieces(low: float, high: float, blocked: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """The parts of low to high that no blocked span covers, each tall enough for an mcon and its met1."""
+    pieces, start = [], low
+    for block_low, block_high in sorted(blocked):
+        if block_high <= start or block_low >= high:
+            continue
+        pieces.append((start, min(block_low, high)))
+        start = max(start, block_high)
+    pieces.append((start, high))
+    least = R("ct.1") + 2 * R("m1.5")
+    return [(round(a, 4), round(b, 4)) for a, b in pieces if b - a >= least - 1e-9]
+
+
+def tap_column(c: Canvas, frame: TileFrame, side: int, exits: tuple[float, ...] = ()) -> None:
+    """Taps, rails and implants beside the array, on the left for side -1 and on the right for +1.
+
+    Each y in exits is a wordline track that runs on met1 through the column to the tile's side.
+    """
     origin = 0.0 if side < 0 else frame.array_width
 
     def at(x: float) -> float:
@@ -424,6 +440,12 @@ def tap_column(c: Canvas, frame: TileFrame, side: int) -> None:
         start = high
     box("psdm", -TAP_COLUMN, start, 0, top)
 
+    # Run the exiting wordlines across the column, and keep the p-tap's met1 m1.2 clear of them
+    half = MCON_ACROSS / 2
+    blocked = [(round(y - half - R("m1.2"), 4), round(y + half + R("m1.2"), 4)) for y in exits]
+    for y in exits:
+        box("met1", -TAP_COLUMN, y - half, 0, y + half)
+
     # Place p-taps between the bands, their vias to the vss rail clear of the straps' own
     edges = [bottom] + [edge for band in bands for edge in band] + [top]
     via_low, via_high = round(-EDGE + 0.07 + STRAP + 0.2, 4), round(top - 0.07 - STRAP - 0.2, 4)
@@ -437,14 +459,16 @@ def tap_column(c: Canvas, frame: TileFrame, side: int) -> None:
             continue
         box("tap", TAP_LEFT, low, TAP_RIGHT, high)
         box("li", TAP_LEFT, low, TAP_RIGHT, high)
-        box("met1", TAP_LEFT, low, -R("m1.2") - 0.005, high)
         for cy in cut_positions(low + R("licon.7"), high - R("licon.7"), CONTACT, R("licon.2")):
             cut("licon", tap_x, cy, CONTACT)
-        for cy in cut_positions(low + R("m1.5"), high - R("m1.5"), R("ct.1"), R("ct.2")):
-            cut("mcon", tap_x, cy, R("ct.1"))
-        lowest, highest = max(low + R("via.5a"), via_low), min(high - R("via.5a"), via_high)
-        for cy in cut_positions(lowest, highest, R("via.1a"), 0.5):
-            cut("via", vss_x, cy, R("via.1a"))
+        for piece_low, piece_high in open_pieces(low, high, blocked):
+            box("met1", TAP_LEFT, piece_low, -R("m1.2") - 0.005, piece_high)
+            for cy in cut_positions(piece_low + R("m1.5"), piece_high - R("m1.5"), R("ct.1"), R("ct.2")):
+                cut("mcon", tap_x, cy, R("ct.1"))
+            lowest = max(piece_low + R("via.5a"), via_low)
+            highest = min(piece_high - R("via.5a"), via_high)
+            for cy in cut_positions(lowest, highest, R("via.1a"), 0.5):
+                cut("via", vss_x, cy, R("via.1a"))
 
     # Draw the rails
     box("met2", VSS_RAIL[0], bottom, VSS_RAIL[1], top)
@@ -452,8 +476,14 @@ def tap_column(c: Canvas, frame: TileFrame, side: int) -> None:
     box("met2", VDD_RAIL[0], lines[0] - VIA_ALONG / 2, VDD_RAIL[1], lines[-1] + VIA_ALONG / 2)
 
 
-def build(name: str, params: BitcellTile, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
-    """A tile of bitcells with its taps, straps and labels."""
+def build(name: str, params: BitcellTile, layout: db.Layout | None = None,
+          exits: bool = False) -> tuple[db.Layout, db.Cell]:
+    """A tile of bitcells with its taps, straps and labels.
+
+    With exits, wla leaves through the left tap column and wlb through the
+    right one, on met1 to the tile's sides, and the p-taps' met1 is split
+    around them. The signed-off tiles are drawn without.
+    """
     if not isinstance(params, BitcellTile):
         raise ValueError(f"params: {params!r} is not a BitcellTile")
     if layout is None:
@@ -472,8 +502,10 @@ def build(name: str, params: BitcellTile, layout: db.Layout | None = None) -> tu
             top.cell.insert(db.CellInstArray(cell.cell_index(), trans))
 
     # Add taps and rails on both sides
-    tap_column(top, frame, -1)
-    tap_column(top, frame, 1)
+    wla = tuple(frame.row_y(row, g.wordline_y[0]) for row in range(params.rows)) if exits else ()
+    wlb = tuple(frame.row_y(row, g.wordline_y[1]) for row in range(params.rows)) if exits else ()
+    tap_column(top, frame, -1, wla)
+    tap_column(top, frame, 1, wlb)
 
     # Draw every vdd line whole, and the n-well band over a top row that ends on vdd
     w = frame.array_width
