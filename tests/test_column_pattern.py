@@ -148,3 +148,34 @@ def test_post_script_prints_the_three_figures(tmp_path, capsys):
 def test_post_script_fails_on_bad_input(case, corner, message, capsys):
     assert column.main(["column.py", str(CASES / case), corner]) == 1
     assert message in capsys.readouterr().err
+
+
+# The column deck
+
+deck_writer = load(ROOT / "benches" / "column_deck.py", "column_deck")
+
+
+def test_committed_deck_is_the_generated_one():
+    print("writing the column deck again and comparing it with the committed one")
+    assert deck_writer.deck() == (ROOT / "benches" / "column.sp").read_text()
+
+
+def test_deck_joins_the_column_in_its_schematic_port_order():
+    from vinprim.periphery import column_block
+    line = next(line for line in deck_writer.deck().splitlines() if line.startswith("xdut "))
+    nets = line.split()[1:-1]
+    ports = column_block.CELLS["regfile_column"].ports
+    print(list(zip(ports, nets)))
+    assert len(nets) == len(ports)
+    expected = {"bla": "bla_0", "bla_b": "bla_b_0", "blb": "blb_0", "blb_b": "blb_b_0", "clka": "clk", "clkb": "clk",
+                "dina": "a_din_q_0", "dinb": "b_din_q_0", "douta": "qa", "doutb": "qb"}
+    for port, net in zip(ports, nets):
+        assert net == expected.get(port, port), f"port {port} joins {net}"
+
+
+def test_deck_applies_each_input_after_the_edge_that_samples_the_last():
+    steps = pattern.inputs("a")
+    for name, values in steps.items():
+        for time, _ in values[1:]:
+            edge = round((time - pattern.INPUT_DELAY - pattern.PERIOD / 2) / pattern.PERIOD)
+            assert time == pytest.approx(pattern.rising_edge(edge) + pattern.INPUT_DELAY), name
