@@ -782,6 +782,9 @@ run horizontally on met1, and the vdd line at the top edge is shared with the
 row mirrored above. A tap column on each side of the tile holds a p-tap in
 every substrate region and an n-tap on each vdd line, with met2 vss and vdd
 rails that met1 straps join to every column's vss line.
+Asked with ``exits=True``, the tile leaves gaps in its tap columns so that wla
+leaves on met1 at the left edge and wlb at the right, as the register file's
+column needs. The signed-off tiles are drawn without them.
 
 .. image:: pictures/bitcell_tile_medium.png
    :alt: bitcell_tile_medium

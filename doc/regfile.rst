@@ -296,18 +296,161 @@ pattern below. There the sense edge came 614 ps (ff_1v95_n40) to 1139 ps
 261 ps after it, so the split led the sense edge by 5.7 to 6.4 preamplifier
 time constants at the three corners of the specification and at sf_1v95_125
 and fs_1v60_125. Five time constants before the sense edge the split was then
-at least 263 mV, against only 32 mV at sf_1v95_125 with 24 stages. Note that the periphery is not assembled yet. The decoder's wordlines
-cannot reach the tile's wla lines as the tile is drawn, because the tile's
-own tap column sits on the wordline's path at every row, and the tile starts
-its bitlines 0.4 um above its bottom edge, so the column cells need short met2
-joins to reach them.
+at least 263 mV, against only 32 mV at sf_1v95_125 with 24 stages. The tile starts its bitlines 0.4 um above its bottom edge, so the column
+cells reach them through short met2 joins, which the column below draws.
+
+Column
+------
+
+The cell regfile_column is one column of the array with both ports, laid out
+as the 8x8 array will have it. It is signed off in ``signoff/regfile.toml``
+on its C-extracted netlist, and its pattern bench is the one that the block
+will use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Part
+     - Place (x from the column's centre, y from the array's bottom, um)
+     - Size (um)
+   * - 8x1 tile, wordlines drawn through its tap columns
+     - -1.775 to 1.775, -0.4 to 43.16
+     - 3.55 x 43.56
+   * - port A precharge and write driver
+     - below the array, -14.265 to -0.4
+     - 1.85 x 13.865
+   * - port A comparator, on the pair's axis at -0.555
+     - -8.21 to 7.1, -68.095 to -15.965
+     - 15.31 x 52.13
+   * - port B precharge, write driver and comparator
+     - above the array, turned half a turn, axis at +0.555
+     - as for port A
+   * - whole cell
+     - -8.21 to 9.01, -68.095 to 110.855
+     - 17.22 x 178.95 (3081.5 um2)
+
+The parts cover 58 percent of the cell, because each comparator is 15.31 um
+wide against the column's 1.85 um. Each bitline pair reaches its comparator's
+inp and inn over a route that is the mirror image of its partner about the
+pair's axis: a met2 stub from the write driver, a via2, and a met3 jog and run
+down into the comparator, each line 16.9 um long with a vss line beside it on
+the outer side. The wordlines leave the cell on met1, wla at the left edge and
+wlb at the right, through gaps in the tile's tap columns that the tile draws
+only when asked (``exits=True``). Every port of the cell is labelled in the
+top cell, and bla, bla_b, blb and blb_b on the comparators' input nets.
+
+The extracted wiring capacitance is 26.19 fF on bla, 26.81 fF on bla_b,
+26.36 fF on blb and 26.98 fF on blb_b, of which 8.2 fF lies between the two
+lines of a pair. With the devices on each line (eight access devices, the
+precharge, the write driver and the comparator's input), an AC sweep of the
+extracted column at tt_1v80_27 (``studies/column_capacitance/run.py``, the
+other lines left floating) gives 49.62, 50.42, 49.83 and 50.63 fF, inside the
+25 to 60 fF that every bitline must keep. The line ending in _b is about 0.8 fF heavier,
+because it is the inner line in the bitcell.
+
+Pattern testbench
+~~~~~~~~~~~~~~~~~
+
+``benches/column.sp`` is written by ``benches/column_deck.py`` from the
+pattern in ``vinprim.regfile.pattern``. It runs each port through its own
+regfile_input_latches, regfile_decoder, regfile_write_enable,
+regfile_delay_chain and regfile_output_buffer, all on their extracted
+netlists, and loads each port's wordlines (12 fF), wen (21 fF) and sense line
+(175 fF) with the other seven columns. One 100 MHz clock drives both ports,
+and every input changes 0.3 ns after the rising edge that samples it. The post
+script (``benches/column.py``) judges every read: the output 0.3 ns before the
+next rising edge, the signed split on the comparator's inputs at the sense
+edge, and the same split five preamplifier time constants earlier, with the
+time constant of the corner from the comparator guide. It prints
+``column.errors``, ``column.min_split_mv`` and ``column.min_early_split_mv``,
+which rows of the project's own hold to the specification's 0 bits, 60 mV and
+60 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Corner
+     - Wrong bits
+     - Least split at the sense edge (mV)
+     - Least split five time constants before it (mV)
+   * - tt_1v80_27
+     - 0
+     - 1265.5
+     - 613.8
+   * - ss_1v60_125
+     - 0
+     - 1062.2
+     - 470.1
+   * - ff_1v95_n40
+     - 0
+     - 1371.9
+     - 833.8
+   * - sf_1v95_125
+     - 0
+     - 1348.8
+     - 613.5
+   * - fs_1v60_125
+     - 0
+     - 1024.0
+     - 447.8
+
+The first three come from ``signoff sim signoff/regfile.toml column`` and the
+skewed two from ``signoff sim signoff/regfile_crossings.toml column --corner
+sf_1v95_125,fs_1v60_125``, both on commit 5864be6. On the extracted
+netlists the delay chain is slower than on the schematic, so the early split
+is larger than the stand-in showed. Note that the line that must stay high
+does not stay at vdd: the falling line pulls it down through the 8.2 fF
+between the two lines of a pair, to about 1.35 V at tt_1v80_27 by the sense
+edge. That puts the comparator's higher input below the common-mode range of
+vdd - 0.15 V to vdd that its guide gives, and the decisions still come out
+right at all five corners.
+
+One run of the column bench took 50 to 62 s a corner on one thread (1,040
+extracted devices over 165 ns), against 84 s for the 2,912 devices of the
+stand-in above, so its rate is about 300 us per device and simulated
+nanosecond. The 50 ps largest step and the input sources' many edges cost the
+difference.
+
+Kickback on the bitlines
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/column_kickback/run.py`` runs the column bench twice at each corner
+of the specification, once as it is and once with both sense edges held low,
+and takes the comparator's kick as the difference between the two signed
+splits after each sense edge. The latch has decided (its outputs 0.3 V apart)
+0 to 49 ps after the sense edge, and the kick passes 10 mV only 42 to 107 ps
+after it, so it never reaches a decision it could upset. It then lifts the
+line that stays high by up to 183 mV, which the next precharge clears.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Largest kick (mV)
+     - Latch decided after the sense edge (ps)
+     - Kick passes 10 mV after it (ps)
+   * - tt_1v80_27
+     - 157.7
+     - 7 to 49
+     - 45 to 82
+   * - ss_1v60_125
+     - 127.2
+     - 6 to 7
+     - 106 to 107
+   * - ff_1v95_n40
+     - 183.3
+     - 0 to 49
+     - 42 to 68
 
 Status
 ------
 
 The bitcell and its tiles are signed off as primitives (see the primitives
 guide, section Bitcell tile), the stand-in timing above is done, and the
-periphery cells are signed off one by one. The column, the block and the
-pattern testbench are not built yet, and every register file row, including
-the open-bitline fault, stands on the pending list until it is built and
-measured.
+periphery cells and the column are signed off, the column with its pattern
+testbench. The 8x8 block is not built yet, and every register file row of
+the specification, including the open-bitline fault, stands on the pending
+list until it is built and measured.
