@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import HDL_PYTHON, ROOT
-from test_layout_counts import layout_fingers, region, schematic_fingers
+from test_layout_counts import label_counts, layout_fingers, region, schematic_fingers
 from vinprim import tech
 from vinprim.layout import bitcell, primitives
 from vinprim.primitives.params import (BITCELL, BITCELL_LIMITS, REGFILE_TILES, TILES, Bitcell, BitcellTile,
@@ -16,7 +16,6 @@ from vinprim.primitives.params import (BITCELL, BITCELL_LIMITS, REGFILE_TILES, T
 
 CELLS = {**TILES, **REGFILE_TILES}
 DEVICES_PER_CELL = 8
-PIN_METALS = ("met1", "met2", "met3")
 
 
 def built(name: str, params: BitcellTile) -> tuple[db.Layout, db.Cell]:
@@ -174,16 +173,7 @@ def test_tile_labels_every_port_once_on_metal(name):
     params = CELLS[name]
     layout, top = built(name, params)
     print(f"checking the port labels of {name}")
-    found = Counter()
-    for metal in PIN_METALS:
-        metal_region = region(layout, top, metal)
-        for shape in top.shapes(layout.layer(*tech.layer(f"{metal}_label"))).each():
-            if not shape.is_text():
-                continue
-            found[shape.text.string] += 1
-            point = shape.text.trans.disp
-            assert not metal_region.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), \
-                f"{shape.text.string} on {metal} has no {metal} under it"
+    found = label_counts(layout, top)
     print(f"  {len(found)} labels")
     assert found == Counter(bitcell_ports(params))
 

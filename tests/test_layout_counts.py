@@ -18,6 +18,24 @@ def region(layout, cell, name):
     number, datatype = tech.layer(name)
     return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
 
+PIN_METALS = ("met1", "met2", "met3")
+
+
+def label_counts(layout, cell) -> Counter:
+    """How often each label text stands on the cell's pin metals, each checked to lie on its metal."""
+    found = Counter()
+    for metal in PIN_METALS:
+        metal_region = region(layout, cell, metal)
+        for shape in cell.shapes(layout.layer(*tech.layer(f"{metal}_label"))).each():
+            if not shape.is_text():
+                continue
+            found[shape.text.string] += 1
+            point = shape.text.trans.disp
+            assert not metal_region.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), \
+                f"{shape.text.string} on {metal} has no {metal} under it"
+    return found
+
+
 
 def layout_fingers(layout, cell) -> Counter:
     """Gate fingers by (kind, finger width, length), and resistor segments by width."""

@@ -7,7 +7,7 @@ from functools import cache
 import klayout.db as db
 import pytest
 
-from test_layout_counts import layout_fingers, region, schematic_fingers
+from test_layout_counts import label_counts, layout_fingers, region, schematic_fingers
 from vinprim import tech
 from vinprim.layout import primitives
 from vinprim.primitives.params import SIZES, CommonCentroidPair, CrossCoupledPair, InterdigitatedPair, \
@@ -187,16 +187,7 @@ def test_pair_labels_every_port_once_on_metal(name):
     params = CELLS[name]
     layout, top = built(name, params)
     print(f"checking the port labels of {name}")
-    found = Counter()
-    for metal in PIN_METALS:
-        metal_region = region(layout, top, metal)
-        for shape in top.shapes(layout.layer(*tech.layer(f"{metal}_label"))).each():
-            if not shape.is_text():
-                continue
-            found[shape.text.string] += 1
-            point = shape.text.trans.disp
-            assert not metal_region.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), \
-                f"{shape.text.string} on {metal} has no {metal} under it"
+    found = label_counts(layout, top)
     print(f"  labels {dict(found)}")
     assert found == Counter(ports(params))
 

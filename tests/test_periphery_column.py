@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from test_layout_counts import layout_fingers, region, schematic_fingers
+from test_layout_counts import label_counts, layout_fingers, region, schematic_fingers
 from vinprim import tech
 from vinprim.layout import periphery_column, primitives
 from vinprim.periphery import column
@@ -21,7 +21,6 @@ from vinprim.periphery.column import (BITLINE_B_X, BITLINE_X, CELLS, LENGTH_LIMI
 from vinprim.primitives.params import TILES
 
 CASES = ROOT / "tests" / "cases" / "periphery_column"
-PIN_METALS = ("met1", "met2", "met3")
 STEP = tech.GRID
 
 # Every size argument of each class with its limits
@@ -155,16 +154,7 @@ def test_schematic_holds_every_device(name, schematics):
 def test_every_port_is_labelled_once_on_metal(name):
     params = CELLS[name]
     layout, top = built(name, params)
-    found = Counter()
-    for metal in PIN_METALS:
-        metal_region = region(layout, top, metal)
-        for shape in top.shapes(layout.layer(*tech.layer(f"{metal}_label"))).each():
-            if not shape.is_text():
-                continue
-            found[shape.text.string] += 1
-            point = shape.text.trans.disp
-            assert not metal_region.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), \
-                f"{shape.text.string} on {metal} has no {metal} under it"
+    found = label_counts(layout, top)
     print(f"{name}: labels {dict(found)}")
     assert found == Counter(params.ports)
 

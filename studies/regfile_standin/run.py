@@ -14,6 +14,8 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vinprim.analysis.corners import load_corners  # noqa: E402
+# Take the register file's test pattern, the one the column bench runs.
+from vinprim.regfile.pattern import PATTERN  # noqa: E402
 
 TILE = "bitcell_tile_regfile"
 ROWS = COLUMNS = 8
@@ -23,29 +25,6 @@ INPUT_DELAY = 0.3e-9
 WIRING = 20e-15
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-
-# Each cycle's operation on port A and port B: ("write", row, data), ("read", row) or None.
-# Rows 0 and 7 take alternating and complementary words, both ports read one row in one
-# cycle, and one port writes while the other reads another word, both ways round. No cycle
-# reads a word that the other port writes, as the access rules forbid.
-PATTERN = [
-    (("write", 0, 0x55), ("write", 7, 0xAA)),
-    (("read", 0), ("read", 7)),
-    (("read", 7), ("read", 0)),
-    (("write", 0, 0xAA), ("read", 7)),
-    (("read", 0), ("write", 7, 0x55)),
-    (("read", 0), ("read", 0)),
-    (("read", 7), ("read", 7)),
-    (("write", 7, 0xAA), ("read", 0)),
-    (("read", 7), ("write", 0, 0x55)),
-    (("read", 7), ("read", 7)),
-    (("read", 0), ("read", 0)),
-    (("write", 0, 0xFF), ("write", 7, 0x00)),
-    (("read", 7), ("read", 0)),
-    (("read", 0), ("read", 7)),
-    (("write", 7, 0xFF), ("read", 0)),
-    (("read", 7), ("read", 7)),
-]
 
 
 class StudyError(RuntimeError):
