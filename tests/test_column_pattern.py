@@ -28,39 +28,43 @@ sys.path.insert(0, str(ROOT / "benches"))
 column = load(ROOT / "benches" / "column.py", "column_post")
 
 
-def record(wrong=(), reversed_reads=(), slow=None, stop=None, step=10e-12):
-    """An ideal column: the line that must fall drops at 1 V/ns from 100 ps after each read's edge,
-    sense rises 0.8 ns after the edge, and dout shows the read bit from 0.5 ns after the sense edge.
-    wrong and reversed_reads name (cycle, port) reads with a wrong output or a reversed split, and
-    slow maps a (cycle, port) read to its own falling rate."""
-    stop = (len(pattern.PATTERN) + 0.5) * pattern.PERIOD if stop is None else stop
+def record(wrong=(), reversed_reads=(), slow=None, stop=None, step=10e-12, period=pattern.PERIOD, columns=(0,)):
+    """An ideal block: the clock rises through vdd/2 at the middle of each cycle, the line that
+    must fall drops at 1 V/ns from 100 ps after each read's edge, sense rises 0.8 ns after the
+    edge, and dout shows the read bit from 0.5 ns after the sense edge. wrong and reversed_reads
+    name (cycle, port) reads with a wrong output or a reversed split, and slow maps a (cycle,
+    port) read to its own falling rate."""
+    stop = (len(pattern.PATTERN) + 0.5) * period if stop is None else stop
     # Put every point a hair past its nominal time, so a point on an edge counts as after it in
     # every cycle and not only where the rounding of the grid happens to allow it
     time = np.arange(0, int(round(stop / step)) + 1) * step + 1e-16
-    waves = {"time": time}
+    phase = np.mod(time, period)
+    waves = {"time": time, "clk": VDD * np.clip((phase - period / 2) / 50e-12 + 0.5, 0, 1)}
     for port in pattern.PORTS:
         waves[f"sense{port}"] = np.zeros_like(time)
-        waves[f"bl{port}_0"] = np.full_like(time, VDD)
-        waves[f"bl{port}_b_0"] = np.full_like(time, VDD)
-        waves[f"dout{port}_0"] = np.zeros_like(time)
+        for column in columns:
+            waves[f"bl{port}_{column}"] = np.full_like(time, VDD)
+            waves[f"bl{port}_b_{column}"] = np.full_like(time, VDD)
+            waves[f"dout{port}_{column}"] = np.zeros_like(time)
     for cycle in range(len(pattern.PATTERN)):
-        edge = pattern.rising_edge(cycle)
+        edge = pattern.rising_edge(cycle, period)
         for port in pattern.PORTS:
-            high = (time >= edge + SENSE) & (time < edge + pattern.PERIOD / 2)
+            high = (time >= edge + SENSE) & (time < edge + period / 2)
             waves[f"sense{port}"] = np.where(high, VDD, waves[f"sense{port}"])
     for read in pattern.reads():
-        edge = pattern.rising_edge(read.cycle)
-        window = (time >= edge) & (time < edge + pattern.PERIOD / 2)
+        edge = pattern.rising_edge(read.cycle, period)
+        window = (time >= edge) & (time < edge + period / 2)
         rate = (slow or {}).get((read.cycle, read.port), FALL)
         drop = np.clip((time - edge - 100e-12) * rate, 0, VDD)
-        bit = read.word & 1
-        if (read.cycle, read.port) in reversed_reads:
-            bit = 1 - bit
-        falling = f"bl{read.port}_b_0" if bit else f"bl{read.port}_0"
-        waves[falling] = np.where(window, VDD - drop, waves[falling])
-        shown = (read.word & 1) ^ ((read.cycle, read.port) in wrong)
-        valid = (time >= edge + SENSE + 0.5e-9) & (time < pattern.rising_edge(read.cycle + 1) + SENSE)
-        waves[f"dout{read.port}_0"] = np.where(valid, VDD * shown, waves[f"dout{read.port}_0"])
+        for column in columns:
+            bit = (read.word >> column) & 1
+            if (read.cycle, read.port) in reversed_reads:
+                bit = 1 - bit
+            falling = f"bl{read.port}_b_{column}" if bit else f"bl{read.port}_{column}"
+            waves[falling] = np.where(window, VDD - drop, waves[falling])
+            shown = ((read.word >> column) & 1) ^ ((read.cycle, read.port) in wrong)
+            valid = (time >= edge + SENSE + 0.5e-9) & (time < pattern.rising_edge(read.cycle + 1, period) + SENSE)
+            waves[f"dout{read.port}_{column}"] = np.where(valid, VDD * shown, waves[f"dout{read.port}_{column}"])
     return waves
 
 
@@ -122,7 +126,7 @@ def test_forbidden_pattern_is_refused():
 
 def write(waves, path: Path) -> Path:
     names = ["time"] + [f"v({name})" for name in column.LINES]
-    columns = [waves["time"], np.where(waves["sensea"] > 0, VDD, 0)] + [waves[name] for name in column.LINES[1:]]
+    columns = [waves["time"]] + [waves[name] for name in column.LINES]
     with open(path, "w") as handle:
         handle.write(" ".join(name.ljust(17) for name in names) + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
@@ -133,7 +137,6 @@ def test_post_script_prints_the_three_figures(tmp_path, capsys):
     waves = record()
     waves["time"][0] = 0.0
     write(waves, tmp_path / column.FILE_NAME)
-    # The clock column only gives the supply, so a copy of sense with vdd in it serves
     assert column.main(["column.py", str(tmp_path), "tt_1v80_27"]) == 0
     out = capsys.readouterr().out
     assert "errors = 0" in out
