@@ -10,8 +10,8 @@ from pathlib import Path
 import hdl21 as h
 
 from vinprim.netlist.comparator import comparator
-from vinprim.netlist import (bitcell, mirrors, pairs, periphery_column, periphery_logic, regfile_column, resistors,
-                             rings)
+from vinprim.netlist import (bitcell, mirrors, pairs, periphery_column, periphery_logic, regfile, regfile_column,
+                             resistors, rings)
 from vinprim.netlist.output_stage import output_stage
 
 # Instance parameters kept on the kit's devices
@@ -46,6 +46,8 @@ CELLS.update({name: (generator, "vinprim.netlist.periphery_column", "vinprim.per
               for name, generator in periphery_column.CELLS.items()})
 CELLS.update({name: (generator, "vinprim.netlist.regfile_column", "vinprim.periphery.column_block")
               for name, generator in regfile_column.CELLS.items()})
+CELLS.update({name: (generator, "vinprim.netlist.regfile", "vinprim.regfile.block")
+              for name, generator in regfile.CELLS.items()})
 
 # Cells written only when named, such as the register file's array
 NAMED = {name: (generator, "vinprim.netlist.bitcell", "vinprim.primitives.params")
