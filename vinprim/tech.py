@@ -28,6 +28,10 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "nsdm": (93, 44),
     "lvtn": (125, 44),
     "psdm": (94, 20),
@@ -102,6 +106,15 @@ RULES = {
     "m3.2": 0.3,  # spacing
     "m3.4": 0.065,  # enclosure of via2
     "m3.6": 0.24,  # area, um2
+    # via3 and metal 4
+    "via3.1a": 0.2,  # size
+    "via3.2": 0.2,  # spacing
+    "via3.4": 0.06,  # met3 enclosure
+    "via3.5": 0.09,  # met3 enclosure, one direction
+    "m4.1": 0.3,  # width
+    "m4.2": 0.3,  # spacing
+    "m4.3": 0.065,  # enclosure of via3
+    "m4.4": 0.24,  # area, um2
     # implants
     "nsd.1": 0.38,  # width
     "nsd.2": 0.38,  # spacing

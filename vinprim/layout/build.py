@@ -3,14 +3,17 @@
 import sys
 from pathlib import Path
 
-from vinprim.layout import comparator, output_stage, periphery_column, periphery_logic, primitives, regfile_column
+from vinprim.layout import (comparator, output_stage, periphery_column, periphery_logic, primitives, regfile,
+                            regfile_column)
 from vinprim.periphery import column, column_block, logic
 from vinprim.primitives.params import ARRAYS, MIRRORS, REGFILE_TILES, RINGS, SINGLE, SIZES, TILES
+from vinprim.regfile import block
 
 # Register file periphery, each cell with the module that draws it
 PERIPHERY = {**{name: (periphery_logic, params) for name, params in logic.CELLS.items()},
              **{name: (periphery_column, params) for name, params in column.CELLS.items()},
-             **{name: (regfile_column, params) for name, params in column_block.CELLS.items()}}
+             **{name: (regfile_column, params) for name, params in column_block.CELLS.items()},
+             **{name: (regfile, params) for name, params in block.CELLS.items()}}
 
 
 def report(path: Path, cell) -> None:
