@@ -30,11 +30,14 @@ THIN = R("m3.1")
 LANE = round(R("m3.2") / 2 + VIA2 / 2 + R("m3.4"), 4)
 VIA2_M3 = round(VIA2 + 2 * R("m3.4"), 4)
 
-# Horizontal runs of the fan-out: spaced wider than the rule, because a run of up to 50 um would
-# otherwise put most of its capacitance on its neighbours
-SPACE = 1.0
-PITCH = round(THIN + SPACE, 4)
-LEVELS = 4
+# Horizontal runs of the fan-out by level, the outermost pair's first. They are spaced well over
+# the rule, widest where they are longest, because a run of up to 51 um would otherwise put most of
+# its capacitance on its neighbours.
+SPACES = (1.6, 1.3, 1.0, 0.8)
+LEVELS = len(SPACES)
+
+# Shields beside the runs from the upper levels stand further out until they reach the comparator
+RUN_SHIELD_X = 3.8
 
 # A met3 area of 3 um or more needs this space to other met3
 WIDE_SPACE = 0.4
@@ -120,6 +123,10 @@ def make_parts(layout: db.Layout, name: str, params: RegisterFile) -> Parts:
     return Parts(tile, frame, precharge, write_driver, copied, sense, buffer, **logic_cells)
 
 
+def pitch(level: int) -> float:
+    return round(THIN + SPACES[level], 4)
+
+
 @dataclass(frozen=True)
 class Heights:
     """Heights in a port's frame, where the array's near edge is y = 0 and the port lies below it."""
@@ -154,11 +161,13 @@ class Heights:
     def level(self, index: int) -> float:
         """The upper line of a level of horizontal runs, the first far enough under the via row that the
         via pads leave no notch over it."""
-        first = min(self.plate_bottom - SPACE - THIN / 2, self.via_row - VIA2_M3 / 2 - R("m3.2") - THIN / 2)
-        return round(first - 3 * PITCH * index, 4)
+        if index == 0:
+            return round(min(self.plate_bottom - SPACES[0] - THIN / 2,
+                             self.via_row - VIA2_M3 / 2 - R("m3.2") - THIN / 2), 4)
+        return round(self.roof(index - 1) - pitch(index), 4)
 
     def roof(self, index: int) -> float:
-        return round(self.level(index) - 2 * PITCH, 4)
+        return round(self.level(index) - 2 * pitch(index), 4)
 
     def jog(self, index: int) -> float:
         return round(self.roof(index) - JOG_BELOW_ROOF, 4)
@@ -259,7 +268,7 @@ def route_boxes(route: Route, at: Heights, attach: float) -> dict[str, list[tupl
                                lane + VIA2_M3 / 2, at.via_row + VIA2_M3 / 2)))
 
         # Run down the lane, out along the level and down beside the comparator
-        level = at.level(route.level) if route.upper(side) else round(at.level(route.level) - PITCH, 4)
+        level = at.level(route.level) if route.upper(side) else round(at.level(route.level) - pitch(route.level), 4)
         jog = at.jog(route.level)
         end = round(X + LANE * side, 4)
         t = THIN / 2
@@ -295,7 +304,7 @@ def shield_boxes(route: Route, at: Heights, shield_end: float) -> list[tuple]:
     level = at.level(route.level)
     roof = at.roof(route.level)
     boxes = []
-    for side, height in ((d, round(level + PITCH, 4)), (-d, roof)):
+    for side, height in ((d, round(level + pitch(route.level), 4)), (-d, roof)):
         lane = round(x + side * edge, 4)
         end = round(X + side * edge, 4)
         if at.shield_top > height + t:
@@ -304,12 +313,15 @@ def shield_boxes(route: Route, at: Heights, shield_end: float) -> list[tuple]:
         if side == d:
             boxes.append((end - t, roof, end + t, height + t))
 
-        # Roof over the jog, and the shield beside the run
+        # Roof over the jog, and the shield beside the run, stepping in at the comparator's roof
+        stand = RUN_SHIELD_X if roof > at.comparator_roof + 1e-6 else SHIELD_X
         inner = round(X + side * (edge - t), 4)
-        outer = round(X + side * (SHIELD_X + WIDE / 2), 4)
+        outer = round(X + side * (stand + WIDE / 2), 4)
         boxes.append((min(inner, outer), roof - WIDE / 2, max(inner, outer), roof + WIDE / 2))
+        shield_x = round(X + side * stand, 4)
+        boxes.append((shield_x - WIDE / 2, at.comparator_roof, shield_x + WIDE / 2, roof))
         shield_x = round(X + side * SHIELD_X, 4)
-        boxes.append((shield_x - WIDE / 2, shield_end, shield_x + WIDE / 2, roof))
+        boxes.append((shield_x - WIDE / 2, shield_end, shield_x + WIDE / 2, at.comparator_roof))
     return boxes
 
 
@@ -470,23 +482,28 @@ def draw_buffers(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: 
 
 
 def draw_sense(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: str) -> None:
-    """The sense line on met4 from the delay chain down the first comparator's clk riser and across every
-    comparator's clk risers."""
+    """The sense line on met4 from the delay chain and across every comparator's clk risers.
+
+    It comes down over the first comparator's outer run shield and clk riser, so that it passes over
+    vss or its own net and over no bitline.
+    """
     y = at.down(SENSE_Y)
-    first = pairs[0]
-    start = round(first.comparator_x - first.mirror * SHIELD_X, 4)
+    first = round(pairs[0].comparator_x - SHIELD_X, 4)
+    stand = round(pairs[0].comparator_x - RUN_SHIELD_X, 4)
     end = round(pairs[-1].comparator_x + SHIELD_X, 4)
     width = VIA3_PAD
-    low = round(min(pairs[0].comparator_x - SHIELD_X, start), 4)
-    hline(pen, "met4", y, low - width / 2, end + width / 2, width)
+    hline(pen, "met4", y, first - width / 2, end + width / 2, width)
     for route in pairs:
         for side in (-1, 1):
             via3(pen, round(route.comparator_x + side * SHIELD_X, 4), y)
     chain_x, chain_y = sense_pin(parts)
-    vline(pen, "met4", start, y, chain_y + width / 2, width)
-    hline(pen, "met4", chain_y, start - width / 2, chain_x + width / 2, width)
+    roof = at.comparator_roof
+    vline(pen, "met4", first, y, roof + width / 2, width)
+    hline(pen, "met4", roof, stand - width / 2, first + width / 2, width)
+    vline(pen, "met4", stand, roof - width / 2, chain_y + width / 2, width)
+    hline(pen, "met4", chain_y, stand - width / 2, chain_x + width / 2, width)
     stack(pen, chain_x, chain_y, top="met4")
-    pen.pin("met4", f"sense{port}", start, round(y + 1.0, 4), width, width)
+    pen.pin("met4", f"sense{port}", first, round(y + 1.0, 4), width, width)
 
 
 def sense_pin(parts: Parts) -> tuple[float, float]:
