@@ -286,6 +286,28 @@ def route_boxes(route: Route, at: Heights, attach: float) -> dict[str, list[tupl
     return drawn
 
 
+def route_lengths(route: Route, at: Heights, attach: float) -> dict[str, dict[str, float]]:
+    """Each line's centre-line length on met2 and on met3, um, from the write driver's edge to the attachment."""
+    found = {}
+    x, m, X = route.x, route.mirror, route.comparator_x
+    for net in route.names:
+        side = route.side_of(net)
+        start = x + (BITLINE_X if net == route.names[0] else BITLINE_B_X) * m
+        middle = x + INNER * side
+        lane, end, input_x = x + LANE * side, X + LANE * side, X + INPUT_X * side
+        level = at.level(route.level) if route.upper(side) else at.level(route.level) - pitch(route.level)
+        jog = at.jog(route.level)
+        met2 = (at.write_driver - at.via_row) + abs(start - middle) + abs(lane - middle)
+        met3 = (at.via_row - level) + abs(lane - end) + (level - jog) + abs(input_x - end) + (jog - attach)
+        found[net] = {"met2": round(met2, 4), "met3": round(met3, 4)}
+    return found
+
+
+def attachment(parts: Parts, at: Heights) -> float:
+    """Where the runs end on the comparator's input risers, at the later of the two risers' starts."""
+    return at.down(max(riser(parts.sense, net, side).bottom for net, side in (("inp", -1), ("inn", 1))))
+
+
 def draw_route(pen: Pen, route: Route, at: Heights, attach: float) -> None:
     """Both lines of a pair, and their labels on the comparator's input risers."""
     for net, boxes in route_boxes(route, at, attach).items():
@@ -379,7 +401,7 @@ def draw_port(pen: Pen, parts: Parts, port: str, params: RegisterFile) -> None:
     frame = parts.frame
     sense = parts.sense
     pairs = routes(port, frame)
-    attach = at.down(max(riser(sense, net, side).bottom for net, side in (("inp", -1), ("inn", 1))))
+    attach = attachment(parts, at)
     shield_end = at.down(riser(sense, "clk").bottom - R("m3.2"))
     clock = "clka" if port == "a" else "clkb_port"
 
