@@ -7,8 +7,8 @@ import klayout.db as db
 from vinprim import devices, tech
 from vinprim.devices import Canvas
 from vinprim.layout import bitcell, comparator, periphery_column, periphery_logic
-from vinprim.layout.block_wiring import (VIA1_ACROSS, VIA1_ALONG, VIA2, VIA2_PAD, VIA3, VIA3_PAD, WIDE, Pen, labels_of,
-                                         riser, via2, via3)
+from vinprim.layout.block_wiring import (VIA1_ACROSS, VIA1_ALONG, VIA2, VIA2_PAD, VIA3_PAD, WIDE, Pen, labels_of, riser,
+                                         via2, via3)
 from vinprim.layout.comparator import RISER_COLUMNS, RISER_PITCH
 from vinprim.periphery import column, logic
 from vinprim.periphery.column import BITLINE_B_X, BITLINE_X, COLUMN_WIDTH, LINE_WIDTH, VSS_X
@@ -49,13 +49,15 @@ COMPARATOR_PITCH = 16.55
 JOG_BELOW_ROOF = round(WIDE + R("m3.2"), 4)
 EDGE_BELOW_JOG = round(WIDE / 2 + R("m3.2"), 4)
 
-# Data bus lines under the write drivers, met1
+# Data bus lines under the write drivers, met1, and the band of address lines over the plate
 BUS_FIRST = 0.45
+BAND_FIRST = 0.25
 BUS_PITCH = 0.4
 BUS_WIDTH = R("m1.1")
 
-# Port logic, left of the array in port A's frame: the decoder's gap to the tile, the strip of
-# verticals beside the array, and the gap from the latches to the write drivers
+# Port logic, left of the array in port A's frame: the decoder's gap to the tile, the latches' right
+# edge and the strip of verticals beyond it, the latches' height over the write drivers, and the
+# logic row with the met1 tracks under it
 DECODER_GAP = 1.5
 LATCH_RIGHT = -3.6
 STRIP = {"clk": -3.2, "we_q": -2.8, "addr_q_0": -2.4, "addr_q_1": -2.0, "addr_q_2": -1.6, "vdd": -1.1}
@@ -192,6 +194,10 @@ class Heights:
     @property
     def latches(self) -> float:
         return round(self.write_driver + LATCH_ABOVE_DRIVER, 4)
+
+    def band(self, index: int) -> float:
+        """A met1 track between the latches and the plate."""
+        return round(self.write_driver + BAND_FIRST + BUS_PITCH * index, 4)
 
 
 def heights(parts: Parts) -> Heights:
@@ -347,15 +353,6 @@ def shield_boxes(route: Route, at: Heights, shield_end: float) -> list[tuple]:
     return boxes
 
 
-@dataclass(frozen=True)
-class PortPlan:
-    """Where a port's comparators and buffers lie in its frame."""
-
-    routes: list
-    attach: float
-    shield_end: float
-
-
 def draw_column_cells(pen: Pen, parts: Parts, at: Heights, route: Route) -> None:
     """The precharge and write driver of a frame column, and the joins across the tile's edge."""
     orientation = db.DTrans.R0 if route.mirror > 0 else db.DTrans.M90
@@ -395,7 +392,7 @@ def vline(pen: Pen, layer: str, x: float, y0: float, y1: float, width: float) ->
     pen.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
-def draw_port(pen: Pen, parts: Parts, port: str, params: RegisterFile) -> None:
+def draw_port(pen: Pen, parts: Parts, port: str) -> None:
     """A port's column cells, fan-out, comparators, buffers and logic, drawn in its own frame."""
     at = heights(parts)
     frame = parts.frame
@@ -506,26 +503,22 @@ def draw_buffers(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: 
 def draw_sense(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: str) -> None:
     """The sense line on met4 from the delay chain and across every comparator's clk risers.
 
-    It comes down over the first comparator's outer run shield and clk riser, so that it passes over
-    vss or its own net and over no bitline.
+    It comes down outside the first comparator, where it passes over no bitline, because beside an
+    input run it would couple its edge into one input of the pair only.
     """
     y = at.down(SENSE_Y)
-    first = round(pairs[0].comparator_x - SHIELD_X, 4)
-    stand = round(pairs[0].comparator_x - RUN_SHIELD_X, 4)
+    outside = round(pairs[0].comparator_x - COMPARATOR_PITCH / 2, 4)
     end = round(pairs[-1].comparator_x + SHIELD_X, 4)
     width = VIA3_PAD
-    hline(pen, "met4", y, first - width / 2, end + width / 2, width)
+    hline(pen, "met4", y, outside - width / 2, end + width / 2, width)
     for route in pairs:
         for side in (-1, 1):
             via3(pen, round(route.comparator_x + side * SHIELD_X, 4), y)
     chain_x, chain_y = sense_pin(parts)
-    roof = at.comparator_roof
-    vline(pen, "met4", first, y, roof + width / 2, width)
-    hline(pen, "met4", roof, stand - width / 2, first + width / 2, width)
-    vline(pen, "met4", stand, roof - width / 2, chain_y + width / 2, width)
-    hline(pen, "met4", chain_y, stand - width / 2, chain_x + width / 2, width)
+    vline(pen, "met4", outside, y - width / 2, chain_y + width / 2, width)
+    hline(pen, "met4", chain_y, outside - width / 2, chain_x + width / 2, width)
     stack(pen, chain_x, chain_y, top="met4")
-    pen.pin("met4", f"sense{port}", first, round(y + 1.0, 4), width, width)
+    pen.pin("met4", f"sense{port}", outside, round(y + 1.0, 4), width, width)
 
 
 def sense_pin(parts: Parts) -> tuple[float, float]:
@@ -581,7 +574,7 @@ def draw_logic(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: st
     # Take the address and write enable out along the band under the latches and up the strip
     for index, name in enumerate(("we_q", "addr_q_0", "addr_q_1", "addr_q_2")):
         x, y = latch_pin(name)
-        band = round(at.write_driver + 0.25 + 0.4 * index, 4)
+        band = at.band(index)
         via1(pen, x, y, across=True)
         vline(pen, "met2", x, band, y, LINE_WIDTH)
         via1(pen, x, band, across=True)
@@ -590,13 +583,15 @@ def draw_logic(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: st
 
     # Tie the latches' vss rail down to the plate between the pins
     _, _, vss_y = latch_labels["vss"]
-    for index in range(12):
-        stack(pen, round(latch_left + 5.01 * index + 2.5, 4), round(latch_y + vss_y, 4))
+    latches = logic.CELLS["regfile_input_latches"]
+    pitch_x = periphery_logic.latch_width(latches.latch)
+    for index in range(len(latches.inputs)):
+        stack(pen, round(latch_left + pitch_x * (index + 0.5), 4), round(latch_y + vss_y, 4))
 
-    # Place the decoder beside the tile on its row pitch, and the write enable and delay chain under it
-    place_decoder = port == "a"
+    # Place decoder A beside the tile on its row pitch, and the write enable and delay chain under it.
+    # Decoder B is placed mirrored rather than turned, so that its rows keep their heights.
     left = decoder_left(parts)
-    if place_decoder:
+    if port == "a":
         pen.place(parts.decoder, db.DTrans(db.DVector(left, 0.0)))
     enable_left = write_enable_left(parts)
     pen.place(parts.write_enable, db.DTrans(db.DVector(enable_left, LOGIC_Y)))
@@ -614,7 +609,7 @@ def draw_logic(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: st
         name = f"addr_q_{bit}"
         track = round(left + plan.tracks[f"a{bit}"], 4)
         feed = FEED_Y[name]
-        vline(pen, "met2", STRIP[name], at.write_driver + 0.25 + 0.4 * (bit + 1), feed, LINE_WIDTH)
+        vline(pen, "met2", STRIP[name], at.band(bit + 1), feed, LINE_WIDTH)
         via1(pen, STRIP[name], feed, across=True)
         hline(pen, "met1", feed, STRIP[name], track, BUS_WIDTH)
         via1(pen, track, feed, across=True)
@@ -622,7 +617,7 @@ def draw_logic(pen: Pen, parts: Parts, at: Heights, pairs: list[Route], port: st
 
     # Take we_q to the write enable
     x, y = enable_pin("we_q")
-    vline(pen, "met2", STRIP["we_q"], at.write_driver + 0.25, TRACK_Y["we_q"], LINE_WIDTH)
+    vline(pen, "met2", STRIP["we_q"], at.band(0), TRACK_Y["we_q"], LINE_WIDTH)
     via1(pen, STRIP["we_q"], TRACK_Y["we_q"], across=True)
     hline(pen, "met1", TRACK_Y["we_q"], STRIP["we_q"], x, BUS_WIDTH)
     via1(pen, x, TRACK_Y["we_q"], across=True)
@@ -737,7 +732,7 @@ def build(name: str, params: RegisterFile, layout: db.Layout | None = None) -> t
     # Draw port A in the frame of the top cell and port B turned half a turn about the array's centre
     turn = db.DTrans(db.DTrans.R180, db.DVector(frame.array_width, frame.array_height))
     for trans, port in ((db.DTrans(), "a"), (turn, "b")):
-        draw_port(Pen(top, trans), parts, port, params)
+        draw_port(Pen(top, trans), parts, port)
 
     # Place decoder B mirrored, so its rows keep their heights, and draw both decoders' wordlines
     b_left = round(frame.array_width + bitcell.TAP_COLUMN + DECODER_GAP, 4)
