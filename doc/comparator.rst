@@ -109,6 +109,12 @@ The pins are labelled on met3 in the top cell ``comparator``.
    qb        output     complement of q
    ========  =========  ==============================================================
 
+Drive inp and inn from a low-impedance source. The source resistance and the input pins'
+capacitance add their lag to the preamplifier's, so with 1 kohm in series with each input the
+overdrive patterns fail at ss_1v60_125, at the corner's own supply and at 1.4 V. The decisions
+that fail are the small ones that follow a large one of opposite sign, with the input at the
+Nyquist frequency.
+
 The inner nets below carry met2 labels, so the testbenches can probe them on the extracted
 netlist as ``v(xdut.outp)``. clkb and iso, and the nets inside ``output_stage``, are not labelled.
 
@@ -193,7 +199,8 @@ ff_1v95_125, with high resistors and capacitors at ss, low ones at ff and typica
 Testbenches
 ~~~~~~~~~~~
 
-Unless given otherwise, the benches clock the comparator at 500 MHz, place both inputs at a common
+Unless given otherwise, the benches clock the comparator at 500 MHz from a pulse source with 20 ps
+edges on the clk pin, drive inp and inn from ideal voltage sources, place both inputs at a common
 mode of ``vdd - cm_drop`` with ``cm_drop = 0.1``, and load q and qb with 5 fF each.
 
 .. table:: Testbenches
@@ -323,9 +330,12 @@ F_c (samples/J)               5.14e12
 
 The offset sigma is over the 40 fixed-seed samples at tt_1v80_27, and F_c was found at a
 shortest passing period of 690.59 ps and 1.99 mW. The area is 798.11 um2. Every binding row is
-met, and so is the 1.4 V row at every corner. Clock-to-Q stays below half the clock period at
-every corner. The coherent bench found aperture delays of -24.4 to -53.7 ps, so the comparator
-samples its input before the clock edge, because the preamplifier lags the input.
+met, and so is the 1.4 V row at every corner. With the testbenches' 20 ps clk edge, clock-to-Q
+stays below half the clock period at every corner. A slower clk edge, such as a clock buffer from
+the PDK's standard cells gives, lengthens clock-to-Q past half the period at ss_1v60_125 and
+ss_1v60_n40, so q is not yet valid at the falling edge there. The coherent bench found aperture
+delays of -24.4 to -53.7 ps, so the comparator samples its input before the clock edge, because
+the preamplifier lags the input.
 
 Preamplifier time constant
 --------------------------
