@@ -109,11 +109,9 @@ The pins are labelled on met3 in the top cell ``comparator``.
    qb        output     complement of q
    ========  =========  ==============================================================
 
-Drive inp and inn from a low-impedance source. The source resistance and the input pins'
-capacitance add their lag to the preamplifier's, so with 1 kohm in series with each input the
-overdrive patterns fail at ss_1v60_125, at the corner's own supply and at 1.4 V. The decisions
-that fail are the small ones that follow a large one of opposite sign, with the input at the
-Nyquist frequency.
+Drive inp and inn from a low-impedance source, because with 1 kohm in series with each input the
+small decision that follows a large one of opposite sign at the Nyquist frequency fails at
+ss_1v60_125, in the overdrive patterns and in the 1.4 V row alike.
 
 The inner nets below carry met2 labels, so the testbenches can probe them on the extracted
 netlist as ``v(xdut.outp)``. clkb and iso, and the nets inside ``output_stage``, are not labelled.
